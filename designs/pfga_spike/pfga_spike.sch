@@ -1,0 +1,116 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 -200 0 0 {name=p1 lab=inp}
+C {opin.sym} -300 -160 0 0 {name=p2 lab=out}
+C {ipin.sym} -300 -120 0 0 {name=p3 lab=vb}
+C {iopin.sym} -300 -80 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 -40 0 0 {name=p5 lab=vss}
+C {pfga_core.sym} 0 0 0 0 {name=XCORE}
+C {lab_pin.sym} -80 -20 0 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} 80 0 0 1 {name=l2 sig_type=std_logic lab=out}
+C {lab_pin.sym} -80 20 0 0 {name=l3 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 0 -80 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 80 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -300 0 0 {name=CIN1
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -330 0 1 {name=l6 sig_type=std_logic lab=in}
+C {lab_pin.sym} 320 -270 0 1 {name=l7 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -300 0 0 {name=CIN2
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 440 -330 0 1 {name=l8 sig_type=std_logic lab=in}
+C {lab_pin.sym} 440 -270 0 1 {name=l9 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -300 0 0 {name=CIN3
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 560 -330 0 1 {name=l10 sig_type=std_logic lab=in}
+C {lab_pin.sym} 560 -270 0 1 {name=l11 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -300 0 0 {name=CIN4
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 680 -330 0 1 {name=l12 sig_type=std_logic lab=in}
+C {lab_pin.sym} 680 -270 0 1 {name=l13 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CIN5
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 -330 0 1 {name=l14 sig_type=std_logic lab=in}
+C {lab_pin.sym} 800 -270 0 1 {name=l15 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -300 0 0 {name=CIN6
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -330 0 1 {name=l16 sig_type=std_logic lab=in}
+C {lab_pin.sym} 920 -270 0 1 {name=l17 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -300 0 0 {name=CIN7
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 -330 0 1 {name=l18 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1040 -270 0 1 {name=l19 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -300 0 0 {name=CIN8
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 -330 0 1 {name=l20 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1160 -270 0 1 {name=l21 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -300 0 0 {name=CIN9
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 -330 0 1 {name=l22 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1280 -270 0 1 {name=l23 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -300 0 0 {name=CIN10
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 -330 0 1 {name=l24 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1400 -270 0 1 {name=l25 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 300 0 0 {name=CF1
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 320 270 0 1 {name=l26 sig_type=std_logic lab=in}
+C {lab_pin.sym} 320 330 0 1 {name=l27 sig_type=std_logic lab=out}

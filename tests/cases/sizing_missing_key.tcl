@@ -1,0 +1,14 @@
+mn1_w 4.0
+mn1_l 0.5
+mp1_w 0.42
+mp1_l 0.5
+mn2_w 0.42
+mn2_l 0.5
+mp2_w 0.42
+mp2_l 2.0
+mn3_w 0.42
+vb 0.12
+cap_w 10.0
+cap_l 10.0
+cin_units 10
+cf_units 1

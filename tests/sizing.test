@@ -1,0 +1,69 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib sizing.tcl]
+set cases [file join $root tests cases]
+
+# READER
+test sizing-1.1 {the design's sizing file is read whole} -body {
+    set sizes [sizing::read [file join $root designs pfga_spike sizing.tcl]]
+    list [dict size $sizes] [dict get $sizes mp2_l] [dict get $sizes cin_units]
+} -result {15 2.0 10}
+
+test sizing-1.2 {a missing key is named with the file} -body {
+    sizing::read [file join $cases sizing_missing_key.tcl]
+} -returnCodes error -match glob -result "*key 'mn3_l' is missing from *sizing_missing_key.tcl"
+
+test sizing-1.3 {a value with a unit is refused} -body {
+    sizing::read [file join $cases sizing_garbled_value.tcl]
+} -returnCodes error -match glob -result "*key 'mp2_l' in *sizing_garbled_value.tcl is not a number*"
+
+test sizing-1.4 {a width just below 0.42 um is refused} -body {
+    sizing::check_value mn1_w 0.41
+} -result "is below the lvt minimum width of 0.42 um"
+
+test sizing-1.5 {the minimum width itself is taken} -body {
+    sizing::check_value mn1_w 0.42
+} -result ""
+
+test sizing-1.6 {a length just below 0.35 um is refused} -body {
+    sizing::check_value mp2_l 0.34
+} -result "is below the lvt minimum length of 0.35 um"
+
+test sizing-1.7 {an unbalanced brace is refused} -body {
+    sizing::read [file join $cases sizing_unbalanced_brace.tcl]
+} -returnCodes error -match glob -result "*sizing_unbalanced_brace.tcl is not a list of key and value pairs"
+
+test sizing-1.8 {a missing file is refused} -body {
+    sizing::read [file join $cases no_such_sizing.tcl]
+} -returnCodes error -match glob -result "sizing: cannot read *no_such_sizing.tcl"
+
+test sizing-1.9 {the unit capacitor is 2 fF/um2 on the drawn size grown by 0.15 um} -body {
+    format %.1f [sizing::unit_cap_ff {cap_w 10.0 cap_l 10.0}]
+} -result 206.0
+
+# FESGATE VIEWS ON A BAD SIZING FILE
+# A copy of the tool runs on a copy of the design folder, so the committed views stay untouched.
+proc scratch_project {sizing} {
+    global root
+    set scratch [file join $root build test views_refusal]
+    file delete -force $scratch
+    file mkdir [file join $scratch designs pfga_spike] [file join $scratch specs]
+    file copy [file join $root bin] [file join $root lib] $scratch
+    file copy [file join $root specs spike.tcl] [file join $scratch specs]
+    file copy $sizing [file join $scratch designs pfga_spike sizing.tcl]
+    return $scratch
+}
+
+foreach {index case key} {1 sizing_missing_key.tcl mn3_l 2 sizing_garbled_value.tcl mp2_l} {
+    test sizing-2.$index "fesgate views refuses $case with one line and writes nothing" -body {
+        set scratch [scratch_project [file join $cases $case]]
+        set code [catch {exec tclsh [file join $scratch bin fesgate] views [file join $scratch specs spike.tcl]} output]
+        set lines [llength [split [string trim $output] \n]]
+        set written [lsort [glob -nocomplain -tails -directory [file join $scratch designs pfga_spike] *]]
+        list $code $lines [string match "*'$key'*[file join designs pfga_spike sizing.tcl]*" $output] $written
+    } -result {1 1 1 sizing.tcl}
+}
+
+cleanupTests

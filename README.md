@@ -1,0 +1,38 @@
+# fesgate
+
+fesgate sizes, draws and signs off a pseudo-floating-gate amplifier (PFGA) on SKY130 at 1.2 V for
+one spike-band channel of a neural-recording implant tile. A local-field-potential variant follows.
+It is a Tcl 8.6 tool that writes xschem schematics, ngspice testbenches and Magic layouts from a
+spec file and a sizing file.
+
+    make          # views, layout and signoff run of the spike amplifier
+    make test     # unit tests, then the same build and signoff run
+
+`signoff` is a tool the project needs and does not ship. Only a signoff run whose last line is
+SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI
+prints.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches in designs/NAME/ |
+| `bin/fesgate layout specs/spike.tcl` | both cells in Magic, GDS in build/NAME/ |
+| `bin/fesgate size`, `model`, `datasheet`, `crosscheck` | not built yet |
+
+## Tools
+
+The versions found on the build machine:
+
+| tool | version |
+|---|---|
+| xschem | 3.4.7 |
+| ngspice | 45 |
+| Magic | 8.3.629 |
+| netgen | 1.5.321 |
+| KLayout | 0.30.8 |
+| Tcl | 8.6.16 |
+
+The process kit is sky130A under PDK_ROOT. The netlists are made by `xschem -n -s -q -x` with the
+kit's xschemrc. .ci/run installs the Debian packages it needs and runs `make test` with an empty
+HOME.
