@@ -1,0 +1,90 @@
+Design review findings
+======================
+
+We keep here every failing case found in review of the plan, with its severity, the fix or the
+reason for none, and the test or run that covers it. R1 to R10 come from "Design review of the
+fesgate plan". S1 to S3 come from "Cases from a second review of the plan", which was found by
+reading alone. Where a part is not built yet, the row says which part will carry the test, and
+the case stands in signoff/pending.
+
+The runs named S2 and S3 are decks in doc/runs, run with ``ngspice -b`` from that folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 46
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - MP2 is long (2 um in the starting sizes). Sizing step 3 lengthens MP2, and MN2 if needed,
+       until its channel current is at most a tenth of MN3's at every corner.
+     - The bias row, measured on the extracted netlist at all eleven corners by signoff. The
+       sizing test of the 0.1 ratio comes with sizing step 3, which is not built yet.
+   * - R2
+     - high
+     - Start-up time is a stretch row and constrains no sizing step. The startup testbench stops
+       after a count of time constants from the predicted f_L. V_B stays a fixed voltage.
+     - Not built yet. The startup testbench comes with issue 4 and the rival replica bias with
+       its own issue. startup_match stands in signoff/pending.
+   * - R3
+     - high
+     - The thd testbench measures its own corner's gain first and sets the source for 100 to
+       105 mVpp before the THD run.
+     - Not built yet. thd_level stands in signoff/pending until the thd testbench is written.
+   * - R4
+     - high
+     - Sizing step 4 feeds its f_L ceiling back into step 3, at most three times.
+     - Not built yet. The starting sizes give an estimated f_L of about 5 kHz at ff_85
+       (designs/pfga_spike/sizing.md), and f_low stands in signoff/pending.
+   * - R5
+     - high
+     - One ngspice process per corner and step, with sweeps looped inside .control.
+     - Not built yet. The benchmark of ``fesgate size`` comes with issue 3.
+   * - R6
+     - high
+     - The LFP specification has the band 20 Hz to 300 Hz.
+     - The locked pfga_lfp limits. The LFP design is not built yet and stands in signoff/pending.
+   * - R7
+     - medium
+     - The LFP variant is laid out with the same generator after its schematic-level issue.
+     - Not built yet. A signoff run of pfga_lfp with its layout will cover it.
+   * - R8
+     - medium
+     - f_L is predicted from conductances read by 1 mV steps at the solved point.
+     - Not built yet. f_low_prediction stands in signoff/pending until the ac testbench exists.
+   * - R9
+     - medium
+     - sizing.md will predict the shift of a halved MN1 at each corner against the bias margin.
+       The design is never weakened to catch the fault.
+     - Not built yet. The fault nmos_half_width comes with issue 4 and stands in signoff/pending.
+   * - R10
+     - medium
+     - Every deck runs with gmin=1e-15 through signoff's [spice] options. Where gmin/10 moves the
+       bias by 1 mV or more, gmin is lowered for all testbenches.
+     - gmin=1e-15 is set in signoff/pfga_spike.toml and used by the op runs. The gmin/10 test at
+       every corner comes with issue 3 and stands in signoff/pending.
+   * - S1
+     - high
+     - The op testbench cannot see the capacitors, since they are open at DC, so a capacitor
+       crossing run on op alone always passes. The crossings must run ac and thd as well, and
+       step 4 must choose C_IN so that both pass there. No run was made for this case, because
+       the .op result does not depend on any capacitor value.
+     - Not built yet. The rule stands in the step 4 and crossing rows of signoff/pending.
+   * - S2
+     - high
+     - MN3 is in weak inversion, so a threshold shift moves its current, f_L and THD
+       exponentially. In mn3_gate_shift.sp a gate 15 mV above 0.12 V raised the MN3 current at
+       ff_85 from 0.270 nA to 0.390 nA, 1.45 times, as the case states. ac and thd must run with
+       mismatch samples at the worst hot corner, and step 4 must meet f_L and THD at 3 sigma.
+     - Not built yet. The rule stands in the step 4 and mismatch rows of signoff/pending.
+   * - S3
+     - high
+     - Vout follows V_B, so taking the lowest V_B in step 3 pushes the bias to its limit. In
+       vb_moves_bias.sp, with the starting sizes at schematic level, Vout at sf_85 fell from
+       534 mV to 494 mV and 455 mV as V_B went from 0.12 V to 0.08 V and 0.04 V, close to
+       1 mV for each mV. Step 3 must take the highest V_B that meets the f_L ceiling and weak
+       inversion, re-solve MN1's width there and finish on the centred bias.
+     - Not built yet. The rule stands in the step 3 row of signoff/pending.
