@@ -137,8 +137,8 @@ proc layout::groups {rects} {
 }
 
 # Places a MOS device from the kit's generator with its lower left corner at (x, y) and returns
-# its terminals in microns: left and right diffusion strips on met1, the gate pad on met1, the
-# outer and inner edges of its tap ring on li, and its bounding box.
+# its terminals in microns: the left and right diffusion strips and the gate pad on met1, and the
+# outer edge of the contacts of its tap ring.
 proc layout::mos {kind name w l x y} {
     variable min_w
     variable min_l

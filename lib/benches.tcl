@@ -5,7 +5,6 @@ namespace eval benches {}
 # Testbench decks that signoff runs at every corner. Each names the top cell, feeds it from the
 # corner's {vdd} and prints its figures as name = number.
 proc benches::write {spec sizes folder} {
-    set name [dict get $spec name]
     set benches [file join $folder benches]
     file mkdir $benches
     set text [op $spec $sizes]

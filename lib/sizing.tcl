@@ -20,25 +20,24 @@ proc sizing::keys {} {
 proc sizing::check_value {key value} {
     variable min_w
     variable min_l
+    if {[regexp {_units$} $key]} {
+        if {![string is integer -strict $value] || $value < 1} {return "is not a whole number of at least 1"}
+        return ""
+    }
+    set unit [expr {$key eq "vb" ? "V" : "um"}]
+    if {![string is double -strict $value]} {return "is not a number in $unit"}
     switch -glob -- $key {
-        *_w - cap_l {
-            if {![string is double -strict $value]} {return "is not a number in um"}
-            if {$key eq "cap_w" || $key eq "cap_l"} {
-                if {$value < 2.0 || $value > 30.0} {return "is outside the MIM range 2 to 30 um"}
-            } elseif {$value < $min_w} {
-                return "is below the lvt minimum width of $min_w um"
-            }
+        cap_* {
+            if {$value < 2.0 || $value > 30.0} {return "is outside the MIM range 2 to 30 um"}
+        }
+        *_w {
+            if {$value < $min_w} {return "is below the lvt minimum width of $min_w um"}
         }
         *_l {
-            if {![string is double -strict $value]} {return "is not a number in um"}
             if {$value < $min_l} {return "is below the lvt minimum length of $min_l um"}
         }
         vb {
-            if {![string is double -strict $value]} {return "is not a number in V"}
             if {$value < 0.0 || $value > 1.2} {return "is outside 0 to 1.2 V"}
-        }
-        *_units {
-            if {![string is integer -strict $value] || $value < 1} {return "is not a whole number of at least 1"}
         }
     }
     return ""

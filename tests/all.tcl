@@ -1,5 +1,5 @@
-# Runs every tests/*.test in its own tclsh and sums the counts. A failing test that is listed in
-# tests/misses with its reason is printed as a miss and does not fail the run.
+# A failing test listed in tests/misses with its reason is printed as a miss and does not fail
+# the run, so that a known weakness stays visible without blocking CI.
 
 set here [file dirname [file normalize [info script]]]
 set misses [dict create]

@@ -31,6 +31,18 @@ test sizing-1.6 {a length just below 0.35 um is refused} -body {
     sizing::check_value mp2_l 0.34
 } -result "is below the lvt minimum length of 0.35 um"
 
+test sizing-1.10 {values just past the other limits are refused} -body {
+    lmap {key value} {vb -0.01 vb 1.21 cap_w 1.99 cap_l 30.01 cin_units 0 cf_units 1.5} {
+        expr {[sizing::check_value $key $value] ne ""}
+    }
+} -result {1 1 1 1 1 1}
+
+test sizing-1.11 {values at those limits are taken} -body {
+    lmap {key value} {vb 0.0 vb 1.2 cap_w 2.0 cap_l 30.0 cin_units 1} {
+        sizing::check_value $key $value
+    }
+} -result {{} {} {} {} {}}
+
 test sizing-1.7 {an unbalanced brace is refused} -body {
     sizing::read [file join $cases sizing_unbalanced_brace.tcl]
 } -returnCodes error -match glob -result "*sizing_unbalanced_brace.tcl is not a list of key and value pairs"
