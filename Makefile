@@ -2,12 +2,15 @@ SPEC ?= specs/spike.tcl
 NAME ?= pfga_spike
 FESGATE = tclsh bin/fesgate
 
-.PHONY: all views layout signoff unit test clean
+.PHONY: all views layout size signoff unit test bench clean
 
 all: signoff
 
 views:
 	$(FESGATE) views $(SPEC)
+
+size:
+	$(FESGATE) size $(SPEC)
 
 layout:
 	$(FESGATE) layout $(SPEC)
@@ -18,7 +21,10 @@ signoff: views layout
 unit:
 	tclsh tests/all.tcl
 
-test: unit signoff
+test: unit size signoff
 
 clean:
 	rm -rf build
+
+bench:
+	tclsh tests/benchmark.tcl

@@ -42,7 +42,9 @@ The runs named S2 and S3 are decks in doc/runs, run with ``ngspice -b`` from tha
    * - R5
      - high
      - One ngspice process per corner and step, with sweeps looped inside .control.
-     - Not built yet. The benchmark of ``fesgate size`` comes with issue 3.
+     - ``make bench`` prints the ngspice process count and wall time of sizing step 1 with one
+       worker and with all of them. Steps 2 to 4 are not built yet, so the whole sizing budget is
+       not measured.
    * - R6
      - high
      - The LFP specification has the band 20 Hz to 300 Hz.
@@ -64,8 +66,11 @@ The runs named S2 and S3 are decks in doc/runs, run with ``ngspice -b`` from tha
      - medium
      - Every deck runs with gmin=1e-15 through signoff's [spice] options. Where gmin/10 moves the
        bias by 1 mV or more, gmin is lowered for all testbenches.
-     - gmin=1e-15 is set in signoff/pfga_spike.toml and used by the op runs. The gmin/10 test at
-       every corner comes with issue 3 and stands in signoff/pending.
+     - gmin=1e-15 is set in signoff/pfga_spike.toml and used by the op runs. tests/gmin.test runs
+       the schematic-level bias at all eleven corners with gmin at 1e-15 and 1e-16 and fails a
+       corner that moves by 1 mV or more. It also checks that gmin at 1e-12 moves the ss_m20 bias
+       by more than 100 mV, so that the option is seen to take hold. With the starting sizes the
+       largest shift in that test was 0.29 mV, at fs_m20.
    * - S1
      - high
      - The op testbench cannot see the capacitors, since they are open at DC, so a capacitor

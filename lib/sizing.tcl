@@ -21,7 +21,7 @@ proc sizing::check_value {key value} {
     variable min_w
     variable min_l
     if {[regexp {_units$} $key]} {
-        if {![string is integer -strict $value] || $value < 1} {return "is not a whole number of at least 1"}
+        if {![regexp {^[1-9][0-9]{0,5}$} $value]} {return "is not a whole number of at least 1"}
         return ""
     }
     set unit [expr {$key eq "vb" ? "V" : "um"}]
@@ -92,4 +92,32 @@ proc sizing::unit_cap_ff {sizes} {
     set w [expr {[dict get $sizes cap_w] + 0.15}]
     set l [expr {[dict get $sizes cap_l] + 0.15}]
     return [expr {2.0 * $w * $l}]
+}
+
+# REPORT
+# Replaces the section of sizing.md that starts with the heading, or appends it, and keeps the
+# hand-written parts around it.
+proc sizing::write_section {path heading body} {
+    set text ""
+    if {[file exists $path]} {
+        set channel [open $path r]
+        set text [::read $channel]
+        close $channel
+    }
+    set section "$heading\n\n$body"
+    set start [string first "$heading\n" $text]
+    if {$start < 0} {
+        set text "[string trimright $text]\n\n$section"
+    } else {
+        set rest [string range $text [expr {$start + [string length $heading]}] end]
+        if {[regexp -indices {\n## } $rest match]} {
+            set after [string range $rest [lindex $match 0] end]
+        } else {
+            set after ""
+        }
+        set text "[string range $text 0 [expr {$start - 1}]]$section[string trimright $after]"
+    }
+    set channel [open $path w]
+    puts $channel [string trimright $text]
+    close $channel
 }

@@ -10,7 +10,7 @@ namespace eval spec {
 # Every refusal is one line that names the key and the file.
 proc spec::read {path} {
     variable keys
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "spec: cannot read $path"
     }
     set channel [open $path r]
@@ -38,7 +38,7 @@ proc spec::read {path} {
         if {[dict exists $result $key]} {
             error "spec: key '$key' given twice in $path"
         }
-        set problem [check $key $value]
+        set problem [string map {\n " "} [check $key $value]]
         if {$problem ne ""} {
             error "spec: key '$key' in $path $problem"
         }
@@ -52,8 +52,13 @@ proc spec::read {path} {
     return $result
 }
 
+# Tcl doubles include NaN, Inf and hexadecimal, which no spec may hold
 proc spec::number {value} {
-    return [string is double -strict $value]
+    # Plain decimals only; a leading zero would make Tcl read the rest as octal
+    if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        return 0
+    }
+    return [expr {abs(double($value)) < 1e300}]
 }
 
 # Value with an engineering suffix, such as 1p, to a plain number
@@ -74,7 +79,8 @@ proc spec::check {key value} {
         }
         kit {
             if {![info exists ::env(PDK_ROOT)]} {return "cannot be checked, PDK_ROOT is not set"}
-            if {$value eq "" || ![file isdirectory [file join $::env(PDK_ROOT) $value libs.tech]]} {
+            if {![regexp {^[A-Za-z0-9_]+$} $value]} {return "is '$value', not the name of a kit folder"}
+            if {![file isdirectory [file join $::env(PDK_ROOT) $value libs.tech]]} {
                 return "names '$value', which is not installed under PDK_ROOT"
             }
         }
@@ -83,7 +89,7 @@ proc spec::check {key value} {
             if {$value <= 0 || $value > 1.8} {return "is $value V, outside 0 to 1.8 V"}
         }
         band - gain {
-            if {[llength $value] != 2 || ![number [lindex $value 0]] || ![number [lindex $value 1]]} {
+            if {[catch {llength $value} count] || $count != 2 || ![number [lindex $value 0]] || ![number [lindex $value 1]]} {
                 return "is '$value', not two numbers"
             }
             lassign $value low high
@@ -102,7 +108,9 @@ proc spec::check {key value} {
             if {$farads <= 0 || $farads > 1e-9} {return "is $value, outside 0 to 1n"}
         }
         corners {
-            if {[llength $value] == 0} {return "is empty"}
+            if {[catch {llength $value} count]} {return "is '$value', not a list of corners"}
+            if {$count == 0} {return "is empty"}
+            if {[llength [lsort -unique $value]] != $count} {return "names a corner twice"}
             foreach corner $value {
                 if {![regexp {^([a-z]+)_([a-z0-9]+)$} $corner -> process temperature]} {
                     return "holds '$corner', not of the form <process>_<temperature>"
@@ -112,7 +120,8 @@ proc spec::check {key value} {
             }
         }
         seed {
-            if {![string is integer -strict $value] || $value < 0} {return "is '$value', not a whole number"}
+            # Tcl reads a leading zero as octal, so whole numbers are plain decimal digits here
+            if {![regexp {^(0|[1-9][0-9]{0,8})$} $value]} {return "is '$value', not a whole number"}
         }
         layout {
             if {$value ni {0 1}} {return "is '$value', not 0 or 1"}

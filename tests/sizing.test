@@ -32,10 +32,10 @@ test sizing-1.6 {a length just below 0.35 um is refused} -body {
 } -result "is below the lvt minimum length of 0.35 um"
 
 test sizing-1.10 {values just past the other limits are refused} -body {
-    lmap {key value} {vb -0.01 vb 1.21 cap_w 1.99 cap_l 30.01 cin_units 0 cf_units 1.5} {
+    lmap {key value} {vb -0.01 vb 1.21 cap_w 1.99 cap_l 30.01 cin_units 0 cf_units 1.5 cin_units 010} {
         expr {[sizing::check_value $key $value] ne ""}
     }
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test sizing-1.11 {values at those limits are taken} -body {
     lmap {key value} {vb 0.0 vb 1.2 cap_w 2.0 cap_l 30.0 cin_units 1} {

@@ -1,0 +1,119 @@
+package provide fesgate::pool 1.0
+
+namespace eval pool {
+    variable running 0
+    variable queue {}
+    variable results {}
+}
+
+proc pool::workers {} {
+    global env
+    if {[info exists env(FESGATE_JOBS)]} {
+        set count $env(FESGATE_JOBS)
+        if {![regexp {^[1-9][0-9]{0,3}$} $count]} {
+            error "pool: FESGATE_JOBS is '$count', not a whole number of at least 1"
+        }
+        return $count
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Runs every job, each {key folder deck seed expected}, with at most count ngspice processes at
+# once, and returns a dict from key to figures. All failures are raised together at the end.
+proc pool::run {jobs {count ""}} {
+    variable running
+    variable queue
+    variable results
+    if {$count eq ""} {
+        set count [workers]
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "pool: count '$count' is not a whole number of at least 1"
+    }
+    set running 0
+    set queue $jobs
+    set results [dict create]
+    set keys {}
+    foreach job $jobs {
+        set key [lindex $job 0]
+        if {$key in $keys} {
+            error "pool: job $key is given twice"
+        }
+        lappend keys $key
+    }
+
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $count && [llength $queue] > 0} {
+            set job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            start $job
+        }
+        # A job whose folder could not be prepared never starts, so nothing may be left to wait for
+        if {$running > 0} {
+            vwait pool::running
+        }
+    }
+
+    set figures [dict create]
+    set failures {}
+    foreach key $keys {
+        lassign [dict get $results $key] status value
+        if {$status} {
+            lappend failures $value
+        } else {
+            dict set figures $key $value
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    return $figures
+}
+
+proc pool::start {job} {
+    variable running
+    variable results
+    variable output
+    lassign $job key folder deck seed expected
+    if {[catch {sim::prepare $folder $deck $seed} path]} {
+        dict set results $key [list 1 "pool: job $key: $path"]
+        return
+    }
+    set here [pwd]
+    cd $folder
+    set failed [catch {open "|[sim::command] 2>@1" r} pipe]
+    cd $here
+    if {$failed} {
+        dict set results $key [list 1 "pool: cannot start ngspice for $path: $pipe"]
+        return
+    }
+    fconfigure $pipe -blocking 0
+    incr running
+    set output($pipe) ""
+    fileevent $pipe readable [list pool::read $pipe $key $path $expected $folder]
+}
+
+proc pool::read {pipe key path expected folder} {
+    variable running
+    variable results
+    variable output
+    append output($pipe) [::read $pipe]
+    if {![eof $pipe]} return
+
+    fconfigure $pipe -blocking 1
+    set code 0
+    if {[catch {close $pipe} message options]} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $code]} {set code 1}
+    }
+    set text $output($pipe)
+    unset output($pipe)
+    set channel [open [file join $folder ngspice.out] w]
+    puts -nonewline $channel $text
+    close $channel
+    dict set results $key [list [catch {sim::parse $path $text $code $expected} value] $value]
+    incr running -1
+}

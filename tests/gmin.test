@@ -1,0 +1,65 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach package {spec sizing sim pool} {
+    source [file join $root lib $package.tcl]
+}
+
+# GMIN AT THE DESIGN POINT
+# The bias of the schematic-level amplifier at every corner with gmin at 1e-15, as every
+# testbench runs, and at a tenth of that. Capacitors are open in .op, so this is the bias point
+# that the op testbench reports.
+set spec [spec::read [file join $root specs spike.tcl]]
+set sizes [sizing::read [file join $root designs pfga_spike sizing.tcl]]
+set netlist [file join $root designs pfga_spike pfga_spike.spice]
+
+proc deck {corner {step 1e-16}} {
+    global netlist sizes spec
+    lassign [sim::corner $corner] process temperature
+    return "* gmin step at $corner
+.lib \"[sim::kit_lib]\" $process
+.include \"$netlist\"
+.temp $temperature
+.options gmin=1e-15
+vdd vdd 0 [dict get $spec supply]
+vb vb 0 [dict get $sizes vb]
+vinp inp 0 0
+xdut inp out vb vdd 0 pfga_spike
+
+.control
+op
+let vout_mv = v(out) * 1000
+option gmin=$step
+op
+let vout_low_mv = v(out) * 1000
+print op1.vout_mv
+print op2.vout_low_mv
+.endc
+.end
+"
+}
+
+set jobs {}
+foreach corner [dict get $spec corners] {
+    lappend jobs [list $corner [file join $root build test gmin $corner] [deck $corner] \
+        [dict get $spec seed] {op1.vout_mv op2.vout_low_mv}]
+}
+# The default gmin of 1e-12 must move the cold slow bias, or the option would not be taking hold
+lappend jobs [list default_gmin [file join $root build test gmin default] [deck ss_m20 1e-12] \
+    [dict get $spec seed] {op1.vout_mv op2.vout_low_mv}]
+set figures [pool::run $jobs]
+
+test gmin-2.1 {a gmin of 1e-12 moves the ss_m20 bias by more than 100 mV} -body {
+    expr {abs([dict get $figures default_gmin op2.vout_low_mv] - [dict get $figures default_gmin op1.vout_mv]) > 100}
+} -result 1
+
+foreach corner [dict get $spec corners] {
+    test gmin-1.$corner "gmin/10 moves the bias at $corner by less than 1 mV" -body {
+        set shift [expr {abs([dict get $figures $corner op2.vout_low_mv] - [dict get $figures $corner op1.vout_mv])}]
+        puts "gmin: $corner Vout [format %.2f [dict get $figures $corner op1.vout_mv]] mV, shift [format %.3f $shift] mV"
+        expr {$shift < 1.0}
+    } -result 1
+}
+
+cleanupTests

@@ -35,6 +35,11 @@ about 250 uA/V2,
 The two currents agree within 10 %, so V_M is close to 0.48 V with MN1 at 3.0/1.0 and MP1 at
 0.42/1.0. The long inverter devices keep the supply current near 1 uA at tt_27.
 
+Note that in the kit's model sections fs pairs a slow nfet with a fast pfet, and sf the reverse.
+In the step 1 tables at 85 C and |V_GS| = 0.6 V, L = 1 um, the nfet carries 1.66 uA/um at fs
+against 3.65 uA/um at sf, and the pfet 3.50 uA/um against 0.65 uA/um. V_M is therefore highest
+at fs, and so is Vout.
+
 ## Capacitors
 
 C_IN/C_F is 10, drawn from one 10 um x 10 um unit so that the ratio holds against edge and
@@ -61,3 +66,54 @@ The signoff run of these sizes on the extracted layout gave, over the eleven cor
 | op.vout_offset_mv | 1.0 (ff_85) | 75.1 (fs_m20) | 150 |
 | op.idd_ua | 0.19 (ss_m20) | 2.46 (ff_85) | 5 |
 | sigma of op.vout_mv over 40 samples at tt_27 | 15.9 | | 50 (stretch) |
+
+## Step 1: operating point and gm/ID per corner
+
+Written by `fesgate size specs/spike.tcl`. Each device kind at every length in sizing.tcl is swept at W = 1 um and V_DS = VDD/2, one ngspice process a corner. The full tables are in build/pfga_spike/size/gmid.csv. V_th is the model's at V_GS = VDD/2, and the other columns are read at V_GS - V_th = -0.1, 0 and 0.2 V.
+
+| corner | device | L (um) | V_th (V) | gm/ID at -0.1 V (1/V) | I_D/W at -0.1 V (A/um) | gm/ID at +0.0 V (1/V) | I_D/W at +0.0 V (A/um) | gm/ID at +0.2 V (1/V) | I_D/W at +0.2 V (A/um) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | nfet | 0.50 | 0.531 | 24.1 | 6.92e-08 | 20.4 | 6.54e-07 | 8.9 | 1.12e-05 |
+| tt_27 | nfet | 1.00 | 0.494 | 25.2 | 2.92e-08 | 20.9 | 2.97e-07 | 9.0 | 5.32e-06 |
+| tt_27 | pfet | 1.00 | 0.381 | 19.0 | 1.23e-08 | 16.1 | 7.12e-08 | 8.9 | 8.43e-07 |
+| tt_27 | pfet | 2.00 | 0.411 | 19.3 | 5.5e-09 | 16.5 | 3.32e-08 | 9.1 | 4.18e-07 |
+| tt_m20 | nfet | 0.50 | 0.573 | 27.4 | 6.77e-08 | 21.8 | 8.04e-07 | 8.7 | 1.45e-05 |
+| tt_m20 | nfet | 1.00 | 0.536 | 28.7 | 2.83e-08 | 22.3 | 3.65e-07 | 8.8 | 6.9e-06 |
+| tt_m20 | pfet | 1.00 | 0.476 | 20.3 | 1.06e-08 | 17.7 | 7.13e-08 | 9.2 | 1.02e-06 |
+| tt_m20 | pfet | 2.00 | 0.503 | 20.7 | 4.65e-09 | 18.2 | 3.28e-08 | 9.4 | 5.05e-07 |
+| tt_85 | nfet | 0.50 | 0.480 | 20.8 | 6.89e-08 | 18.7 | 5.01e-07 | 9.3 | 8.23e-06 |
+| tt_85 | nfet | 1.00 | 0.443 | 21.7 | 2.94e-08 | 19.1 | 2.28e-07 | 9.3 | 3.91e-06 |
+| tt_85 | pfet | 1.00 | 0.263 | 17.5 | 1.3e-08 | 15.0 | 6.61e-08 | 8.6 | 6.88e-07 |
+| tt_85 | pfet | 2.00 | 0.298 | 17.8 | 5.9e-09 | 15.3 | 3.12e-08 | 8.8 | 3.42e-07 |
+| ff_m20 | nfet | 0.50 | 0.545 | 27.4 | 7.13e-08 | 21.9 | 8.49e-07 | 8.8 | 1.54e-05 |
+| ff_m20 | nfet | 1.00 | 0.511 | 28.7 | 2.98e-08 | 22.3 | 3.85e-07 | 8.9 | 7.32e-06 |
+| ff_m20 | pfet | 1.00 | 0.379 | 20.3 | 9.87e-09 | 17.6 | 6.59e-08 | 9.2 | 9.37e-07 |
+| ff_m20 | pfet | 2.00 | 0.406 | 20.7 | 4.16e-09 | 18.3 | 2.93e-08 | 9.4 | 4.53e-07 |
+| ff_85 | nfet | 0.50 | 0.451 | 20.8 | 7.28e-08 | 18.7 | 5.28e-07 | 9.3 | 8.76e-06 |
+| ff_85 | nfet | 1.00 | 0.418 | 21.7 | 3.11e-08 | 19.1 | 2.41e-07 | 9.3 | 4.15e-06 |
+| ff_85 | pfet | 1.00 | 0.165 | 17.5 | 1.22e-08 | 15.0 | 6.2e-08 | 8.7 | 6.46e-07 |
+| ff_85 | pfet | 2.00 | 0.201 | 17.8 | 5.42e-09 | 15.4 | 2.86e-08 | 8.8 | 3.15e-07 |
+| ss_m20 | nfet | 0.50 | 0.602 | 27.4 | 6.42e-08 | 21.8 | 7.58e-07 | 8.7 | 1.36e-05 |
+| ss_m20 | nfet | 1.00 | 0.561 | 28.7 | 2.64e-08 | 22.3 | 3.42e-07 | 8.8 | 6.47e-06 |
+| ss_m20 | pfet | 1.00 | 0.573 | 20.4 | 1.14e-08 | 17.8 | 7.67e-08 | 9.2 | 1.1e-06 |
+| ss_m20 | pfet | 2.00 | 0.599 | 20.7 | 5.17e-09 | 18.2 | 3.64e-08 | 9.3 | 5.56e-07 |
+| ss_85 | nfet | 0.50 | 0.508 | 20.8 | 6.53e-08 | 18.6 | 4.75e-07 | 9.2 | 7.72e-06 |
+| ss_85 | nfet | 1.00 | 0.467 | 21.7 | 2.77e-08 | 19.1 | 2.15e-07 | 9.3 | 3.68e-06 |
+| ss_85 | pfet | 1.00 | 0.359 | 17.6 | 1.37e-08 | 15.0 | 7.03e-08 | 8.6 | 7.29e-07 |
+| ss_85 | pfet | 2.00 | 0.394 | 17.8 | 6.41e-09 | 15.3 | 3.38e-08 | 8.8 | 3.69e-07 |
+| fs_m20 | nfet | 0.50 | 0.615 | 27.4 | 6.87e-08 | 21.8 | 8.14e-07 | 8.7 | 1.46e-05 |
+| fs_m20 | nfet | 1.00 | 0.571 | 28.7 | 2.83e-08 | 22.3 | 3.66e-07 | 8.8 | 6.9e-06 |
+| fs_m20 | pfet | 1.00 | 0.303 | 20.3 | 8.01e-09 | 17.7 | 5.37e-08 | 9.2 | 7.69e-07 |
+| fs_m20 | pfet | 2.00 | 0.335 | 20.7 | 3.54e-09 | 18.2 | 2.49e-08 | 9.4 | 3.85e-07 |
+| fs_85 | nfet | 0.50 | 0.521 | 20.8 | 6.97e-08 | 18.6 | 5.06e-07 | 9.2 | 8.27e-06 |
+| fs_85 | nfet | 1.00 | 0.478 | 21.7 | 2.95e-08 | 19.1 | 2.29e-07 | 9.3 | 3.91e-06 |
+| fs_85 | pfet | 1.00 | 0.089 | 17.5 | 9.84e-09 | 15.0 | 5.23e-08 | 8.7 | 5.44e-07 |
+| fs_85 | pfet | 2.00 | 0.130 | 17.8 | 4.7e-09 | 15.3 | 2.48e-08 | 8.8 | 2.73e-07 |
+| sf_m20 | nfet | 0.50 | 0.532 | 27.4 | 6.64e-08 | 21.9 | 7.9e-07 | 8.8 | 1.44e-05 |
+| sf_m20 | nfet | 1.00 | 0.501 | 28.7 | 2.78e-08 | 22.3 | 3.61e-07 | 8.9 | 6.88e-06 |
+| sf_m20 | pfet | 1.00 | 0.643 | 20.3 | 1.39e-08 | 17.7 | 9.29e-08 | 9.1 | 1.31e-06 |
+| sf_m20 | pfet | 2.00 | 0.664 | 20.7 | 6.01e-09 | 18.2 | 4.23e-08 | 9.3 | 6.39e-07 |
+| sf_85 | nfet | 0.50 | 0.438 | 20.8 | 6.82e-08 | 18.7 | 4.96e-07 | 9.3 | 8.17e-06 |
+| sf_85 | nfet | 1.00 | 0.407 | 21.7 | 2.93e-08 | 19.1 | 2.28e-07 | 9.3 | 3.91e-06 |
+| sf_85 | pfet | 1.00 | 0.429 | 17.5 | 1.62e-08 | 15.0 | 8.26e-08 | 8.6 | 8.52e-07 |
+| sf_85 | pfet | 2.00 | 0.459 | 17.8 | 7.31e-09 | 15.3 | 3.86e-08 | 8.7 | 4.2e-07 |
