@@ -1,0 +1,234 @@
+package provide fesgate::startup 1.0
+
+namespace eval startup {
+    variable time_constants 200  ;# transient stop time, in time constants of the predicted f_L
+    variable points 2000         ;# transient points at least, set through the maximum step
+    variable window 0.02         ;# V, the settling band about the solved bias point
+    variable mim_density 2e-15   ;# F/um2 of cap_mim_m3_1 on the drawn size grown by 0.15 um
+}
+
+# NETLIST
+# The extracted top cell with its inner node in made a port, so that a testbench can force it
+proc startup::expose {text name} {
+    set pattern "(?n)^(\\.subckt\\s+$name\\s+\[^\\n\]*)$"
+    if {![regexp $pattern $text -> header]} {
+        error "startup: the netlist has no .subckt $name"
+    }
+    if {[lsearch -exact [lrange $header 2 end] in] >= 0} {
+        error "startup: node in is a port of $name already"
+    }
+    return [regsub $pattern $text "\\1 in"]
+}
+
+# Capacitance on node in, from the MIM devices and the wiring capacitors of the netlist, split
+# into C_IN (to inp), C_F (to out) and the rest (C_G). Gate capacitance is left out; it is a few
+# fF against picofarads.
+proc startup::capacitances {text name} {
+    variable mim_density
+    set inside 0
+    set sums [dict create cin 0.0 cf 0.0 cg 0.0]
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {set inside 1; continue}
+        if {[regexp -nocase {^\.ends} $line]} {set inside 0; continue}
+        if {!$inside} continue
+        set value ""
+        if {[regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> a b parameters]} {
+            if {![regexp -nocase {(?:^|\s)w=([0-9.eE+-]+)} $parameters -> w] ||
+                ![regexp -nocase {(?:^|\s)l=([0-9.eE+-]+)} $parameters -> l]} {
+                error "startup: cannot read the size of MIM line '$line'"
+            }
+            set value [expr {$mim_density * ($w + 0.15) * ($l + 0.15)}]
+        } elseif {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$} $line -> a b farads]} {
+            set value $farads
+        } else {
+            continue
+        }
+        if {$a ne "in" && $b ne "in"} continue
+        set other [expr {$a eq "in" ? $b : $a}]
+        set key [expr {$other eq "inp" ? "cin" : ($other eq "out" ? "cf" : "cg")}]
+        dict set sums $key [expr {[dict get $sums $key] + $value}]
+    }
+    if {[dict get $sums cin] <= 0 || [dict get $sums cf] <= 0} {
+        error "startup: no C_IN or C_F on node in of $name"
+    }
+    return $sums
+}
+
+# DECKS
+proc startup::sweep_deck {header netlist name vb supply} {
+    variable ::vtc::step
+    return "* inverter and buffer transfer curves of $name
+.include \"$header\"
+.include \"$netlist\"
+vdd vdd 0 $supply
+vb vb 0 $vb
+vsweep sweep 0 0
+vinp inp 0 0
+xinverter inp inverter_out vb vdd 0 sweep $name
+xbuffer inp sweep vb vdd 0 buffer_in $name
+
+.control
+dc vsweep 0 $supply $::vtc::step
+let points = length(v(sweep))
+echo \"points = \$&points\"
+let k = 0
+while k < points
+  let swept = v(sweep)\[k\]
+  let inverter = v(inverter_out)\[k\]
+  let buffer = v(buffer_in)\[k\]
+  echo \"swept_\$&k = \$&swept\"
+  echo \"inverter_\$&k = \$&inverter\"
+  echo \"buffer_\$&k = \$&buffer\"
+  let k = k + 1
+end
+.endc
+.end
+"
+}
+
+# Currents into the devices at node in, with in and out forced at the solved point and each
+# stepped by 1 mV in turn
+proc startup::conductance_deck {header netlist name vb supply vin vout} {
+    return "* conductances at node in of $name
+.include \"$header\"
+.include \"$netlist\"
+vdd vdd 0 $supply
+vb vb 0 $vb
+vinp inp 0 0
+vforce_in node_in 0 $vin
+vforce_out node_out 0 $vout
+xdut inp node_out vb vdd 0 node_in $name
+
+.control
+op
+let base = -i(vforce_in)
+alter vforce_in dc = [expr {$vin + 0.001}]
+op
+let in_step = -i(vforce_in)
+alter vforce_in dc = $vin
+alter vforce_out dc = [expr {$vout + 0.001}]
+op
+let out_step = -i(vforce_in)
+print op1.base
+print op2.in_step
+print op3.out_step
+.endc
+.end
+"
+}
+
+proc startup::transient_deck {header netlist name vb supply stop target} {
+    variable points
+    variable window
+    set maximum [expr {$stop / $points}]
+    set text "* start-up of $name from both rail conditions
+.include \"$header\"
+.include \"$netlist\"
+vdd vdd 0 $supply
+vb vb 0 $vb
+vinp inp 0 0
+xlow inp out_low vb vdd 0 in_low $name
+xhigh inp out_high vb vdd 0 in_high $name
+.ic v(in_low)=0 v(out_low)=$supply v(in_high)=$supply v(out_high)=0
+
+.control
+tran $maximum $stop 0 $maximum
+"
+    foreach start {low high} {
+        append text "let error_$start = abs(v(out_$start) - $target)
+let count = length(time)
+let k = count - 1
+let settled_$start = 0
+while k > 0
+  if error_$start\[k\] > $window
+    let settled_$start = time\[k\]
+    break
+  end
+  let k = k - 1
+end
+let out_end_$start = v(out_$start)\[count - 1\]
+let in_end_$start = v(in_$start)\[count - 1\]
+print settled_$start
+print out_end_$start
+print in_end_$start
+"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# BENCH
+# Figures in mV, ms and Hz, printed as name = number for signoff
+proc startup::run {spec sizes folder header netlist_path seed} {
+    variable time_constants
+    variable window
+    set name [dict get $spec name]
+    set supply $::env(SIGNOFF_VDD)
+    set corner $::env(SIGNOFF_CORNER)
+    set vb [dict get $sizes vb]
+
+    set channel [open $netlist_path r]
+    set text [read $channel]
+    close $channel
+    set exposed [file join $folder exposed.spice]
+    set channel [open $exposed w]
+    puts -nonewline $channel [expose $text $name]
+    close $channel
+    set capacitance [capacitances $text $name]
+
+    # Bias point from the two curves
+    set figures [sim::run [file join $folder sweep] [sweep_deck $header $exposed $name $vb $supply] $seed points]
+    set count [expr {int([dict get $figures points])}]
+    set inverter {}
+    set buffer {}
+    for {set k 0} {$k < $count} {incr k} {
+        foreach key [list swept_$k inverter_$k buffer_$k] {
+            if {![dict exists $figures $key]} {
+                error "startup: figure $key is missing from the sweep at $corner"
+            }
+        }
+        lappend inverter [list [dict get $figures swept_$k] [dict get $figures inverter_$k]]
+        lappend buffer [list [dict get $figures swept_$k] [dict get $figures buffer_$k]]
+    }
+    set solution [vtc::solve $inverter $buffer $supply $corner]
+    set vin [dict get $solution vin]
+    set vout [dict get $solution vout]
+
+    # f_L from the conductances at the solved point
+    set figures [sim::run [file join $folder conductance] \
+        [conductance_deck $header $exposed $name $vb $supply $vin $vout] $seed {op1.base op2.in_step op3.out_step}]
+    set base [dict get $figures op1.base]
+    set g_fb [expr {-([dict get $figures op3.out_step] - $base) / 0.001}]
+    set g_in [expr {([dict get $figures op2.in_step] - $base) / 0.001 - $g_fb}]
+    set gain [expr {-([vtc::value_at $inverter [expr {$vin + 0.001}]] - [vtc::value_at $inverter [expr {$vin - 0.001}]]) / 0.002}]
+    set cin [dict get $capacitance cin]
+    set cf [dict get $capacitance cf]
+    set cg [dict get $capacitance cg]
+    set fl [expr {($g_fb * (1 + $gain) + $g_in) / (2 * acos(-1) * ($cin + $cg + $cf * (1 + $gain)))}]
+    if {!($fl > 0)} {
+        error "startup: the predicted f_L at $corner is $fl Hz, so no stop time follows from it"
+    }
+    set stop [expr {$time_constants / (2 * acos(-1) * $fl)}]
+
+    # Both rail starts
+    set expected {}
+    foreach start {low high} {
+        lappend expected settled_$start out_end_$start in_end_$start
+    }
+    set figures [sim::run [file join $folder transient] \
+        [transient_deck $header $exposed $name $vb $supply $stop $vout] $seed $expected]
+    set error 0.0
+    set settle 0.0
+    foreach start {low high} {
+        set distance [expr {max(abs([dict get $figures out_end_$start] - $vout), abs([dict get $figures in_end_$start] - $vin))}]
+        set error [expr {max($error, $distance)}]
+        set time [dict get $figures settled_$start]
+        if {$distance > $window} {
+            set time $stop
+        }
+        set settle [expr {max($settle, $time)}]
+    }
+    return [dict create err_mv [expr {$error * 1000}] t_settle_ms [expr {$settle * 1000}] \
+        vin_solved_mv [expr {$vin * 1000}] vout_solved_mv [expr {$vout * 1000}] \
+        fl_pred_hz $fl gain_inverter $gain stop_s $stop brackets [dict get $solution brackets]]
+}
