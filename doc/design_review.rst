@@ -27,8 +27,11 @@ The runs named S2 and S3 are decks in doc/runs, run with ``ngspice -b`` from tha
      - high
      - Start-up time is a stretch row and constrains no sizing step. The startup testbench stops
        after a count of time constants from the predicted f_L. V_B stays a fixed voltage.
-     - Not built yet. The startup testbench comes with issue 4 and the rival replica bias with
-       its own issue. startup_match stands in signoff/pending.
+     - The startup testbench (bin/startup, run by signoff at every corner on the extracted
+       netlist) stops after 200 time constants of its own predicted f_L. In the signoff run of
+       the starting sizes startup_match was met at all eleven corners, at most 0.78 mV at
+       fs_m20, and the stretch row startup_time missed with 1172 ms at ss_m20, which stands in
+       signoff/pending. The rival replica bias is not built yet.
    * - R3
      - high
      - The thd testbench measures its own corner's gain first and sets the source for 100 to
@@ -56,12 +59,17 @@ The runs named S2 and S3 are decks in doc/runs, run with ``ngspice -b`` from tha
    * - R8
      - medium
      - f_L is predicted from conductances read by 1 mV steps at the solved point.
-     - Not built yet. f_low_prediction stands in signoff/pending until the ac testbench exists.
+     - The startup testbench already predicts f_L this way to set its stop time (148 Hz at tt_27
+       in the signoff run of the starting sizes). The comparison with .ac, f_low_prediction,
+       stands in signoff/pending until the ac testbench exists.
    * - R9
      - medium
      - sizing.md will predict the shift of a halved MN1 at each corner against the bias margin.
        The design is never weakened to catch the fault.
-     - Not built yet. The fault nmos_half_width comes with issue 4 and stands in signoff/pending.
+     - sizing.md lists, from sizing step 2, the shift of a halved MN1 at each corner against its
+       margin: +19 to +42 mV against 76 to 148 mV, so the design absorbs it. The fault
+       nmos_half_width is planted in every signoff run, moved the worst extracted bias from 75.1
+       to 105.7 mV at fs_m20 and was not caught, and it stands in signoff/pending as a listed miss.
    * - R10
      - medium
      - Every deck runs with gmin=1e-15 through signoff's [spice] options. Where gmin/10 moves the

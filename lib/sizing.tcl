@@ -121,3 +121,223 @@ proc sizing::write_section {path heading body} {
     puts $channel [string trimright $text]
     close $channel
 }
+
+# STEP 2: NMOS WIDTH
+namespace eval sizing {
+    variable widths {0.5 0.75 1.0 1.5 2.0 3.0 4.0 6.0 8.0}   ;# um, MN1, with every half in the list too
+}
+
+# The schematic netlist of pfga_core with MN1 at another width, as a subcircuit of its own name
+proc sizing::core_at_width {core_text width} {
+    set label [string map {. p} $width]
+    set text [regsub {(?n)^\.subckt\s+pfga_core\s} $core_text ".subckt pfga_core_w$label "]
+    if {![regexp {(?n)^XMN1\s[^\n]*\sW=[0-9.]+} $text]} {
+        error "sizing: the pfga_core netlist has no XMN1 with W="
+    }
+    return [regsub {(?n)^(XMN1\s[^\n]*\sW=)[0-9.]+} $text "\\1$width"]
+}
+
+# One deck a corner: every width as its own core, swept at once. Inverters share the forced
+# node in, buffers share the forced node out. The sweeps run at V_B and again at V_B = 0.
+proc sizing::width_deck {corner core_text widths vb supply} {
+    lassign [sim::corner $corner] process temperature
+    set text "* MN1 width sweep at $corner\n.lib \"[sim::kit_lib]\" $process\n.temp $temperature\n.options gmin=1e-15\n"
+    foreach width $widths {
+        append text [core_at_width $core_text $width]
+    }
+    append text "vdd vdd 0 $supply\nvb vb 0 $vb\nvsweep sweep 0 0\n"
+    foreach width $widths {
+        set label [string map {. p} $width]
+        append text "xinverter_$label sweep inverter_$label vb vdd 0 pfga_core_w$label\n"
+        append text "xbuffer_$label buffer_$label sweep vb vdd 0 pfga_core_w$label\n"
+    }
+    append text "\n.control\ndc vsweep 0 $supply $::vtc::step\nalter vb dc = 0\ndc vsweep 0 $supply $::vtc::step\n"
+    append text "let points = length(dc1.v(sweep))\necho \"points = \$&points\"\n"
+    append text "let k = 0\nwhile k < points\n  let swept = dc1.v(sweep)\[k\]\n  echo \"swept_\$&k = \$&swept\"\n"
+    foreach width $widths {
+        set label [string map {. p} $width]
+        foreach plot {dc1 dc2} {
+            foreach node [list inverter_$label buffer_$label] {
+                append text "  let value = $plot.v($node)\[k\]\n  echo \"${plot}_${node}_\$&k = \$&value\"\n"
+            }
+        }
+    }
+    append text "  let k = k + 1\nend\n.endc\n.end\n"
+    return $text
+}
+
+proc sizing::width_curves {figures widths plot} {
+    set count [expr {int([dict get $figures points])}]
+    set curves [dict create]
+    foreach width $widths {
+        set label [string map {. p} $width]
+        set inverter {}
+        set buffer {}
+        for {set k 0} {$k < $count} {incr k} {
+            foreach key [list swept_$k ${plot}_inverter_${label}_$k ${plot}_buffer_${label}_$k] {
+                if {![dict exists $figures $key]} {
+                    error "sizing: figure $key is missing from the width sweep"
+                }
+            }
+            set swept [dict get $figures swept_$k]
+            lappend inverter [list $swept [dict get $figures ${plot}_inverter_${label}_$k]]
+            lappend buffer [list $swept [dict get $figures ${plot}_buffer_${label}_$k]]
+        }
+        dict set curves $width [list $inverter $buffer]
+    }
+    return $curves
+}
+
+# Switching point of an inverter curve, where Vout = Vin
+proc sizing::switching_point {inverter supply corner} {
+    set identity {}
+    foreach point $inverter {
+        lappend identity [list [lindex $point 0] [lindex $point 0]]
+    }
+    return [dict get [vtc::solve $inverter $identity $supply $corner] vin]
+}
+
+# Runs the sweep at every corner and returns {width {corner {vout vm vout_a vin_a}}}
+proc sizing::width_sweep {spec sizes core_text folder} {
+    variable widths
+    set supply [dict get $spec supply]
+    set jobs {}
+    foreach corner [dict get $spec corners] {
+        lappend jobs [list $corner [file join $folder $corner] \
+            [width_deck $corner $core_text $widths [dict get $sizes vb] $supply] [dict get $spec seed] points]
+    }
+    set figures [pool::run $jobs]
+    set result [dict create]
+    foreach corner [dict get $spec corners] {
+        set biased [width_curves [dict get $figures $corner] $widths dc1]
+        set open [width_curves [dict get $figures $corner] $widths dc2]
+        foreach width $widths {
+            lassign [dict get $biased $width] inverter buffer
+            set point [vtc::solve $inverter $buffer $supply $corner]
+            set vm [switching_point $inverter $supply $corner]
+            lassign [dict get $open $width] inverter buffer
+            if {[catch {vtc::solve $inverter $buffer $supply $corner} uncompensated]} {
+                set uncompensated [dict create vin "" vout ""]
+            }
+            dict set result $width $corner [dict create vout [dict get $point vout] vm $vm \
+                vout_open [dict get $uncompensated vout] vin_open [dict get $uncompensated vin]]
+        }
+    }
+    return $result
+}
+
+# The smallest width whose worst offset over the corners is within 5 mV of the least one seen
+proc sizing::choose_width {result supply} {
+    set worst [dict create]
+    dict for {width corners} $result {
+        set offset 0.0
+        dict for {corner values} $corners {
+            set offset [expr {max($offset, abs([dict get $values vout] - $supply / 2.0))}]
+        }
+        dict set worst $width $offset
+    }
+    set least [tcl::mathfunc::min {*}[dict values $worst]]
+    foreach width [lsort -real [dict keys $worst]] {
+        if {[dict get $worst $width] <= $least + 0.005} {
+            return [list $width $worst]
+        }
+    }
+}
+
+proc sizing::width_report {result chosen worst supply} {
+    set corners [dict keys [dict get $result $chosen]]
+    set text "| W of MN1 (um) | [join $corners { | }] | worst offset (mV) |\n"
+    append text "|---|[string repeat ---| [llength $corners]]---|\n"
+    foreach quantity {vout vm} {
+        dict for {width values} $result {
+            set row "| $width |"
+            foreach corner $corners {
+                append row " [format %.1f [expr {1000 * [dict get $values $corner $quantity]}]] |"
+            }
+            if {$quantity eq "vout"} {
+                append row " [format %.1f [expr {1000 * [dict get $worst $width]}]] |"
+            } else {
+                append row " |"
+            }
+            append text "$row\n"
+        }
+        if {$quantity eq "vout"} {
+            set text "Vout in mV at the solved bias point:\n\n$text\nV_M in mV, where the inverter curve crosses Vout = Vin:\n\n| W of MN1 (um) | [join $corners { | }] | |\n|---|[string repeat ---| [llength $corners]]---|\n"
+        }
+    }
+
+    # Trend of Figure 8 of the PFGA paper
+    set widths [lsort -real [dict keys $result]]
+    set falling 1
+    foreach corner $corners {
+        set previous ""
+        foreach width $widths {
+            set vout [dict get $result $width $corner vout]
+            if {$previous ne "" && $vout >= $previous} {set falling 0}
+            set previous $vout
+        }
+    }
+    append text "\nVout [expr {$falling ? "falls" : "does not fall"}] with the width at every corner."
+    set drops {}
+    foreach {narrow wide} {1.0 2.0 2.0 4.0 4.0 8.0} {
+        if {[dict exists $result $narrow] && [dict exists $result $wide]} {
+            set sum 0.0
+            foreach corner $corners {
+                set sum [expr {$sum + [dict get $result $narrow $corner vout] - [dict get $result $wide $corner vout]}]
+            }
+            lappend drops "[format %.1f [expr {1000 * $sum / [llength $corners]}]] mV from $narrow to $wide um"
+        }
+    }
+    append text " Averaged over the corners, a doubling of the width lowers Vout by [join $drops {, }].\n"
+
+    # Halved MN1 against the bias margin
+    set half [expr {$chosen / 2.0}]
+    append text "\nThe width taken is $chosen um. Halving it, as the planted fault nmos_half_width does, moves Vout by\n"
+    append text "the shift below, against the margin left to the 150 mV bias limit at that corner.\n\n"
+    append text "| corner | Vout (mV) | shift at W/2 (mV) | margin (mV) | caught |\n|---|---|---|---|---|\n"
+    set caught 0
+    foreach corner $corners {
+        set vout [dict get $result $chosen $corner vout]
+        if {![dict exists $result [format %g $half]] && ![dict exists $result $half]} {
+            append text "| $corner | [format %.1f [expr {1000 * $vout}]] | not swept | | |\n"
+            continue
+        }
+        set key [expr {[dict exists $result $half] ? $half : [format %g $half]}]
+        set shifted [dict get $result $key $corner vout]
+        set margin [expr {0.150 - abs($vout - $supply / 2.0)}]
+        set beyond [expr {abs($shifted - $supply / 2.0) > 0.150}]
+        if {$beyond} {incr caught}
+        append text "| $corner | [format %.1f [expr {1000 * $vout}]] | [format %+.1f [expr {1000 * ($shifted - $vout)}]] | [format %.1f [expr {1000 * $margin}]] | [expr {$beyond ? "yes" : "no"}] |\n"
+    }
+    append text "\nThe halved width leaves the bias row at $caught of [llength $corners] corners at schematic level.\n"
+
+    # Uncompensated points with MN3 off
+    append text "\nWith V_B = 0 MN3 is off and the buffer alone sets the point, as in Figure 4b of the PFGA paper.\n"
+    append text "Where the curves still cross, the point and its offsets from VDD/2 (Section 4) are:\n\n"
+    append text "| corner | Vin (mV) | Vout (mV) | input offset (mV) | output offset (mV) |\n|---|---|---|---|---|\n"
+    foreach corner $corners {
+        set values [dict get $result $chosen $corner]
+        if {[dict get $values vout_open] eq ""} {
+            append text "| $corner | no single crossing | | | |\n"
+            continue
+        }
+        set vin [dict get $values vin_open]
+        set vout [dict get $values vout_open]
+        append text "| $corner | [format %.1f [expr {1000 * $vin}]] | [format %.1f [expr {1000 * $vout}]] | [format %.1f [expr {1000 * abs($supply / 2.0 - $vin)}]] | [format %.1f [expr {1000 * abs($supply / 2.0 - $vout)}]] |\n"
+    }
+    return $text
+}
+
+# Rewrites one value of sizing.tcl in place, keeping the rest of the file
+proc sizing::set_value {path key value} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    if {![regexp "(?n)^$key\\s" $text]} {
+        error "sizing: key '$key' is missing from $path"
+    }
+    set text [regsub "(?n)^$key\\s+\\S+" $text "$key $value"]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}

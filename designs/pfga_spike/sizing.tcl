@@ -1,4 +1,4 @@
-# Starting sizes from the hand calculation in sizing.md. fesgate size will replace them.
+# Starting sizes from the hand calculation in sizing.md; fesgate size step 2 sets mn1_w, and steps 3 and 4 will set the rest.
 mn1_w 3.0
 mn1_l 1.0
 mp1_w 0.42

@@ -1,0 +1,63 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach package {sizing sim vtc} {
+    source [file join $root lib $package.tcl]
+}
+
+# NETLIST AT ANOTHER WIDTH
+set core {.subckt pfga_core in out vb vdd vss
+XMN1 out in vss vss sky130_fd_pr__nfet_01v8_lvt L=1.0 W=3.0 nf=1
+XMP1 out in vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.0 W=0.42 nf=1
+.ends
+}
+
+test step2-1.1 {only MN1 changes width, under a name of its own} -body {
+    set text [sizing::core_at_width $core 1.5]
+    list [regexp {\.subckt pfga_core_w1p5 in} $text] [regexp {XMN1 [^\n]* W=1.5 } $text] [regexp {XMP1 [^\n]* W=0.42 } $text]
+} -result {1 1 1}
+
+test step2-1.2 {a core without MN1 is an error} -body {
+    sizing::core_at_width [string map {XMN1 XMN9} $core] 1.5
+} -returnCodes error -result "sizing: the pfga_core netlist has no XMN1 with W="
+
+# CHOICE OF WIDTH
+# Worst offsets of 79.5, 74 and 76 mV: the least is 74 mV at 3 um, and 2 um lies past the 5 mV band.
+proc result {offsets} {
+    set result [dict create]
+    foreach {width hot cold} $offsets {
+        dict set result $width hot vout [expr {0.6 + $hot}]
+        dict set result $width cold vout [expr {0.6 - $cold}]
+    }
+    return $result
+}
+
+test step2-2.1 {the worst corner counts, in either order} -body {
+    list [lindex [sizing::choose_width [result {2.0 0.0795 0.01 3.0 0.074 0.01 4.0 0.01 0.076}] 1.2] 0] \
+        [lindex [sizing::choose_width [result {2.0 0.01 0.0795 3.0 0.01 0.074 4.0 0.076 0.01}] 1.2] 0]
+} -result {3.0 3.0}
+
+test step2-2.2 {a narrower width within 5 mV of the least is taken} -body {
+    lindex [sizing::choose_width [result {2.0 0.0789 0.0 3.0 0.074 0.0}] 1.2] 0
+} -result 2.0
+
+test step2-2.3 {a narrower width just past 5 mV is not} -body {
+    lindex [sizing::choose_width [result {2.0 0.0791 0.0 3.0 0.074 0.0}] 1.2] 0
+} -result 3.0
+
+# SIZING FILE
+test step2-3.1 {one value of sizing.tcl is rewritten and the rest kept} -body {
+    set path [file join $root build test step2 sizing.tcl]
+    file mkdir [file dirname $path]
+    file copy -force [file join $root designs pfga_spike sizing.tcl] $path
+    sizing::set_value $path mn1_w 4.0
+    set sizes [sizing::read $path]
+    list [dict get $sizes mn1_w] [dict get $sizes mp1_w] [dict get $sizes vb]
+} -result {4.0 0.42 0.12}
+
+test step2-3.2 {a key that is not there is an error} -body {
+    sizing::set_value [file join $root build test step2 sizing.tcl] mn7_w 4.0
+} -returnCodes error -match glob -result "sizing: key 'mn7_w' is missing from *sizing.tcl"
+
+cleanupTests

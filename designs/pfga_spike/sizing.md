@@ -1,7 +1,8 @@
 # pfga_spike starting sizes
 
-These are starting sizes from a short hand calculation. `fesgate size` will replace them and this
-file once its four steps are built. The sizes themselves are in sizing.tcl.
+These are starting sizes from a short hand calculation. Sizing step 2 below sets the width of MN1,
+and steps 3 and 4 will set V_B, MP2 and the capacitors once they are built. The sizes themselves
+are in sizing.tcl.
 
 | device | kind | W (um) | L (um) | role |
 |---|---|---|---|---|
@@ -117,3 +118,73 @@ Written by `fesgate size specs/spike.tcl`. Each device kind at every length in s
 | sf_85 | nfet | 1.00 | 0.407 | 21.7 | 2.93e-08 | 19.1 | 2.28e-07 | 9.3 | 3.91e-06 |
 | sf_85 | pfet | 1.00 | 0.429 | 17.5 | 1.62e-08 | 15.0 | 8.26e-08 | 8.6 | 8.52e-07 |
 | sf_85 | pfet | 2.00 | 0.459 | 17.8 | 7.31e-09 | 15.3 | 3.86e-08 | 8.7 | 4.2e-07 |
+
+## Step 2: width of MN1
+
+Written by `fesgate size specs/spike.tcl`. MN1 is swept with MP1 fixed, on the schematic netlist pfga_core.spice with V_B = 0.12 V, one ngspice process a corner. The bias point is solved from the two transfer curves at 1 mV steps. The smallest width whose worst offset over the corners lies within 5 mV of the least one seen is taken.
+
+Vout in mV at the solved bias point:
+
+| W of MN1 (um) | tt_27 | tt_m20 | tt_85 | ff_m20 | ff_85 | ss_m20 | ss_85 | fs_m20 | fs_85 | sf_m20 | sf_85 | worst offset (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | 675.5 | 669.2 | 683.8 | 685.0 | 694.3 | 642.0 | 666.1 | 751.6 | 764.7 | 578.7 | 601.7 | 164.7 |
+| 0.75 | 663.0 | 660.3 | 666.1 | 675.2 | 675.7 | 634.3 | 650.8 | 735.9 | 739.8 | 575.2 | 591.5 | 139.8 |
+| 1.0 | 654.3 | 653.6 | 655.0 | 666.7 | 661.7 | 629.6 | 641.1 | 725.7 | 723.6 | 571.7 | 583.4 | 125.7 |
+| 1.5 | 634.8 | 637.4 | 631.0 | 649.2 | 636.5 | 614.6 | 618.8 | 705.5 | 694.8 | 559.3 | 564.2 | 105.5 |
+| 2.0 | 621.8 | 626.7 | 615.3 | 637.1 | 620.1 | 605.0 | 604.3 | 692.1 | 676.7 | 551.0 | 551.3 | 92.1 |
+| 3.0 | 604.9 | 612.5 | 594.8 | 621.7 | 597.7 | 592.5 | 585.1 | 674.5 | 653.1 | 539.9 | 533.8 | 74.5 |
+| 4.0 | 591.7 | 601.8 | 578.6 | 609.4 | 580.3 | 583.1 | 570.4 | 661.6 | 634.1 | 531.2 | 519.5 | 80.5 |
+| 6.0 | 576.0 | 588.3 | 560.6 | 594.5 | 561.0 | 571.3 | 553.0 | 645.7 | 613.7 | 520.2 | 503.2 | 96.8 |
+| 8.0 | 566.0 | 579.6 | 549.2 | 584.8 | 549.4 | 563.7 | 542.5 | 635.4 | 601.0 | 513.1 | 493.0 | 107.0 |
+
+V_M in mV, where the inverter curve crosses Vout = Vin:
+
+| W of MN1 (um) | tt_27 | tt_m20 | tt_85 | ff_m20 | ff_85 | ss_m20 | ss_85 | fs_m20 | fs_85 | sf_m20 | sf_85 | |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | 558.6 | 552.3 | 567.1 | 568.2 | 577.6 | 526.6 | 550.2 | 633.5 | 642.5 | 464.0 | 486.8 | |
+| 0.75 | 546.5 | 543.7 | 550.4 | 558.4 | 559.6 | 519.2 | 535.3 | 618.4 | 618.4 | 460.7 | 476.9 | |
+| 1.0 | 538.0 | 537.3 | 538.9 | 550.1 | 546.1 | 514.7 | 526.0 | 608.4 | 602.9 | 457.3 | 469.2 | |
+| 1.5 | 518.8 | 521.3 | 515.7 | 532.7 | 521.5 | 500.1 | 504.4 | 587.9 | 575.3 | 445.1 | 450.4 | |
+| 2.0 | 506.3 | 510.9 | 500.5 | 521.2 | 505.3 | 490.8 | 490.4 | 574.9 | 557.5 | 437.0 | 437.7 | |
+| 3.0 | 489.7 | 497.1 | 480.5 | 505.8 | 483.7 | 478.7 | 472.1 | 558.1 | 534.6 | 426.1 | 420.7 | |
+| 4.0 | 476.8 | 486.5 | 464.6 | 494.0 | 466.6 | 469.6 | 457.6 | 545.5 | 516.8 | 417.6 | 406.8 | |
+| 6.0 | 461.5 | 473.3 | 446.8 | 479.3 | 447.7 | 458.1 | 441.0 | 530.0 | 497.0 | 406.8 | 391.1 | |
+| 8.0 | 451.8 | 464.8 | 435.6 | 470.0 | 435.8 | 450.7 | 430.6 | 520.1 | 484.8 | 399.8 | 381.0 | |
+
+Vout falls with the width at every corner. Averaged over the corners, a doubling of the width lowers Vout by 33.2 mV from 1.0 to 2.0 um, 30.9 mV from 2.0 to 4.0 um, 25.8 mV from 4.0 to 8.0 um.
+
+The width taken is 3.0 um. Halving it, as the planted fault nmos_half_width does, moves Vout by
+the shift below, against the margin left to the 150 mV bias limit at that corner.
+
+| corner | Vout (mV) | shift at W/2 (mV) | margin (mV) | caught |
+|---|---|---|---|---|
+| tt_27 | 604.9 | +29.8 | 145.1 | no |
+| tt_m20 | 612.5 | +24.9 | 137.5 | no |
+| tt_85 | 594.8 | +36.3 | 144.8 | no |
+| ff_m20 | 621.7 | +27.5 | 128.3 | no |
+| ff_85 | 597.7 | +38.8 | 147.7 | no |
+| ss_m20 | 592.5 | +22.1 | 142.5 | no |
+| ss_85 | 585.1 | +33.7 | 135.1 | no |
+| fs_m20 | 674.5 | +31.0 | 75.5 | no |
+| fs_85 | 653.1 | +41.7 | 96.9 | no |
+| sf_m20 | 539.9 | +19.4 | 89.9 | no |
+| sf_85 | 533.8 | +30.4 | 83.8 | no |
+
+The halved width leaves the bias row at 0 of 11 corners at schematic level.
+
+With V_B = 0 MN3 is off and the buffer alone sets the point, as in Figure 4b of the PFGA paper.
+Where the curves still cross, the point and its offsets from VDD/2 (Section 4) are:
+
+| corner | Vin (mV) | Vout (mV) | input offset (mV) | output offset (mV) |
+|---|---|---|---|---|
+| tt_27 | 489.7 | 487.4 | 110.3 | 112.6 |
+| tt_m20 | no single crossing | | | |
+| tt_85 | 480.5 | 480.1 | 119.5 | 119.9 |
+| ff_m20 | 505.9 | 503.9 | 94.1 | 96.1 |
+| ff_85 | 483.5 | 494.4 | 116.5 | 105.6 |
+| ss_m20 | no single crossing | | | |
+| ss_85 | 472.2 | 466.9 | 127.8 | 133.1 |
+| fs_m20 | 557.5 | 598.1 | 42.5 | 1.9 |
+| fs_85 | 533.2 | 605.8 | 66.8 | 5.8 |
+| sf_m20 | 426.2 | 420.9 | 173.8 | 179.1 |
+| sf_85 | 420.7 | 415.7 | 179.3 | 184.3 |
