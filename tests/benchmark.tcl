@@ -1,7 +1,7 @@
-# Step 1 of fesgate size with one worker and with all of them; a figure to read, not a test.
+# Steps 1 and 2 of fesgate size; figures to read, not a test.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {spec sizing sim pool gmid} {
+foreach package {spec sizing sim pool vtc gmid} {
     source [file join $root lib $package.tcl]
 }
 set spec [spec::read [file join $root specs spike.tcl]]
@@ -19,3 +19,12 @@ foreach count [list 1 $all] {
 lassign $times serial parallel
 puts "step 1: $processes ngspice processes"
 puts "step 1: [format %.1f $serial] s with 1 worker, [format %.1f $parallel] s with $all workers, ratio [format %.2f [expr {$serial / $parallel}]]"
+
+# Step 2 with all workers only, since one worker would take several minutes
+set channel [open [file join $root designs pfga_spike pfga_core.spice] r]
+set core [read $channel]
+close $channel
+set ::env(FESGATE_JOBS) $all
+set start [clock milliseconds]
+sizing::width_sweep $spec $sizes $core [file join $root build bench step2]
+puts "step 2: $processes ngspice processes, [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s with $all workers"

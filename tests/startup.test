@@ -1,0 +1,116 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach package {vtc startup} {
+    source [file join $root lib $package.tcl]
+}
+set cases [file join $root tests cases vtc]
+
+# The extracted pfga_spike that signoff gave the startup bench at tt_27
+set extracted [file join $root tests fixtures pfga_spike_extracted.spice]
+
+proc contents {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc changed_lines {old new} {
+    set changed {}
+    foreach before [split $old \n] after [split $new \n] {
+        if {$before ne $after} {
+            lappend changed $after
+        }
+    }
+    return $changed
+}
+
+# EXPOSING NODE IN
+test startup-1.1 {the extracted cell gains in as its last port and nothing else changes} -body {
+    set text [contents $extracted]
+    changed_lines $text [startup::expose $text pfga_spike]
+} -result {{.subckt pfga_spike inp out vb vdd vss in}}
+
+test startup-1.2 {in the schematic netlist only pfga_spike gains in, beside pfga_core that has it} -body {
+    set text [contents [file join $root designs pfga_spike pfga_spike.spice]]
+    changed_lines $text [startup::expose $text pfga_spike]
+} -result {{.subckt pfga_spike inp out vb vdd vss in}}
+
+test startup-1.3 {a netlist without the cell is an error} -body {
+    startup::expose [contents $extracted] pfga_core
+} -returnCodes error -result "startup: the netlist has no .subckt pfga_core"
+
+test startup-1.4 {a cell with in as a port already is an error} -body {
+    startup::expose [startup::expose [contents $extracted] pfga_spike] pfga_spike
+} -returnCodes error -result "startup: node in is a port of pfga_spike already"
+
+# CAPACITANCE ON NODE IN
+# By hand, a 10x10 MIM is 2 fF x 10.15 x 10.15 = 206.045 fF and a 5x5 one 2 fF x 5.15 x 5.15 =
+# 53.045 fF. So C_IN = 2 x 206.045 + 10 = 422.09 fF, C_F = 53.045 + 2 = 55.045 fF and C_G = 3 fF;
+# the transistor, the capacitor from inp to out and the one after .ends do not count.
+test startup-2.1 {C_IN, C_F and C_G of a small netlist are the hand sums} -body {
+    set sums [startup::capacitances [contents [file join $cases node_in_caps.spice]] pfga_spike]
+    dict map {key farads} $sums {format %.4f [expr {$farads * 1e15}]}
+} -result {cin 422.0900 cf 55.0450 cg 3.0000}
+
+# By hand, C_IN = 10 x 206.045 + 101.64 = 2162.09 fF, C_F = 206.045 + 15.1196 = 221.1646 fF and
+# C_G = 0.34189 + 3.47731 + 12.6778 = 16.497 fF
+test startup-2.2 {the extracted cell gives the hand sums of its ten MIM to inp, one to out and its wiring} -body {
+    set sums [startup::capacitances [contents $extracted] pfga_spike]
+    dict map {key farads} $sums {format %.4f [expr {$farads * 1e15}]}
+} -result {cin 2162.0900 cf 221.1646 cg 16.4970}
+
+test startup-2.3 {a node in without C_F is an error} -body {
+    startup::capacitances [contents [file join $cases node_in_no_cf.spice]] pfga_spike
+} -returnCodes error -result "startup: no C_IN or C_F on node in of pfga_spike"
+
+test startup-2.4 {a MIM line without its width is an error} -body {
+    startup::capacitances [contents [file join $cases node_in_mim_no_size.spice]] pfga_spike
+} -returnCodes error -result "startup: cannot read the size of MIM line 'X2 in out sky130_fd_pr__cap_mim_m3_1 l=5 m=1'"
+
+# PREDICTED F_L
+# The formula sits inside startup::run behind the ngspice runs, so sim::run is replaced here by
+# one that gives chosen figures: an inverter of gain 50 through Vin = 0.5 V and Vout = 0.6 V, a
+# buffer that sits 0.1 V below Vout, g_fb = 100 pS and g_in = 400 pS.
+namespace eval sim {}
+proc sim::run {folder deck seed expected} {
+    switch -- [file tail $folder] {
+        sweep {
+            set figures [dict create points 1201]
+            for {set k 0} {$k <= 1200} {incr k} {
+                set swept [expr {$k / 1000.0}]
+                dict set figures swept_$k $swept
+                dict set figures inverter_$k [expr {min(1.2, max(0.0, 0.6 - 50 * ($swept - 0.5)))}]
+                dict set figures buffer_$k [expr {$swept - 0.1}]
+            }
+            return $figures
+        }
+        conductance {
+            return {op1.base 2e-12 op2.in_step 2.5e-12 op3.out_step 1.9e-12}
+        }
+        transient {
+            return {settled_low 1e-3 out_end_low 0.6 in_end_low 0.5 settled_high 1e-3 out_end_high 0.6 in_end_high 0.5}
+        }
+    }
+}
+
+# By hand, f_L = (100 pS x 51 + 400 pS) / (2 pi (422.09 + 3 + 55.045 x 51) fF)
+# = 5.5 nS / (2 pi x 3232.385 fF) = 270.81 Hz
+test startup-3.1 {the predicted f_L is the hand value from g_fb, g_in, A and the capacitances} -setup {
+    set folder [file join $root build test startup_formula]
+    file delete -force $folder
+    file mkdir $folder
+    set env(SIGNOFF_VDD) 1.2
+    set env(SIGNOFF_CORNER) tt_27
+} -body {
+    set figures [startup::run {name pfga_spike} {vb 0.12} $folder header.spice \
+        [file join $cases node_in_caps.spice] 1]
+    list [format %.1f [dict get $figures vin_solved_mv]] [format %.3f [dict get $figures gain_inverter]] \
+        [format %.2f [dict get $figures fl_pred_hz]]
+} -cleanup {
+    unset env(SIGNOFF_VDD) env(SIGNOFF_CORNER)
+} -result {500.0 50.000 270.81}
+
+cleanupTests

@@ -18,12 +18,13 @@ prints.
 |---|---|
 | `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches in designs/NAME/ |
 | `bin/fesgate layout specs/spike.tcl` | both cells in Magic, GDS in build/NAME/ |
-| `bin/fesgate size specs/spike.tcl` | sizing step 1, gm/ID tables per corner in build/NAME/size and a summary in sizing.md; steps 2 to 4 are not built yet |
+| `bin/fesgate size specs/spike.tcl` | sizing steps 1 and 2: gm/ID tables per corner, and the width of MN1 from the bias solved at every corner, written to sizing.md and sizing.tcl; steps 3 and 4 are not built yet |
+| `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the extracted netlist |
 | `bin/fesgate model`, `datasheet`, `crosscheck` | not built yet |
 
 Simulations run one ngspice process per corner with one thread each, as many at once as `nproc`
 gives or FESGATE_JOBS sets. `make bench` prints the process count and wall time of step 1 with one
-worker and with all of them.
+worker and with all of them, and of step 2 with all of them.
 
 ## Tools
 
