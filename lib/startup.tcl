@@ -10,7 +10,7 @@ namespace eval startup {
 # NETLIST
 # The extracted top cell with its inner node in made a port, so that a testbench can force it
 proc startup::expose {text name} {
-    set pattern "(?n)^(\\.subckt\\s+$name\\s+\[^\\n\]*)$"
+    set pattern "(?ni)^(\\.subckt\\s+$name\\s+\[^\\n\]*)$"
     if {![regexp $pattern $text -> header]} {
         error "startup: the netlist has no .subckt $name"
     }
@@ -37,8 +37,14 @@ proc startup::capacitances {text name} {
                 ![regexp -nocase {(?:^|\s)l=([0-9.eE+-]+)} $parameters -> l]} {
                 error "startup: cannot read the size of MIM line '$line'"
             }
+            if {[regexp -nocase {(?:^|\s)(m|mf|mult)=} $parameters]} {
+                error "startup: MIM line '$line' carries a multiplier, which is not read"
+            }
             set value [expr {$mim_density * ($w + 0.15) * ($l + 0.15)}]
-        } elseif {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$} $line -> a b farads]} {
+        } elseif {[regexp -nocase {^c} $line]} {
+            if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+([0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> a b farads]} {
+                error "startup: cannot read the capacitor line '$line'"
+            }
             set value $farads
         } else {
             continue

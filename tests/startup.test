@@ -70,6 +70,14 @@ test startup-2.4 {a MIM line without its width is an error} -body {
     startup::capacitances [contents [file join $cases node_in_mim_no_size.spice]] pfga_spike
 } -returnCodes error -result "startup: cannot read the size of MIM line 'X2 in out sky130_fd_pr__cap_mim_m3_1 l=5 m=1'"
 
+test startup-2.5 {a capacitor with a unit suffix is an error, not a line passed over} -body {
+    startup::capacitances ".subckt pfga_spike inp out vb vdd vss\nX0 in inp sky130_fd_pr__cap_mim_m3_1 l=10 w=10\nX1 in out sky130_fd_pr__cap_mim_m3_1 l=10 w=10\nCw0 in out 15f\n.ends" pfga_spike
+} -returnCodes error -result "startup: cannot read the capacitor line 'Cw0 in out 15f'"
+
+test startup-2.6 {a MIM line with a multiplier is an error} -body {
+    startup::capacitances ".subckt pfga_spike inp out vb vdd vss\nX0 in inp sky130_fd_pr__cap_mim_m3_1 l=10 w=10 m=10\nX1 in out sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n.ends" pfga_spike
+} -returnCodes error -match glob -result "startup: MIM line * carries a multiplier, which is not read"
+
 # PREDICTED F_L
 # The formula sits inside startup::run behind the ngspice runs, so sim::run is replaced here by
 # one that gives chosen figures: an inverter of gain 50 through Vin = 0.5 V and Vout = 0.6 V, a

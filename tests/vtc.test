@@ -30,7 +30,7 @@ proc within {value expected tolerance} {
 }
 
 # CROSSINGS
-# Vout = 1.2 - Vin - 2 Vin^2 against Vout = Vin + 0.12 meet where 2 Vin^2 + 2 Vin - 1.08 = 0
+# The curves Vout = 1.2 - Vin - 2 Vin^2 and Vout = Vin + 0.12 meet where 2 Vin^2 + 2 Vin - 1.08 = 0
 test vtc-1.1 {a crossing known by hand is found within 0.01 mV} -body {
     set solution [solve known_inverter known_buffer]
     set exact [expr {(sqrt(3.16) - 1) / 2}]
@@ -101,8 +101,8 @@ test vtc-4.1 {the inner root lies in its bracket and the other root does not} -b
 } -result {1 0 1 1}
 
 # CLOSED LOOP
-# The point solved from the sweeps of the schematic-level amplifier against a .op of the closed
-# loop at every corner. Capacitors are open in .op, so the two must agree.
+# The solved point of the schematic-level amplifier is held against a .op of the closed loop at
+# every corner. Both are DC, with the capacitors open, so the two must agree.
 set spec [spec::read [file join $root specs spike.tcl]]
 set sizes [sizing::read [file join $root designs pfga_spike sizing.tcl]]
 set supply [dict get $spec supply]
