@@ -164,13 +164,18 @@ proc layout::mos {kind name w l x y} {
     return [terminals $name $x $y]
 }
 
-proc layout::terminals {name x y} {
+# The generated cell of an instance saved beside the run, and the instance's origin in internal
+# units: the generator puts the lower left corner of FIXED_BBOX at the box, here (x, y).
+proc layout::saved_cell {name x y} {
     set cell [instance list celldef $name]
     writeall force $cell
     set path [file join [pwd] $cell.mag]
-    lassign [fixed_bbox $path] fx1 fy1 fx2 fy2
-    set ox [expr {[i $x] - $fx1}]
-    set oy [expr {[i $y] - $fy1}]
+    lassign [fixed_bbox $path] fx1 fy1
+    return [list $path [expr {[i $x] - $fx1}] [expr {[i $y] - $fy1}]]
+}
+
+proc layout::terminals {name x y} {
+    lassign [saved_cell $name $x $y] path ox oy
 
     set pads [groups [read_rects $path metal1]]
     if {[llength $pads] != 3} {
@@ -225,12 +230,7 @@ proc layout::mim_column {name w l count x y} {
     box values [i $x] [i $y] [i $x] [i $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$parameters
 
-    set cell [instance list celldef $name]
-    writeall force $cell
-    set path [file join [pwd] $cell.mag]
-    lassign [fixed_bbox $path] fx1 fy1 fx2 fy2
-    set ox [expr {[i $x] - $fx1}]
-    set oy [expr {[i $y] - $fy1}]
+    lassign [saved_cell $name $x $y] path ox oy
 
     set plate [bounds [read_rects $path metal3]]
     set top [bounds [read_rects $path mimcapcontact]]

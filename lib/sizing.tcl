@@ -46,44 +46,7 @@ proc sizing::check_value {key value} {
 # READER
 # Every problem is one line naming the key and the file, and nothing is written by the caller.
 proc sizing::read {path} {
-    if {![file readable $path]} {
-        error "sizing: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-
-    set body {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        append body $line \n
-    }
-    if {[catch {llength $body} count] || $count % 2 != 0} {
-        error "sizing: $path is not a list of key and value pairs"
-    }
-
-    set known [keys]
-    set result [dict create]
-    foreach {key value} $body {
-        if {$key ni $known} {
-            error "sizing: unknown key '$key' in $path"
-        }
-        if {[dict exists $result $key]} {
-            error "sizing: key '$key' given twice in $path"
-        }
-        set problem [check_value $key $value]
-        if {$problem ne ""} {
-            error "sizing: key '$key' in $path $problem ('$value')"
-        }
-        dict set result $key $value
-    }
-    foreach key $known {
-        if {![dict exists $result $key]} {
-            error "sizing: key '$key' is missing from $path"
-        }
-    }
-    return $result
+    return [spec::read_pairs $path sizing [keys] sizing::check_value]
 }
 
 # DERIVED VALUES

@@ -10,8 +10,14 @@ namespace eval spec {
 # Every refusal is one line that names the key and the file.
 proc spec::read {path} {
     variable keys
+    return [read_pairs $path spec $keys spec::check]
+}
+
+# A file that holds one dict of known keys, each value judged by checker, which returns the
+# problem in words or nothing. Also serves sizing.tcl.
+proc spec::read_pairs {path prefix keys checker} {
     if {![file isfile $path] || ![file readable $path]} {
-        error "spec: cannot read $path"
+        error "$prefix: cannot read $path"
     }
     set channel [open $path r]
     set text [::read $channel]
@@ -24,35 +30,34 @@ proc spec::read {path} {
         append body $line \n
     }
     if {$body eq ""} {
-        error "spec: $path is empty"
+        error "$prefix: $path is empty"
     }
     if {[catch {llength $body} count] || $count % 2 != 0} {
-        error "spec: $path is not a list of key and value pairs"
+        error "$prefix: $path is not a list of key and value pairs"
     }
 
     set result [dict create]
     foreach {key value} $body {
         if {$key ni $keys} {
-            error "spec: unknown key '$key' in $path"
+            error "$prefix: unknown key '$key' in $path"
         }
         if {[dict exists $result $key]} {
-            error "spec: key '$key' given twice in $path"
+            error "$prefix: key '$key' given twice in $path"
         }
-        set problem [string map {\n " "} [check $key $value]]
+        set problem [string map {\n " "} [$checker $key $value]]
         if {$problem ne ""} {
-            error "spec: key '$key' in $path $problem"
+            error "$prefix: key '$key' in $path $problem"
         }
         dict set result $key $value
     }
     foreach key $keys {
         if {![dict exists $result $key]} {
-            error "spec: key '$key' is missing from $path"
+            error "$prefix: key '$key' is missing from $path"
         }
     }
     return $result
 }
 
-# Tcl doubles include NaN, Inf and hexadecimal, which no spec may hold
 proc spec::number {value} {
     # Plain decimals only; a leading zero would make Tcl read the rest as octal
     if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {

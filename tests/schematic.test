@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib spec.tcl]
 source [file join $here .. lib sizing.tcl]
 source [file join $here .. lib schematic.tcl]
 

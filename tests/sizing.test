@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib spec.tcl]
 source [file join $root lib sizing.tcl]
 set cases [file join $root tests cases]
 
