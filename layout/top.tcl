@@ -70,9 +70,10 @@ proc top::draw {sizes core} {
     layout::label in metal4 [expr {$in_x - 0.2}] [expr {$strap_y - 0.2}] [expr {$in_x + 0.2}] [expr {$strap_y + 0.2}]
 
     # BOTTOM PLATE OF C_F TO NODE OUT
-    set cf [lsearch -inline -index end [lmap column $columns {list $column [dict get $column group]}] cf]
-    set cf [lindex $cf 0]
-    lassign [dict get $cf plate] px1 py1 px2 py2
+    foreach column $columns {
+        if {[dict get $column group] eq "cf"} break
+    }
+    lassign [dict get $column plate] px1 py1 px2 py2
     set out_x [expr {$px1 + 0.4}]
     set out_y [dict get $upper out]
     layout::wire m3 0.4 $out_x $py1 $out_x $out_y
