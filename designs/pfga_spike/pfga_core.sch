@@ -69,3 +69,4 @@ C {lab_pin.sym} 820 -30 0 1 {name=l17 sig_type=std_logic lab=in}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 820 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {Written by fesgate views specs/spike.tcl} -300 -320 0 0 0.3 0.3 {}

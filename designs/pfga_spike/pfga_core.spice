@@ -1,3 +1,4 @@
+* Written by fesgate views specs/spike.tcl, netlisted by xschem from pfga_core.sch
 .subckt pfga_core in out vb vdd vss
 *.PININFO in:I out:O vb:I vdd:B vss:B
 XMN1 out in vss vss sky130_fd_pr__nfet_01v8_lvt L=1.0 W=3.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

@@ -114,3 +114,4 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 270 0 1 {name=l26 sig_type=std_logic lab=in}
 C {lab_pin.sym} 320 330 0 1 {name=l27 sig_type=std_logic lab=out}
+T {Written by fesgate views specs/spike.tcl} -300 -320 0 0 0.3 0.3 {}

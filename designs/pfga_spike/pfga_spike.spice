@@ -1,3 +1,4 @@
+* Written by fesgate views specs/spike.tcl, netlisted by xschem from pfga_spike.sch
 .subckt pfga_spike inp out vb vdd vss
 *.PININFO inp:I out:O vb:I vdd:B vss:B
 XCORE in out vb vdd vss pfga_core
