@@ -93,10 +93,10 @@ proc pool::start {job} {
     fconfigure $pipe -blocking 0
     incr running
     set output($pipe) ""
-    fileevent $pipe readable [list pool::read $pipe $key $path $expected $folder]
+    fileevent $pipe readable [list pool::read $pipe $key $path $expected]
 }
 
-proc pool::read {pipe key path expected folder} {
+proc pool::read {pipe key path expected} {
     variable running
     variable results
     variable output
@@ -104,16 +104,9 @@ proc pool::read {pipe key path expected folder} {
     if {![eof $pipe]} return
 
     fconfigure $pipe -blocking 1
-    set code 0
-    if {[catch {close $pipe} message options]} {
-        set code [lindex [dict get $options -errorcode] end]
-        if {![string is integer -strict $code]} {set code 1}
-    }
+    set failed [catch {close $pipe} message options]
     set text $output($pipe)
     unset output($pipe)
-    set channel [open [file join $folder ngspice.out] w]
-    puts -nonewline $channel $text
-    close $channel
-    dict set results $key [list [catch {sim::parse $path $text $code $expected} value] $value]
+    dict set results $key [list [catch {sim::finish $path $text $failed $options $expected} value] $value]
     incr running -1
 }

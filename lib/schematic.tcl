@@ -153,7 +153,8 @@ proc schematic::top_text {sizes} {
 }
 
 # WRITER
-proc schematic::write {sizes folder name} {
+# origin, where given, is the command that made the files, stamped into each schematic
+proc schematic::write {sizes folder name {origin ""}} {
     variable core
     variable core_ports
     variable top_ports
@@ -176,6 +177,11 @@ proc schematic::write {sizes folder name} {
         $core.sym [symbol $core_ports] \
         $name.sch [top_text $sizes] \
         $name.sym [symbol $top_ports]]
+    if {$origin ne ""} {
+        foreach file [list $core.sch $name.sch] {
+            dict append texts $file "T {Written by $origin} -300 -320 0 0 0.3 0.3 {}\n"
+        }
+    }
 
     # write beside the targets and rename only once all four are on disk
     file mkdir $folder
@@ -199,7 +205,8 @@ proc schematic::write {sizes folder name} {
 }
 
 # NETLISTER
-proc schematic::netlist {folder name} {
+# origin, where given, heads each netlist
+proc schematic::netlist {folder name {origin ""}} {
     variable core
     global env
 
@@ -251,6 +258,9 @@ proc schematic::netlist {folder name} {
 
         # The netlist is committed, so the scratch folder's paths are taken out of it
         set channel [open $spice w]
+        if {$origin ne ""} {
+            puts $channel "* Written by $origin, netlisted by xschem from $cell.sch"
+        }
         puts -nonewline $channel [regsub -all -line {^\*\* (sch|sym)_path: .*\n} $text ""]
         close $channel
     }

@@ -74,20 +74,26 @@ proc sim::parse {deck text status expected} {
     return $figures
 }
 
+# Keeps ngspice's output beside the deck and reads it. options are those of the catch around
+# the run, so that the exit status is taken from them.
+proc sim::finish {path text failed options expected} {
+    set code 0
+    if {$failed} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $code]} {set code 1}
+    }
+    set channel [open [file join [file dirname $path] ngspice.out] w]
+    puts -nonewline $channel $text
+    close $channel
+    return [parse $path $text $code $expected]
+}
+
 # One run in the foreground
 proc sim::run {folder deck seed expected} {
     set path [prepare $folder $deck $seed]
     set here [pwd]
     cd $folder
-    set status [catch {exec {*}[command] 2>@1} text options]
+    set failed [catch {exec {*}[command] 2>@1} text options]
     cd $here
-    set code 0
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] end]
-        if {![string is integer -strict $code]} {set code 1}
-    }
-    set channel [open [file join $folder ngspice.out] w]
-    puts -nonewline $channel $text
-    close $channel
-    return [parse $path $text $code $expected]
+    return [finish $path $text $failed $options $expected]
 }

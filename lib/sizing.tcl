@@ -180,10 +180,11 @@ proc sizing::width_sweep {spec sizes core_text folder} {
             set vm [switching_point $inverter $supply $corner]
             lassign [dict get $open $width] inverter buffer
             if {[catch {vtc::solve $inverter $buffer $supply $corner} uncompensated]} {
-                set uncompensated [dict create vin "" vout ""]
+                set uncompensated [dict create vin "" vout "" refused [regsub {^vtc: } $uncompensated ""]]
             }
             dict set result $width $corner [dict create vout [dict get $point vout] vm $vm \
-                vout_open [dict get $uncompensated vout] vin_open [dict get $uncompensated vin]]
+                vout_open [dict get $uncompensated vout] vin_open [dict get $uncompensated vin] \
+                open_refused [expr {[dict exists $uncompensated refused] ? [dict get $uncompensated refused] : ""}]]
         }
     }
     return $result
@@ -276,12 +277,12 @@ proc sizing::width_report {result chosen worst supply} {
 
     # Uncompensated points with MN3 off
     append text "\nWith V_B = 0 MN3 is off and the buffer alone sets the point, as in Figure 4b of the PFGA paper.\n"
-    append text "Where the curves still cross, the point and its offsets from VDD/2 (Section 4) are:\n\n"
+    append text "The point and its offsets from VDD/2 (Section 4) are below, or the solver's reason where it\nrefused the curves:\n\n"
     append text "| corner | Vin (mV) | Vout (mV) | input offset (mV) | output offset (mV) |\n|---|---|---|---|---|\n"
     foreach corner $corners {
         set values [dict get $result $chosen $corner]
         if {[dict get $values vout_open] eq ""} {
-            append text "| $corner | no single crossing | | | |\n"
+            append text "| $corner | refused: [dict get $values open_refused] | | | |\n"
             continue
         }
         set vin [dict get $values vin_open]

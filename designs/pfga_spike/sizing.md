@@ -173,16 +173,17 @@ the shift below, against the margin left to the 150 mV bias limit at that corner
 The halved width leaves the bias row at 0 of 11 corners at schematic level.
 
 With V_B = 0 MN3 is off and the buffer alone sets the point, as in Figure 4b of the PFGA paper.
-Where the curves still cross, the point and its offsets from VDD/2 (Section 4) are:
+The point and its offsets from VDD/2 (Section 4) are below, or the solver's reason where it
+refused the curves:
 
 | corner | Vin (mV) | Vout (mV) | input offset (mV) | output offset (mV) |
 |---|---|---|---|---|
 | tt_27 | 489.7 | 487.4 | 110.3 | 112.6 |
-| tt_m20 | no single crossing | | | |
+| tt_m20 | refused: the buffer curve at tt_m20 is not monotonic near Vout = 0.508 V | | | |
 | tt_85 | 480.5 | 480.1 | 119.5 | 119.9 |
 | ff_m20 | 505.9 | 503.9 | 94.1 | 96.1 |
 | ff_85 | 483.5 | 494.4 | 116.5 | 105.6 |
-| ss_m20 | no single crossing | | | |
+| ss_m20 | refused: the buffer curve at ss_m20 is not monotonic near Vout = 0.210 V | | | |
 | ss_85 | 472.2 | 466.9 | 127.8 | 133.1 |
 | fs_m20 | 557.5 | 598.1 | 42.5 | 1.9 |
 | fs_85 | 533.2 | 605.8 | 66.8 | 5.8 |
