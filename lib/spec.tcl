@@ -23,10 +23,12 @@ proc spec::read_pairs {path prefix keys checker} {
     set text [::read $channel]
     close $channel
 
+    # A line that starts with # is a comment only between pairs. Inside a braced value it is part
+    # of the value, so that the value's own check sees it.
     set body {}
     foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set trimmed [string trim $line]
+        if {[info complete $body] && ($trimmed eq "" || [string index $trimmed 0] eq "#")} continue
         append body $line \n
     }
     if {$body eq ""} {

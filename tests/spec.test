@@ -50,6 +50,7 @@ foreach {index case key} {
     26 spec_corner_twice.tcl corners
     27 spec_seed_octal.tcl seed
     28 spec_ratio_overflow.tcl ratio
+    29 spec_corner_commented.tcl corners
 } {
     test spec-2.$index "$case is refused naming '$key' and the file" -body {
         spec::read [file join $cases $case]
@@ -76,6 +77,16 @@ test spec-2.21 {a value written over two lines is refused on one line} -body {
     catch {spec::read [file join $cases spec_band_two_lines.tcl]} message
     list [llength [split $message \n]] [string match "spec: *'band'*spec_band_two_lines.tcl*" $message]
 } -result {1 1}
+
+test spec-2.30 {a line that starts with # inside a braced value stays in the value} -body {
+    catch {spec::read [file join $cases spec_corner_commented.tcl]} message
+    set message
+} -match glob -result "spec: key 'corners' in *spec_corner_commented.tcl holds '#', not of the form <process>_<temperature>"
+
+test spec-2.31 {comments between pairs are passed over around a value on several lines} -body {
+    set spec [spec::read [file join $cases spec_corners_lines.tcl]]
+    list [llength [dict get $spec corners]] [dict get $spec seed] [dict get $spec name]
+} -result {11 1 pfga_lines}
 
 test spec-2.22 {NaN, Inf and hexadecimal are not plain numbers} -body {
     lmap {key value} {supply NaN supply 0x1 ratio Inf tone Inf band {300 Inf} gain {-Inf 20}} {
