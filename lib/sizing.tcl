@@ -100,11 +100,15 @@ proc sizing::core_at_width {core_text width} {
     return [regsub {(?n)^(XMN1\s[^\n]*\sW=)[0-9.]+} $text "\\1$width"]
 }
 
-# One deck a corner: every width as its own core, swept at once. Inverters share the forced
-# node in, buffers share the forced node out. The sweeps run at V_B and again at V_B = 0.
-proc sizing::width_deck {corner core_text widths vb supply} {
+# Header of a step 2 deck at one corner
+proc sizing::deck_header {title corner} {
     lassign [sim::corner $corner] process temperature
-    set text "* MN1 width sweep at $corner\n.lib \"[sim::kit_lib]\" $process\n.temp $temperature\n.options gmin=1e-15\n"
+    return "* $title at $corner\n.lib \"[sim::kit_lib]\" $process\n.temp $temperature\n.options gmin=1e-15\n"
+}
+
+# Inverter curves of every width at one corner, each width as its own core on a shared forced in
+proc sizing::inverter_deck {corner core_text widths vb supply} {
+    set text [deck_header "MN1 width sweep" $corner]
     foreach width $widths {
         append text [core_at_width $core_text $width]
     }
@@ -112,43 +116,27 @@ proc sizing::width_deck {corner core_text widths vb supply} {
     foreach width $widths {
         set label [string map {. p} $width]
         append text "xinverter_$label sweep inverter_$label vb vdd 0 pfga_core_w$label\n"
-        append text "xbuffer_$label buffer_$label sweep vb vdd 0 pfga_core_w$label\n"
     }
-    append text "\n.control\ndc vsweep 0 $supply $::vtc::step\nalter vb dc = 0\ndc vsweep 0 $supply $::vtc::step\n"
-    append text "let points = length(dc1.v(sweep))\necho \"points = \$&points\"\n"
-    append text "let k = 0\nwhile k < points\n  let swept = dc1.v(sweep)\[k\]\n  echo \"swept_\$&k = \$&swept\"\n"
+    append text "\n.control\ndc vsweep 0 $supply $::vtc::step\n"
+    append text "let points = length(v(sweep))\necho \"points = \$&points\"\n"
+    append text "let k = 0\nwhile k < points\n  let swept = v(sweep)\[k\]\n  echo \"swept_\$&k = \$&swept\"\n"
     foreach width $widths {
         set label [string map {. p} $width]
-        foreach plot {dc1 dc2} {
-            foreach node [list inverter_$label buffer_$label] {
-                append text "  let value = $plot.v($node)\[k\]\n  echo \"${plot}_${node}_\$&k = \$&value\"\n"
-            }
-        }
+        append text "  let value = v(inverter_$label)\[k\]\n  echo \"inverter_${label}_\$&k = \$&value\"\n"
     }
     append text "  let k = k + 1\nend\n.endc\n.end\n"
     return $text
 }
 
-proc sizing::width_curves {figures widths plot} {
-    set count [expr {int([dict get $figures points])}]
-    set curves [dict create]
-    foreach width $widths {
-        set label [string map {. p} $width]
-        set inverter {}
-        set buffer {}
-        for {set k 0} {$k < $count} {incr k} {
-            foreach key [list swept_$k ${plot}_inverter_${label}_$k ${plot}_buffer_${label}_$k] {
-                if {![dict exists $figures $key]} {
-                    error "sizing: figure $key is missing from the width sweep"
-                }
-            }
-            set swept [dict get $figures swept_$k]
-            lappend inverter [list $swept [dict get $figures ${plot}_inverter_${label}_$k]]
-            lappend buffer [list $swept [dict get $figures ${plot}_buffer_${label}_$k]]
-        }
-        dict set curves $width [list $inverter $buffer]
-    }
-    return $curves
+# Buffer curves at V_B and at V_B = 0 (MN3 off). The kit's lvt models carry no gate current
+# (igcmod = igbmod = 0), so MN1 and MP1 draw nothing from node in at DC, and one buffer curve
+# serves every width.
+proc sizing::buffer_deck {corner core_text vb supply} {
+    set text [deck_header "buffer curves" $corner]
+    append text $core_text
+    append text [vtc::referenced buffer "xbuffer @IN@ @OUT@ @VB@ @VDD@ @VSS@ pfga_core" $supply $vb 0 0]
+    append text "\n.control\n[vtc::buffer_control buffer $supply [list $vb 0]].endc\n.end\n"
+    return $text
 }
 
 # Switching point of an inverter curve, where Vout = Vin
@@ -160,26 +148,30 @@ proc sizing::switching_point {inverter supply corner} {
     return [dict get [vtc::solve $inverter $identity $supply $corner] vin]
 }
 
-# Runs the sweep at every corner and returns {width {corner {vout vm vout_a vin_a}}}
+# Runs the sweep at every corner and returns {width {corner {vout vm vout_open vin_open open_refused}}}
 proc sizing::width_sweep {spec sizes core_text folder} {
     variable widths
     set supply [dict get $spec supply]
+    set vb [dict get $sizes vb]
+    set seed [dict get $spec seed]
     set jobs {}
     foreach corner [dict get $spec corners] {
-        lappend jobs [list $corner [file join $folder $corner] \
-            [width_deck $corner $core_text $widths [dict get $sizes vb] $supply] [dict get $spec seed] points]
+        lappend jobs [list inverter_$corner [file join $folder $corner inverters] \
+            [inverter_deck $corner $core_text $widths $vb $supply] $seed points]
+        lappend jobs [list buffer_$corner [file join $folder $corner buffers] \
+            [buffer_deck $corner $core_text $vb $supply] $seed {buffer0_points buffer1_points}]
     }
     set figures [pool::run $jobs]
     set result [dict create]
     foreach corner [dict get $spec corners] {
-        set biased [width_curves [dict get $figures $corner] $widths dc1]
-        set open [width_curves [dict get $figures $corner] $widths dc2]
+        set buffer [vtc::buffer_curve [dict get $figures buffer_$corner] buffer0 $corner]
+        set open [vtc::buffer_curve [dict get $figures buffer_$corner] buffer1 $corner]
         foreach width $widths {
-            lassign [dict get $biased $width] inverter buffer
+            set label [string map {. p} $width]
+            set inverter [vtc::inverter_curve [dict get $figures inverter_$corner] $corner inverter_$label]
             set point [vtc::solve $inverter $buffer $supply $corner]
             set vm [switching_point $inverter $supply $corner]
-            lassign [dict get $open $width] inverter buffer
-            if {[catch {vtc::solve $inverter $buffer $supply $corner} uncompensated]} {
+            if {[catch {vtc::solve $inverter $open $supply $corner} uncompensated]} {
                 set uncompensated [dict create vin "" vout "" refused [regsub {^vtc: } $uncompensated ""]]
             }
             dict set result $width $corner [dict create vout [dict get $point vout] vm $vm \

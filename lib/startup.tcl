@@ -17,20 +17,87 @@ proc startup::expose {text name} {
     if {[lsearch -exact [lrange $header 2 end] in] >= 0} {
         error "startup: node in is a port of $name already"
     }
+    set found 0
+    foreach line [cell_lines $text $name] {
+        if {[lsearch -exact [lrange [element_nodes $line] 1 end] in] >= 0} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        error "startup: no element of $name connects to node in"
+    }
     return [regsub $pattern $text "\\1 in"]
+}
+
+# The element lines inside .subckt name, with continuation lines joined
+proc startup::cell_lines {text name} {
+    set lines {}
+    set inside 0
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {set inside 1; continue}
+        if {[regexp -nocase {^\.ends} $line]} {set inside 0; continue}
+        if {$inside && [regexp {^[A-Za-z]} $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# The element name and its nodes: every word before the first key=value, less the model or
+# subcircuit name of an X or M line, and less the value of an R or C line
+proc startup::element_nodes {line} {
+    set words {}
+    foreach word [regexp -all -inline {\S+} $line] {
+        if {[string first = $word] >= 0} break
+        lappend words $word
+    }
+    return [lrange $words 0 end-1]
+}
+
+# The net of a node. An RC extraction names the other pieces of net NET as NET__*.
+proc startup::net {node} {
+    return [regsub {__.*$} $node ""]
+}
+
+# The cell with every piece of net joined into one node, and the wiring resistors and capacitors
+# between its pieces left out. Node in carries femtoamperes, so its wiring resistance does nothing
+# to the DC point or to a start-up that takes milliseconds to seconds. Kept, the resistors of
+# 0.01 to 1 ohm between pieces at about 0.5 V carry round-off of about 1e-14 A, and the .op and
+# the transients then settle a few tenths of a mV in Vin off the true point at the cold corners.
+proc startup::merge {text name net} {
+    set result {}
+    set inside 0
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {set inside 1}
+        if {[regexp -nocase {^\.ends} $line]} {set inside 0}
+        if {!$inside || ![regexp {^[A-Za-z]} $line]} {
+            lappend result $line
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set count [llength [element_nodes $line]]
+        set joined {}
+        for {set k 1} {$k < $count} {incr k} {
+            set node [lindex $words $k]
+            if {[net $node] eq $net} {
+                lset words $k $net
+                lappend joined $k
+            }
+        }
+        if {[regexp -nocase {^[rc]} $line] && $joined eq {1 2}} continue
+        lappend result [join $words " "]
+    }
+    return [join $result \n]
 }
 
 # Capacitance on node in, from the MIM devices and the wiring capacitors of the netlist, split
 # into C_IN (to inp), C_F (to out) and the rest (C_G). Gate capacitance is left out; it is a few
-# fF against picofarads.
+# fF against picofarads. Pieces of one net count as that net.
 proc startup::capacitances {text name} {
     variable mim_density
-    set inside 0
     set sums [dict create cin 0.0 cf 0.0 cg 0.0]
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {set inside 1; continue}
-        if {[regexp -nocase {^\.ends} $line]} {set inside 0; continue}
-        if {!$inside} continue
+    foreach line [cell_lines $text $name] {
         set value ""
         if {[regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> a b parameters]} {
             if {![regexp -nocase {(?:^|\s)w=([0-9.eE+-]+)} $parameters -> w] ||
@@ -49,7 +116,9 @@ proc startup::capacitances {text name} {
         } else {
             continue
         }
-        if {$a ne "in" && $b ne "in"} continue
+        set a [net $a]
+        set b [net $b]
+        if {($a eq "in") == ($b eq "in")} continue
         set other [expr {$a eq "in" ? $b : $a}]
         set key [expr {$other eq "inp" ? "cin" : ($other eq "out" ? "cf" : "cg")}]
         dict set sums $key [expr {[dict get $sums $key] + $value}]
@@ -61,18 +130,18 @@ proc startup::capacitances {text name} {
 }
 
 # DECKS
-proc startup::sweep_deck {header netlist name vb supply} {
-    variable ::vtc::step
-    return "* inverter and buffer transfer curves of $name
+# The inverter curve forces in and reads out. The buffer curves, one for each V_B in vbs, come from
+# the current into a forced in; the inverter instance is biased at the first of them.
+proc startup::sweep_deck {header netlist name vbs supply} {
+    set text "* inverter and buffer transfer curves of $name
 .include \"$header\"
 .include \"$netlist\"
 vdd vdd 0 $supply
-vb vb 0 $vb
+vb vb 0 [lindex $vbs 0]
 vsweep sweep 0 0
 vinp inp 0 0
 xinverter inp inverter_out vb vdd 0 sweep $name
-xbuffer inp sweep vb vdd 0 buffer_in $name
-
+[vtc::referenced buffer "xbuffer @INP@ @OUT@ @VB@ @VDD@ @VSS@ @IN@ $name" $supply [lindex $vbs 0] 0 0]
 .control
 dc vsweep 0 $supply $::vtc::step
 let points = length(v(sweep))
@@ -81,43 +150,32 @@ let k = 0
 while k < points
   let swept = v(sweep)\[k\]
   let inverter = v(inverter_out)\[k\]
-  let buffer = v(buffer_in)\[k\]
   echo \"swept_\$&k = \$&swept\"
   echo \"inverter_\$&k = \$&inverter\"
-  echo \"buffer_\$&k = \$&buffer\"
   let k = k + 1
 end
-.endc
+[vtc::buffer_control buffer $supply $vbs].endc
 .end
 "
+    return $text
 }
 
-# Currents into the devices at node in, with in and out forced at the solved point and each
-# stepped by 1 mV in turn
+# Small-signal conductances at node in, with in and out forced at the solved point and in as the
+# reference. Moving every other node by 1 V gives the whole conductance of node in, and moving out
+# alone gives the feedback part through MN2.
 proc startup::conductance_deck {header netlist name vb supply vin vout} {
+    set instance "@INP@ @OUT@ @VB@ @VDD@ @VSS@ @IN@ $name"
     return "* conductances at node in of $name
 .include \"$header\"
 .include \"$netlist\"
-vdd vdd 0 $supply
-vb vb 0 $vb
-vinp inp 0 0
-vforce_in node_in 0 $vin
-vforce_out node_out 0 $vout
-xdut inp node_out vb vdd 0 node_in $name
-
+[vtc::referenced whole "xwhole $instance" $supply $vb -$vin $vout 1 0][vtc::referenced feedback "xfeedback $instance" $supply $vb -$vin $vout 0 1]
 .control
-op
-let base = -i(vforce_in)
-alter vforce_in dc = [expr {$vin + 0.001}]
-op
-let in_step = -i(vforce_in)
-alter vforce_in dc = $vin
-alter vforce_out dc = [expr {$vout + 0.001}]
-op
-let out_step = -i(vforce_in)
-print op1.base
-print op2.in_step
-print op3.out_step
+option reltol=1e-9
+ac lin 1 1 1
+let g_total = real(i(vwhole_in))
+let g_feedback = real(i(vfeedback_in))
+print g_total
+print g_feedback
 .endc
 .end
 "
@@ -174,7 +232,7 @@ proc startup::run {spec sizes folder header netlist_path seed} {
     set vb [dict get $sizes vb]
 
     set channel [open $netlist_path r]
-    set text [read $channel]
+    set text [merge [read $channel] $name in]
     close $channel
     set exposed [file join $folder exposed.spice]
     set channel [open $exposed w]
@@ -183,29 +241,18 @@ proc startup::run {spec sizes folder header netlist_path seed} {
     set capacitance [capacitances $text $name]
 
     # Bias point from the two curves
-    set figures [sim::run [file join $folder sweep] [sweep_deck $header $exposed $name $vb $supply] $seed points]
-    set count [expr {int([dict get $figures points])}]
-    set inverter {}
-    set buffer {}
-    for {set k 0} {$k < $count} {incr k} {
-        foreach key [list swept_$k inverter_$k buffer_$k] {
-            if {![dict exists $figures $key]} {
-                error "startup: figure $key is missing from the sweep at $corner"
-            }
-        }
-        lappend inverter [list [dict get $figures swept_$k] [dict get $figures inverter_$k]]
-        lappend buffer [list [dict get $figures swept_$k] [dict get $figures buffer_$k]]
-    }
+    set figures [sim::run [file join $folder sweep] [sweep_deck $header $exposed $name [list $vb] $supply] $seed points]
+    set inverter [vtc::inverter_curve $figures $corner]
+    set buffer [vtc::buffer_curve $figures buffer0 $corner]
     set solution [vtc::solve $inverter $buffer $supply $corner]
     set vin [dict get $solution vin]
     set vout [dict get $solution vout]
 
     # f_L from the conductances at the solved point
     set figures [sim::run [file join $folder conductance] \
-        [conductance_deck $header $exposed $name $vb $supply $vin $vout] $seed {op1.base op2.in_step op3.out_step}]
-    set base [dict get $figures op1.base]
-    set g_fb [expr {-([dict get $figures op3.out_step] - $base) / 0.001}]
-    set g_in [expr {([dict get $figures op2.in_step] - $base) / 0.001 - $g_fb}]
+        [conductance_deck $header $exposed $name $vb $supply $vin $vout] $seed {g_total g_feedback}]
+    set g_fb [dict get $figures g_feedback]
+    set g_in [expr {[dict get $figures g_total] - $g_fb}]
     set gain [expr {-([vtc::value_at $inverter [expr {$vin + 0.001}]] - [vtc::value_at $inverter [expr {$vin - 0.001}]]) / 0.002}]
     set cin [dict get $capacitance cin]
     set cf [dict get $capacitance cf]

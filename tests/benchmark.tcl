@@ -27,4 +27,4 @@ close $channel
 set ::env(FESGATE_JOBS) $all
 set start [clock milliseconds]
 sizing::width_sweep $spec $sizes $core [file join $root build bench step2]
-puts "step 2: $processes ngspice processes, [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s with $all workers"
+puts "step 2: [expr {2 * $processes}] ngspice processes, [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s with $all workers"

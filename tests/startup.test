@@ -7,8 +7,9 @@ foreach package {vtc startup} {
 }
 set cases [file join $root tests cases vtc]
 
-# The extracted pfga_spike that signoff gave the startup bench at tt_27
+# The extracted pfga_spike that signoff gave the startup bench at tt_27, with parasitics "c" and "rc"
 set extracted [file join $root tests fixtures pfga_spike_extracted.spice]
+set extracted_rc [file join $root tests fixtures pfga_spike_extracted_rc.spice]
 
 proc contents {path} {
     set channel [open $path r]
@@ -38,6 +39,41 @@ test startup-1.2 {in the schematic netlist only pfga_spike gains in, beside pfga
     changed_lines $text [startup::expose $text pfga_spike]
 } -result {{.subckt pfga_spike inp out vb vdd vss in}}
 
+test startup-1.5 {in the RC-extracted cell only the header changes, and in stays one piece of its net} -body {
+    set text [contents $extracted_rc]
+    changed_lines $text [startup::expose $text pfga_spike]
+} -result {{.subckt pfga_spike inp out vb vdd vss in}}
+
+test startup-1.6 {a cell where no element connects to node in is an error} -body {
+    startup::expose [string map {" in " " in__label3xt99 "} [contents $extracted_rc]] pfga_spike
+} -returnCodes error -result "startup: no element of pfga_spike connects to node in"
+
+test startup-1.7 {the pieces of a net are that net, and a longer name is not} -body {
+    lmap node {in in__label3xt6 inp__label4xn14 inp out__label0xt2 input} {startup::net $node}
+} -result {in in inp inp out input}
+
+# JOINING THE PIECES OF NODE IN
+# The fixture's net in has 36 wiring resistors between its own pieces (Rw56 to Rw91) and no
+# capacitor between two of them
+test startup-4.1 {in the RC-extracted cell the pieces of in become one node and their 36 resistors go} -body {
+    set text [contents $extracted_rc]
+    set merged [startup::merge $text pfga_spike in]
+    set kept [lmap line [split $text \n] {
+        if {[regexp {^Rw([0-9]+) } $line -> number] && $number >= 56 && $number <= 91} continue
+        regsub -all {\min__\S+} $line in
+    }]
+    list [regexp -all {in__} $merged] [expr {[join $kept \n] eq $merged}]
+} -result {0 1}
+
+test startup-4.2 {a resistor from a piece of in to another net stays, joined to in} -body {
+    startup::merge ".subckt pfga_spike inp out vb vdd vss\nR1 in__a in 0.5\nR2 in__a out 10\nC1 in__a in__b 1e-15\nC2 in__b vss 2e-15\n.ends" pfga_spike in
+} -result ".subckt pfga_spike inp out vb vdd vss\nR2 in out 10\nC2 in vss 2e-15\n.ends"
+
+test startup-4.3 {the cell extracted without resistance is left as it was} -body {
+    set text [contents $extracted]
+    expr {[startup::merge $text pfga_spike in] eq $text}
+} -result 1
+
 test startup-1.3 {a netlist without the cell is an error} -body {
     startup::expose [contents $extracted] pfga_core
 } -returnCodes error -result "startup: the netlist has no .subckt pfga_core"
@@ -61,6 +97,18 @@ test startup-2.2 {the extracted cell gives the hand sums of its ten MIM to inp, 
     set sums [startup::capacitances [contents $extracted] pfga_spike]
     dict map {key farads} $sums {format %.4f [expr {$farads * 1e15}]}
 } -result {cin 2162.0900 cf 221.1646 cg 16.4970}
+
+# The RC extraction puts the same capacitors on the pieces of in, inp and out, so the sums are those
+# of startup-2.2
+test startup-2.7 {the RC-extracted cell gives the same hand sums over the pieces of each net} -body {
+    set sums [startup::capacitances [contents $extracted_rc] pfga_spike]
+    dict map {key farads} $sums {format %.4f [expr {$farads * 1e15}]}
+} -result {cin 2162.0900 cf 221.1646 cg 16.4970}
+
+test startup-2.8 {a capacitor between two pieces of in counts nowhere} -body {
+    set text ".subckt pfga_spike inp out vb vdd vss\nX0 in inp sky130_fd_pr__cap_mim_m3_1 l=10 w=10\nX1 in out sky130_fd_pr__cap_mim_m3_1 l=10 w=10\nCw0 in in__label3xt1 5e-15\n.ends"
+    dict map {key farads} [startup::capacitances $text pfga_spike] {format %.3f [expr {$farads * 1e15}]}
+} -result {cin 206.045 cf 206.045 cg 0.000}
 
 test startup-2.3 {a node in without C_F is an error} -body {
     startup::capacitances [contents [file join $cases node_in_no_cf.spice]] pfga_spike
@@ -86,17 +134,26 @@ namespace eval sim {}
 proc sim::run {folder deck seed expected} {
     switch -- [file tail $folder] {
         sweep {
-            set figures [dict create points 1201]
+            set figures [dict create points 1201 buffer0_points 241]
             for {set k 0} {$k <= 1200} {incr k} {
                 set swept [expr {$k / 1000.0}]
                 dict set figures swept_$k $swept
                 dict set figures inverter_$k [expr {min(1.2, max(0.0, 0.6 - 50 * ($swept - 0.5)))}]
-                dict set figures buffer_$k [expr {$swept - 0.1}]
+            }
+            for {set j 0} {$j <= 240} {incr j} {
+                set vout [expr {$j * 0.005}]
+                set vin [expr {$vout - 0.1}]
+                dict set figures buffer0_vout_$j $vout
+                dict set figures buffer0_found_$j [expr {$vin > 0}]
+                dict set figures buffer0_vin_low_$j [expr {$vin - 0.0005}]
+                dict set figures buffer0_vin_high_$j [expr {$vin + 0.0005}]
+                dict set figures buffer0_current_low_$j 1e-16
+                dict set figures buffer0_current_high_$j -1e-16
             }
             return $figures
         }
         conductance {
-            return {op1.base 2e-12 op2.in_step 2.5e-12 op3.out_step 1.9e-12}
+            return {g_total 5e-10 g_feedback 1e-10}
         }
         transient {
             return {settled_low 1e-3 out_end_low 0.6 in_end_low 0.5 settled_high 1e-3 out_end_high 0.6 in_end_high 0.5}

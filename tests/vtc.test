@@ -68,6 +68,109 @@ test vtc-2.2 {of crossings at 0.30 and 0.65 V the upper one is taken and both ar
         [lmap crossing [dict get $solution crossings] {format %.4f [dict get $crossing vin]}]
 } -result {1 2 {0.3004 0.6496}}
 
+# ZEROS AND TOUCHES
+# An exact zero counts as a crossing at either end of the grid, and a touch is no crossing.
+test vtc-6.1 {a zero at the first grid point and one at the last are each one crossing at 0.6 V} -body {
+    lmap name {zero_first zero_last} {
+        set solution [solve ${name}_inverter identity_buffer]
+        list [dict get $solution vin] [dict get $solution brackets]
+    }
+} -result {{0.6 1} {0.6 1}}
+
+test vtc-6.2 {a touch at 0.6 V beside a crossing is passed over, in either order} -body {
+    lmap {name exact} {touch_then_cross 0.904836 cross_then_touch 0.295164} {
+        set solution [solve ${name}_inverter identity_buffer]
+        list [within [dict get $solution vin] $exact 1e-6] [dict get $solution brackets]
+    }
+} -result {{1 1} {1 1}}
+
+test vtc-6.3 {a touch alone is no crossing} -body {
+    vtc::brackets {{0.5 1.0} {0.6 0.0} {0.7 2.0}}
+} -result {}
+
+test vtc-6.4 {a run of zeros between opposite signs counts once at its middle, and between equal signs not at all} -body {
+    list [vtc::brackets {{0.1 -1.0} {0.2 0.0} {0.3 0.0} {0.4 0.0} {0.5 1.0}}] \
+        [vtc::brackets {{0.1 1.0} {0.2 0.0} {0.3 0.0} {0.4 1.0}}]
+} -result {{{zero 2}} {}}
+
+# BUFFER CURVE FROM THE CURRENT ZERO
+# Figures as a buffer deck prints them, for three Vout points
+proc buffer_figures {} {
+    return {b0_points 3
+        b0_found_0 0 b0_vout_0 0
+        b0_found_1 1 b0_vout_1 0.005 b0_vin_low_1 0.5 b0_vin_high_1 0.501 b0_current_low_1 3e-15 b0_current_high_1 -1e-15
+        b0_found_2 1 b0_vout_2 0.01 b0_vin_low_2 0.504 b0_vin_high_2 0.505 b0_current_low_2 1e-16 b0_current_high_2 -3e-16}
+}
+
+# By hand, 0.5 + 1 mV x 3/4 = 0.50075 V and 0.504 + 1 mV x 1/4 = 0.50425 V
+test vtc-7.1 {the zero is interpolated between the two currents, and a Vout without one at the end is left out} -body {
+    lmap point [vtc::buffer_curve [buffer_figures] b0 tt_27] {
+        format "%.3f %.5f" {*}$point
+    }
+} -result {{0.005 0.50075} {0.010 0.50425}}
+
+test vtc-7.2 {a missing figure is an error} -body {
+    vtc::buffer_curve [dict remove [buffer_figures] b0_current_high_2] b0 ss_m20
+} -returnCodes error -result "vtc: figure b0_current_high_2 is missing from the buffer sweep at ss_m20"
+
+test vtc-7.3 {currents of one sign in a bracket are an error} -body {
+    vtc::buffer_curve [dict replace [buffer_figures] b0_current_high_1 1e-18] b0 tt_27
+} -returnCodes error -result "vtc: the buffer current at tt_27 does not fall through zero between 0.5000 and 0.5010 V at Vout = 0.005 V"
+
+test vtc-7.4 {a current that rises through zero is an error} -body {
+    vtc::buffer_curve [dict replace [buffer_figures] b0_current_low_2 -1e-16 b0_current_high_2 3e-16] b0 tt_27
+} -returnCodes error -match glob -result "vtc: the buffer current at tt_27 does not fall through zero *Vout = 0.010 V"
+
+test vtc-7.5 {a Vout without a zero inside the curve is an error} -body {
+    set figures [dict replace [buffer_figures] b0_found_1 0 b0_found_0 1 \
+        b0_vin_low_0 0.49 b0_vin_high_0 0.491 b0_current_low_0 1e-15 b0_current_high_0 -1e-15]
+    vtc::buffer_curve $figures b0 tt_27
+} -returnCodes error -match glob -result "vtc: the buffer current at tt_27 has a zero inside 0 to VDD at Vout = 0.010 V*"
+
+test vtc-7.8 {a zero that the fine search lost is an error} -body {
+    vtc::buffer_curve [dict replace [buffer_figures] b0_found_2 -1] b0 ff_85
+} -returnCodes error -result "vtc: the buffer current at ff_85 changes sign in the coarse search but not in the fine one at Vout = 0.010 V"
+
+test vtc-7.9 {an inverter sweep that lacks a point is an error} -body {
+    vtc::inverter_curve {points 2 swept_0 0 inverter_0 1.2 swept_1 0.001} ss_85
+} -returnCodes error -result "vtc: figure inverter_1 is missing from the inverter sweep at ss_85"
+
+test vtc-7.6 {a garbled count of points is an error} -body {
+    vtc::buffer_curve [dict replace [buffer_figures] b0_points three] b0 tt_27
+} -returnCodes error -match glob -result "*three*"
+
+# A resistor buffer whose current into in is (Vout - offset - Vin) / 1 Mohm, run through the
+# deck's own control lines. With an offset of +0.3 V the zero leaves the supply at low Vout, and
+# with -0.3 V at high Vout.
+proc resistor_buffer {offset} {
+    global root
+    set deck "* resistor buffer
+.subckt rbuffer in out vb vdd vss
+voffset out shifted $offset
+rload shifted in 1meg
+.ends
+[vtc::referenced buffer {xbuffer @IN@ @OUT@ @VB@ @VDD@ @VSS@ rbuffer} 1.2 0 0 0]
+.control
+[vtc::buffer_control buffer 1.2 {0}].endc
+.end
+"
+    set label [expr {$offset > 0 ? "high" : "low"}]
+    set figures [sim::run [file join $root build test vtc_resistor $label] $deck 1 buffer0_points]
+    return [vtc::buffer_curve $figures buffer0 tt_27]
+}
+
+test vtc-7.7 {a zero that leaves the supply at either end drops those Vout points, and the rest lie on Vin = Vout - offset} -body {
+    lmap offset {0.3 -0.3} {
+        set curve [resistor_buffer $offset]
+        set worst 0.0
+        foreach point $curve {
+            lassign $point vout vin
+            set worst [expr {max($worst, abs($vin - ($vout - $offset)))}]
+        }
+        list [llength $curve] [format %.3f [lindex $curve 0 0]] [format %.3f [lindex $curve end 0]] [expr {$worst < 1e-6}]
+    }
+} -result {{180 0.305 1.200 1} {181 0.000 0.900 1}}
+
 # GARBLED SWEEPS
 test vtc-3.1 {a missing curve file is an error} -body {
     solve no_such_inverter identity_buffer
@@ -102,14 +205,23 @@ test vtc-4.1 {the inner root lies in its bracket and the other root does not} -b
 
 # CLOSED LOOP
 # The solved point of the schematic-level amplifier is held against a .op of the closed loop at
-# every corner. Both are DC, with the capacitors open, so the two must agree.
+# every corner, at the design's V_B, at the V_B of tests/cases/sizing_vb_low.tcl and at V_B = 0,
+# where MN3 is off and the point is the uncompensated one of sizing step 2. Both are DC, with the
+# capacitors open, so the two must agree.
 set spec [spec::read [file join $root specs spike.tcl]]
 set sizes [sizing::read [file join $root designs pfga_spike sizing.tcl]]
+set low [sizing::read [file join $root tests cases sizing_vb_low.tcl]]
 set supply [dict get $spec supply]
 set netlist [file join $root designs pfga_spike pfga_spike.spice]
 set folder [file join $root build test vtc_op]
 file delete -force $folder
 file mkdir $folder
+set biases [list design [dict get $sizes vb] low [dict get $low vb] open 0]
+
+test vtc-8.1 {the low case is the design with V_B 100 mV lower} -body {
+    list [expr {[dict remove $low vb] eq [dict remove $sizes vb]}] \
+        [format %.3f [expr {[dict get $sizes vb] - [dict get $low vb]}]]
+} -result {1 0.100}
 
 # Node in made a port
 set channel [open $netlist r]
@@ -121,18 +233,91 @@ puts -nonewline $channel [startup::expose $text pfga_spike]
 close $channel
 
 proc op_deck {header} {
-    global netlist supply sizes
-    return "* closed-loop bias of pfga_spike
+    global netlist supply biases
+    set text "* closed-loop bias of pfga_spike
+.include \"$header\"
+.include \"$netlist\"
+vdd vdd 0 $supply
+vb vb 0 0
+vinp inp 0 0
+xdut inp out vb vdd 0 pfga_spike
+
+.control
+"
+    foreach {case vb} $biases {
+        append text "alter vb dc = $vb\nop\nlet vin_$case = v(xdut.in)\nlet vout_$case = v(out)\nprint vin_$case\nprint vout_$case\ndestroy all\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Sweep and .op at every corner
+set jobs {}
+set expected {}
+foreach {case vb} $biases {
+    lappend expected vin_$case vout_$case
+}
+foreach corner [dict get $spec corners] {
+    lassign [sim::corner $corner] process temperature
+    set header [file join $folder header_$corner.spice]
+    set channel [open $header w]
+    puts $channel ".lib \"[sim::kit_lib]\" $process\n.temp $temperature\n.options gmin=1e-15"
+    close $channel
+    set sweep [startup::sweep_deck $header $exposed pfga_spike [dict values $biases] $supply]
+    lappend jobs [list sweep_$corner [file join $folder $corner sweep] $sweep [dict get $spec seed] points]
+    lappend jobs [list op_$corner [file join $folder $corner op] [op_deck $header] [dict get $spec seed] $expected]
+}
+set figures [pool::run $jobs]
+
+set largest 0.0
+foreach corner [dict get $spec corners] {
+    set index 0
+    foreach {case vb} $biases {
+        test vtc-5.$corner.$case "the solved point at $corner and V_B = $vb V lies within 5 mV of the closed-loop .op" -body {
+            set sweep [dict get $figures sweep_$corner]
+            set solution [vtc::solve [vtc::inverter_curve $sweep $corner] \
+                [vtc::buffer_curve $sweep buffer$index $corner] $supply $corner]
+            set vin_difference [expr {1000 * abs([dict get $solution vin] - [dict get $figures op_$corner vin_$case])}]
+            set vout_difference [expr {1000 * abs([dict get $solution vout] - [dict get $figures op_$corner vout_$case])}]
+            set largest [expr {max($largest, $vin_difference, $vout_difference)}]
+            puts "vtc: $corner V_B $vb V: Vin [format %.2f [expr {1000 * [dict get $solution vin]}]] mV,\
+                Vout [format %.2f [expr {1000 * [dict get $solution vout]}]] mV, off the .op by\
+                [format %.4f $vin_difference] mV in Vin and [format %.4f $vout_difference] mV in Vout"
+            expr {max($vin_difference, $vout_difference) < 5.0}
+        } -result 1
+        incr index
+    }
+}
+puts "vtc: largest difference from the .op [format %.4f $largest] mV"
+
+# RC-EXTRACTED NETLIST
+# The fixture that signoff extracted with parasitics "rc" is solved as the startup testbench does
+# it, with the pieces of in joined, and held against a .op of the same netlist. The .op of the
+# netlist as extracted, with the wiring of in kept, is printed beside it.
+set channel [open [file join $root tests fixtures pfga_spike_extracted_rc.spice] r]
+set extracted [read $channel]
+close $channel
+set joined [file join $folder rc_joined.spice]
+set kept [file join $folder rc_kept.spice]
+foreach {path text} [list $joined [startup::merge $extracted pfga_spike in] $kept $extracted] {
+    set channel [open $path w]
+    puts -nonewline $channel [startup::expose $text pfga_spike]
+    close $channel
+}
+
+proc rc_op_deck {header netlist} {
+    global supply sizes
+    return "* closed-loop bias of the extracted pfga_spike
 .include \"$header\"
 .include \"$netlist\"
 vdd vdd 0 $supply
 vb vb 0 [dict get $sizes vb]
 vinp inp 0 0
-xdut inp out vb vdd 0 pfga_spike
+xdut inp out vb vdd 0 in pfga_spike
 
 .control
 op
-let vin_op = v(xdut.in)
+let vin_op = v(in)
 let vout_op = v(out)
 print vin_op
 print vout_op
@@ -141,43 +326,37 @@ print vout_op
 "
 }
 
-proc sweep_curves {figures} {
-    set inverter {}
-    set buffer {}
-    set count [expr {int([dict get $figures points])}]
-    for {set k 0} {$k < $count} {incr k} {
-        lappend inverter [list [dict get $figures swept_$k] [dict get $figures inverter_$k]]
-        lappend buffer [list [dict get $figures swept_$k] [dict get $figures buffer_$k]]
-    }
-    return [list $inverter $buffer]
-}
-
-# Sweep and .op at every corner
+set rc_corners {tt_27 fs_m20}
 set jobs {}
-foreach corner [dict get $spec corners] {
-    lassign [sim::corner $corner] process temperature
+foreach corner $rc_corners {
     set header [file join $folder header_$corner.spice]
-    set channel [open $header w]
-    puts $channel ".lib \"[sim::kit_lib]\" $process\n.temp $temperature\n.options gmin=1e-15"
-    close $channel
-    set sweep [startup::sweep_deck $header $exposed pfga_spike [dict get $sizes vb] $supply]
-    lappend jobs [list sweep_$corner [file join $folder $corner sweep] $sweep [dict get $spec seed] points]
-    lappend jobs [list op_$corner [file join $folder $corner op] [op_deck $header] [dict get $spec seed] {vin_op vout_op}]
+    lappend jobs [list rc_sweep_$corner [file join $folder $corner rc_sweep] \
+        [startup::sweep_deck $header $joined pfga_spike [list [dict get $sizes vb]] $supply] [dict get $spec seed] points]
+    lappend jobs [list rc_joined_$corner [file join $folder $corner rc_joined] [rc_op_deck $header $joined] \
+        [dict get $spec seed] {vin_op vout_op}]
+    lappend jobs [list rc_kept_$corner [file join $folder $corner rc_kept] [rc_op_deck $header $kept] \
+        [dict get $spec seed] {vin_op vout_op}]
 }
 set figures [pool::run $jobs]
 
-set largest 0.0
-foreach corner [dict get $spec corners] {
-    test vtc-5.$corner "the solved point at $corner lies within 5 mV of the closed-loop .op" -body {
-        set solution [vtc::solve {*}[sweep_curves [dict get $figures sweep_$corner]] $supply $corner]
-        set vin_difference [expr {1000 * abs([dict get $solution vin] - [dict get $figures op_$corner vin_op])}]
-        set vout_difference [expr {1000 * abs([dict get $solution vout] - [dict get $figures op_$corner vout_op])}]
-        set largest [expr {max($largest, $vin_difference, $vout_difference)}]
-        puts "vtc: $corner Vin [format %.2f [expr {1000 * [dict get $solution vin]}]] mV,\
-            off the .op by [format %.3f $vin_difference] mV in Vin and [format %.3f $vout_difference] mV in Vout"
-        expr {max($vin_difference, $vout_difference) < 5.0}
+foreach corner $rc_corners {
+    test vtc-9.$corner "on the RC-extracted cell at $corner the solved point lies within 5 mV of the .op" -body {
+        set sweep [dict get $figures rc_sweep_$corner]
+        set solution [vtc::solve [vtc::inverter_curve $sweep $corner] \
+            [vtc::buffer_curve $sweep buffer0 $corner] $supply $corner]
+        set differences {}
+        foreach netlist {joined kept} {
+            lappend differences \
+                [expr {1000 * abs([dict get $solution vin] - [dict get $figures rc_${netlist}_$corner vin_op])}] \
+                [expr {1000 * abs([dict get $solution vout] - [dict get $figures rc_${netlist}_$corner vout_op])}]
+        }
+        lassign $differences vin_joined vout_joined vin_kept vout_kept
+        puts "vtc: rc $corner: solved Vin [format %.3f [expr {1000 * [dict get $solution vin]}]] mV,\
+            Vout [format %.3f [expr {1000 * [dict get $solution vout]}]] mV; off the .op of the joined netlist by\
+            [format %.4f $vin_joined] and [format %.4f $vout_joined] mV, off the .op with the wiring of in kept by\
+            [format %.4f $vin_kept] and [format %.4f $vout_kept] mV"
+        expr {max($vin_joined, $vout_joined) < 5.0}
     } -result 1
 }
-puts "vtc: largest difference from the .op [format %.3f $largest] mV"
 
 cleanupTests

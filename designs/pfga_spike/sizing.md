@@ -121,21 +121,21 @@ Written by `fesgate size specs/spike.tcl`. Each device kind at every length in s
 
 ## Step 2: width of MN1
 
-Written by `fesgate size specs/spike.tcl`. MN1 is swept with MP1 fixed, on the schematic netlist pfga_core.spice with V_B = 0.12 V, one ngspice process a corner. The bias point is solved from the two transfer curves at 1 mV steps. The smallest width whose worst offset over the corners lies within 5 mV of the least one seen is taken.
+Written by `fesgate size specs/spike.tcl`. MN1 is swept with MP1 fixed, on the schematic netlist pfga_core.spice with V_B = 0.12 V. Each corner takes two ngspice processes, one for the inverter curves of every width and one for the buffer curves at V_B and at V_B = 0. The buffer curve is where the current into a forced node in crosses zero, and the bias point is solved from the two curves. The smallest width whose worst offset over the corners lies within 5 mV of the least one seen is taken.
 
 Vout in mV at the solved bias point:
 
 | W of MN1 (um) | tt_27 | tt_m20 | tt_85 | ff_m20 | ff_85 | ss_m20 | ss_85 | fs_m20 | fs_85 | sf_m20 | sf_85 | worst offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | 675.5 | 669.2 | 683.8 | 685.0 | 694.3 | 642.0 | 666.1 | 751.6 | 764.7 | 578.7 | 601.7 | 164.7 |
-| 0.75 | 663.0 | 660.3 | 666.1 | 675.2 | 675.7 | 634.3 | 650.8 | 735.9 | 739.8 | 575.2 | 591.5 | 139.8 |
-| 1.0 | 654.3 | 653.6 | 655.0 | 666.7 | 661.7 | 629.6 | 641.1 | 725.7 | 723.6 | 571.7 | 583.4 | 125.7 |
-| 1.5 | 634.8 | 637.4 | 631.0 | 649.2 | 636.5 | 614.6 | 618.8 | 705.5 | 694.8 | 559.3 | 564.2 | 105.5 |
-| 2.0 | 621.8 | 626.7 | 615.3 | 637.1 | 620.1 | 605.0 | 604.3 | 692.1 | 676.7 | 551.0 | 551.3 | 92.1 |
-| 3.0 | 604.9 | 612.5 | 594.8 | 621.7 | 597.7 | 592.5 | 585.1 | 674.5 | 653.1 | 539.9 | 533.8 | 74.5 |
-| 4.0 | 591.7 | 601.8 | 578.6 | 609.4 | 580.3 | 583.1 | 570.4 | 661.6 | 634.1 | 531.2 | 519.5 | 80.5 |
-| 6.0 | 576.0 | 588.3 | 560.6 | 594.5 | 561.0 | 571.3 | 553.0 | 645.7 | 613.7 | 520.2 | 503.2 | 96.8 |
-| 8.0 | 566.0 | 579.6 | 549.2 | 584.8 | 549.4 | 563.7 | 542.5 | 635.4 | 601.0 | 513.1 | 493.0 | 107.0 |
+| 0.5 | 675.7 | 669.3 | 684.1 | 685.6 | 694.5 | 642.1 | 666.5 | 752.4 | 764.9 | 578.7 | 601.8 | 164.9 |
+| 0.75 | 663.3 | 660.3 | 666.9 | 675.5 | 676.1 | 634.3 | 651.1 | 736.8 | 740.1 | 575.2 | 591.6 | 140.1 |
+| 1.0 | 654.5 | 653.8 | 655.1 | 667.0 | 662.3 | 629.6 | 641.4 | 726.5 | 724.0 | 571.7 | 583.6 | 126.5 |
+| 1.5 | 634.8 | 637.5 | 631.4 | 649.3 | 637.2 | 614.5 | 619.0 | 705.5 | 695.4 | 559.3 | 564.3 | 105.5 |
+| 2.0 | 622.0 | 626.8 | 615.8 | 637.5 | 620.6 | 604.9 | 604.5 | 692.2 | 677.1 | 551.0 | 551.4 | 92.2 |
+| 3.0 | 605.0 | 612.6 | 595.3 | 621.7 | 598.5 | 592.5 | 585.6 | 674.9 | 653.3 | 539.8 | 533.8 | 74.9 |
+| 4.0 | 591.7 | 601.8 | 578.9 | 609.6 | 581.0 | 583.1 | 570.5 | 662.0 | 634.8 | 531.1 | 519.6 | 80.4 |
+| 6.0 | 576.1 | 588.3 | 560.7 | 594.7 | 561.6 | 571.3 | 553.3 | 646.1 | 614.4 | 520.2 | 503.4 | 96.6 |
+| 8.0 | 566.2 | 579.7 | 549.3 | 585.2 | 549.5 | 563.6 | 542.6 | 636.1 | 601.9 | 513.0 | 493.1 | 106.9 |
 
 V_M in mV, where the inverter curve crosses Vout = Vin:
 
@@ -158,17 +158,17 @@ the shift below, against the margin left to the 150 mV bias limit at that corner
 
 | corner | Vout (mV) | shift at W/2 (mV) | margin (mV) | caught |
 |---|---|---|---|---|
-| tt_27 | 604.9 | +29.8 | 145.1 | no |
-| tt_m20 | 612.5 | +24.9 | 137.5 | no |
-| tt_85 | 594.8 | +36.3 | 144.8 | no |
+| tt_27 | 605.0 | +29.9 | 145.0 | no |
+| tt_m20 | 612.6 | +24.8 | 137.4 | no |
+| tt_85 | 595.3 | +36.1 | 145.3 | no |
 | ff_m20 | 621.7 | +27.5 | 128.3 | no |
-| ff_85 | 597.7 | +38.8 | 147.7 | no |
+| ff_85 | 598.5 | +38.7 | 148.5 | no |
 | ss_m20 | 592.5 | +22.1 | 142.5 | no |
-| ss_85 | 585.1 | +33.7 | 135.1 | no |
-| fs_m20 | 674.5 | +31.0 | 75.5 | no |
-| fs_85 | 653.1 | +41.7 | 96.9 | no |
-| sf_m20 | 539.9 | +19.4 | 89.9 | no |
-| sf_85 | 533.8 | +30.4 | 83.8 | no |
+| ss_85 | 585.6 | +33.5 | 135.6 | no |
+| fs_m20 | 674.9 | +30.6 | 75.1 | no |
+| fs_85 | 653.3 | +42.1 | 96.7 | no |
+| sf_m20 | 539.8 | +19.5 | 89.8 | no |
+| sf_85 | 533.8 | +30.5 | 83.8 | no |
 
 The halved width leaves the bias row at 0 of 11 corners at schematic level.
 
@@ -179,13 +179,13 @@ refused the curves:
 | corner | Vin (mV) | Vout (mV) | input offset (mV) | output offset (mV) |
 |---|---|---|---|---|
 | tt_27 | 489.7 | 487.4 | 110.3 | 112.6 |
-| tt_m20 | refused: the buffer curve at tt_m20 is not monotonic near Vout = 0.508 V | | | |
-| tt_85 | 480.5 | 480.1 | 119.5 | 119.9 |
+| tt_m20 | 497.2 | 489.7 | 102.8 | 110.3 |
+| tt_85 | 480.5 | 480.4 | 119.5 | 119.6 |
 | ff_m20 | 505.9 | 503.9 | 94.1 | 96.1 |
-| ff_85 | 483.5 | 494.4 | 116.5 | 105.6 |
-| ss_m20 | refused: the buffer curve at ss_m20 is not monotonic near Vout = 0.210 V | | | |
+| ff_85 | 483.5 | 495.1 | 116.5 | 104.9 |
+| ss_m20 | 479.4 | 437.1 | 120.6 | 162.9 |
 | ss_85 | 472.2 | 466.9 | 127.8 | 133.1 |
-| fs_m20 | 557.5 | 598.1 | 42.5 | 1.9 |
-| fs_85 | 533.2 | 605.8 | 66.8 | 5.8 |
+| fs_m20 | 557.5 | 598.5 | 42.5 | 1.5 |
+| fs_85 | 533.2 | 606.3 | 66.8 | 6.3 |
 | sf_m20 | 426.2 | 420.9 | 173.8 | 179.1 |
-| sf_85 | 420.7 | 415.7 | 179.3 | 184.3 |
+| sf_85 | 420.7 | 415.6 | 179.3 | 184.4 |
