@@ -1,8 +1,9 @@
 SPEC ?= specs/spike.tcl
 NAME ?= pfga_spike
 FESGATE = tclsh bin/fesgate
+VIEWS = pfga_core.sch pfga_core.sym $(NAME).sch $(NAME).sym pfga_core.spice $(NAME).spice
 
-.PHONY: all views layout size signoff unit test bench clean
+.PHONY: all views layout size update signoff unit test bench clean
 
 all: signoff
 
@@ -14,6 +15,14 @@ size:
 
 layout:
 	$(FESGATE) layout $(SPEC)
+
+# The generators write under build/ only; this copies their output over the committed files
+update: size
+	cp build/$(NAME)/size/sizing.tcl build/$(NAME)/size/sizing.md designs/$(NAME)/
+	$(FESGATE) views $(SPEC)
+	cp $(addprefix build/$(NAME)/views/,$(VIEWS)) designs/$(NAME)/
+	mkdir -p designs/$(NAME)/benches
+	cp build/$(NAME)/views/benches/*.sp designs/$(NAME)/benches/
 
 signoff: views layout
 	signoff run signoff/$(NAME).toml

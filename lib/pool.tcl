@@ -15,7 +15,10 @@ proc pool::workers {} {
         }
         return $count
     }
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    # nproc gives OMP_NUM_THREADS where that is set, and signoff sets it to 1 for the builds it runs.
+    # The pool counts processes of one thread each, so it asks nproc for the cores alone.
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] ||
+        ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count

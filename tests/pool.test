@@ -82,6 +82,18 @@ test pool-2.2 {FESGATE_JOBS=0 or garbage is an error} -body {
     }
 } -result {1 1 1 1 1}
 
+test pool-2.3 {OMP_NUM_THREADS=1, as signoff sets it for a fault's build, leaves the cores to the pool} -setup {
+    set threads [array get env OMP_NUM_THREADS]
+    unset -nocomplain env(FESGATE_JOBS) env(OMP_NUM_THREADS)
+    set cores [exec nproc]
+} -body {
+    set env(OMP_NUM_THREADS) 1
+    expr {[pool::workers] == $cores}
+} -cleanup {
+    unset -nocomplain env(OMP_NUM_THREADS)
+    array set env $threads
+} -result 1
+
 unset -nocomplain env(FESGATE_JOBS)
 array set env $saved
 

@@ -75,8 +75,16 @@ foreach {index case key} {1 sizing_missing_key.tcl mn3_l 2 sizing_garbled_value.
         set code [catch {exec tclsh [file join $scratch bin fesgate] views [file join $scratch specs spike.tcl]} output]
         set lines [llength [split [string trim $output] \n]]
         set written [lsort [glob -nocomplain -tails -directory [file join $scratch designs pfga_spike] *]]
-        list $code $lines [string match "*'$key'*[file join designs pfga_spike sizing.tcl]*" $output] $written
-    } -result {1 1 1 sizing.tcl}
+        list $code $lines [string match "*'$key'*[file join designs pfga_spike sizing.tcl]*" $output] $written \
+            [file exists [file join $scratch build]]
+    } -result {1 1 1 sizing.tcl 0}
 }
+
+test sizing-2.3 "fesgate views writes under build and leaves the design folder as it was" -body {
+    set scratch [scratch_project [file join $root designs pfga_spike sizing.tcl]]
+    exec tclsh [file join $scratch bin fesgate] views [file join $scratch specs spike.tcl]
+    list [lsort [glob -nocomplain -tails -directory [file join $scratch designs pfga_spike] *]] \
+        [lsort [glob -nocomplain -tails -directory [file join $scratch build pfga_spike views] *]]
+} -result {sizing.tcl {benches pfga_core.sch pfga_core.spice pfga_core.sym pfga_spike.sch pfga_spike.spice pfga_spike.sym}}
 
 cleanupTests
