@@ -4,10 +4,11 @@ Design review findings
 We keep here every failing case found in review of the plan, with its severity, the fix or the
 reason for none, and the test or run that covers it. R1 to R10 come from "Design review of the
 fesgate plan". S1 to S3 come from "Cases from a second review of the plan", which was found by
-reading alone. Where a part is not built yet, the row says which part will carry the test, and
-the case stands in signoff/pending.
+reading alone. W1 and W2 come from the review of the first block and its bias solver. Where a
+part is not built yet, the row says which part will carry the test, and the case stands in
+signoff/pending.
 
-The runs named S2 and S3 are decks in doc/runs, run with ``ngspice -b`` from that folder.
+The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from that folder.
 
 .. list-table::
    :header-rows: 1
@@ -27,11 +28,11 @@ The runs named S2 and S3 are decks in doc/runs, run with ``ngspice -b`` from tha
      - high
      - Start-up time is a stretch row and constrains no sizing step. The startup testbench stops
        after a count of time constants from the predicted f_L. V_B stays a fixed voltage.
-     - The startup testbench (bin/startup, run by signoff at every corner on the extracted
+     - The startup testbench (bin/startup, run by signoff at every corner on the RC-extracted
        netlist) stops after 200 time constants of its own predicted f_L. In the signoff run of
-       the starting sizes startup_match was met at all eleven corners, at most 0.78 mV at
-       fs_m20, and the stretch row startup_time missed with 1172 ms at ss_m20, which stands in
-       signoff/pending. The rival replica bias is not built yet.
+       the committed sizes with parasitics "rc", startup_match was met at all eleven corners, at
+       most 0.63 mV at tt_m20, and the stretch row startup_time missed with 1168 ms at ss_m20,
+       which stands in signoff/pending. The rival replica bias is not built yet.
    * - R3
      - high
      - The thd testbench measures its own corner's gain first and sets the source for 100 to
@@ -58,18 +59,21 @@ The runs named S2 and S3 are decks in doc/runs, run with ``ngspice -b`` from tha
      - Not built yet. A signoff run of pfga_lfp with its layout will cover it.
    * - R8
      - medium
-     - f_L is predicted from conductances read by 1 mV steps at the solved point.
-     - The startup testbench already predicts f_L this way to set its stop time (148 Hz at tt_27
-       in the signoff run of the starting sizes). The comparison with .ac, f_low_prediction,
-       stands in signoff/pending until the ac testbench exists.
+     - f_L is predicted from small-signal conductances at the solved point, with in and out
+       forced and node in as the circuit's reference (see W1), since 1 mV DC steps cannot
+       resolve them on an RC-extracted netlist.
+     - The startup testbench already predicts f_L this way to set its stop time (146.9 Hz at
+       tt_27 and 4.0 kHz at ff_85 in the signoff run of the committed sizes). The comparison
+       with .ac, f_low_prediction, stands in signoff/pending until the ac testbench exists.
    * - R9
      - medium
      - sizing.md will predict the shift of a halved MN1 at each corner against the bias margin.
        The design is never weakened to catch the fault.
      - sizing.md lists, from sizing step 2, the shift of a halved MN1 at each corner against its
-       margin: +19 to +42 mV against 76 to 148 mV, so the design absorbs it. The fault
-       nmos_half_width is planted in every signoff run, moved the worst extracted bias from 75.1
-       to 105.7 mV at fs_m20 and was not caught, and it stands in signoff/pending as a listed miss.
+       margin: +19.5 to +42.1 mV against 75.1 to 148.5 mV, so the design absorbs it. The fault
+       nmos_half_width is planted in every signoff run. In the run of the committed sizes with
+       parasitics "rc" it moved the worst bias from 70.8 to 107.6 mV at fs_m20 and was not
+       caught, and it stands in signoff/pending as a listed miss.
    * - R10
      - medium
      - Every deck runs with gmin=1e-15 through signoff's [spice] options. Where gmin/10 moves the
@@ -101,3 +105,35 @@ The runs named S2 and S3 are decks in doc/runs, run with ``ngspice -b`` from tha
        1 mV for each mV. Step 3 must take the highest V_B that meets the f_L ceiling and weak
        inversion, re-solve MN1's width there and finish on the centred bias.
      - Not built yet. The rule stands in the step 3 row of signoff/pending.
+   * - W1
+     - high
+     - The buffer curve is taken where the current into a forced node in crosses zero, with out
+       forced too, so that nothing at in has to converge. At the schematic level the DC sweep
+       that forced out and read in had stepped back by 0.65 mV at fs_m20, and the open-loop
+       points A and B of sizing step 2 were refused at tt_m20 and ss_m20. Node in is the
+       circuit's reference in these decks, because the kit's models join the body of MN2, which
+       is node in, through body resistors (rbodymod = 1): read with in near 1 V, the current
+       scatters by about 1e-17 A, and read at 0 V it is smooth. The startup testbench also
+       joins the pieces of node in of the RC-extracted netlist, whose wiring resistors of 0.01
+       to 1 ohm otherwise carry round-off of about 1e-14 A into the .op and the transients.
+     - tests/vtc.test: vtc-5 solves the schematic-level amplifier at all eleven corners and at
+       V_B of 0.12 V, 0.02 V (tests/cases/sizing_vb_low.tcl) and 0 V, where MN3 is off and the
+       point is A and B of step 2, and holds each to a closed-loop .op within 5 mV. In the run
+       of this change the largest difference was 0.158 mV (Vout at ss_m20, V_B = 0). vtc-9 does
+       the same on the RC-extracted fixture at tt_27 and fs_m20: 0.003 mV from the .op of the
+       joined netlist, against 5.1 mV in Vout at fs_m20 from the .op with the wiring of in
+       kept. buffer_current_resolution.sp shows the body-resistor scatter at fs_m20: third
+       differences of the current over 0.5 mV steps of 7.3e-17 A with in at 1.05 V, and
+       8.5e-19 A with in as the reference. sizing.md lists A and B at every corner.
+   * - W2
+     - high
+     - ``make test`` ran ``fesgate size``, which rewrote designs/pfga_spike/sizing.tcl in place,
+       and ``fesgate views`` copied its views over the committed ones, so CI signed off sizes
+       that no commit held, and the rebuilt check compared each netlist with itself. Both
+       commands now write under build/ only. signoff's rebuilt check holds sizing.tcl,
+       sizing.md, the schematics, symbols, netlists and testbenches in designs/pfga_spike to the
+       files just built, and ``make update`` copies them over.
+     - The planted fault stale_sizing commits mn1_w = 4.0, which step 2 does not choose, and
+       reruns ``make size``. In the signoff run of this change it was caught by the rebuilt
+       check with "designs/pfga_spike/sizing.tcl: differs from build/pfga_spike/size/sizing.tcl".
+       Test sizing-2.3 shows that ``fesgate views`` leaves the design folder as it was.

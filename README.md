@@ -6,7 +6,8 @@ It is a Tcl 8.6 tool that writes xschem schematics, ngspice testbenches and Magi
 spec file and a sizing file.
 
     make          # views, layout and signoff run of the spike amplifier
-    make test     # unit tests, then the same build and signoff run
+    make test     # unit tests, sizing, then the same build and signoff run
+    make update   # sizing and views rebuilt and copied into designs/NAME for a commit
 
 `signoff` is a tool the project needs and does not ship. Only a signoff run whose last line is
 SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI
@@ -16,14 +17,23 @@ prints.
 
 | command | what it does |
 |---|---|
-| `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches in designs/NAME/ |
-| `bin/fesgate layout specs/spike.tcl` | both cells in Magic, GDS in build/NAME/ |
-| `bin/fesgate size specs/spike.tcl` | sizing steps 1 and 2: gm/ID tables per corner, and the width of MN1 from the bias solved at every corner, written to sizing.md and sizing.tcl; steps 3 and 4 are not built yet |
-| `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the extracted netlist |
+| `bin/fesgate size specs/spike.tcl` | sizing steps 1 and 2: gm/ID tables per corner, and the width of MN1 from the bias solved at every corner, written to build/NAME/size/sizing.tcl and sizing.md; steps 3 and 4 are not built yet |
+| `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/ |
+| `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/ |
+| `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the RC-extracted netlist |
 | `bin/fesgate model`, `datasheet`, `crosscheck` | not built yet |
 
-Simulations run one ngspice process per corner with one thread each, as many at once as `nproc`
-gives or FESGATE_JOBS sets. `make bench` prints the process count and wall time of step 1 with one
+The generators write under build/ only, and signoff signs off the files committed in
+designs/NAME. Its rebuilt check holds each committed sizing file, view and testbench to the one
+just built and names any file that differs, so a build that would change a committed file fails
+CI. `make update` copies the built files over the committed ones. The planted fault stale_sizing
+commits a width of MN1 that step 2 does not choose, and signoff must see the rebuilt check fail
+on designs/pfga_spike/sizing.tcl.
+
+Simulations run one ngspice process of one thread at a time per worker, as many workers as there
+are cores (`nproc`, with OMP_NUM_THREADS set aside) or as FESGATE_JOBS sets. Step 1 is one
+process per corner, and step 2 two per corner, one for the inverter curves of every width and one
+for the buffer curves. `make bench` prints the process count and wall time of step 1 with one
 worker and with all of them, and of step 2 with all of them.
 
 ## Tools
