@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {spec sizing sim pool vtc startup} {
+foreach package {spec sizing sim pool vtc startup benches} {
     source [file join $root lib $package.tcl]
 }
 
@@ -292,8 +292,9 @@ puts "vtc: largest difference from the .op [format %.4f $largest] mV"
 
 # RC-EXTRACTED NETLIST
 # The fixture that signoff extracted with parasitics "rc" is solved as the startup testbench does
-# it, with the pieces of in joined, and held against a .op of the same netlist. The .op of the
-# netlist as extracted, with the wiring of in kept, is printed beside it.
+# it, with the pieces of in joined, and held against a .op of the same netlist and against the
+# op testbench on the netlist as extracted. A plain .op of the netlist as extracted, with the
+# wiring of in kept, is printed beside them.
 set channel [open [file join $root tests fixtures pfga_spike_extracted_rc.spice] r]
 set extracted [read $channel]
 close $channel
@@ -304,6 +305,7 @@ foreach {path text} [list $joined [startup::merge $extracted pfga_spike in] $kep
     puts -nonewline $channel [startup::expose $text pfga_spike]
     close $channel
 }
+set cell [file join $root tests fixtures pfga_spike_extracted_rc.spice]
 
 proc rc_op_deck {header netlist} {
     global supply sizes
@@ -326,6 +328,13 @@ print vout_op
 "
 }
 
+# The op testbench as signoff runs it, with the models and the cell included after its title
+proc rc_bench_deck {header netlist} {
+    global spec sizes supply
+    set lines [split [string map [list \{vdd\} $supply] [benches::op $spec $sizes]] \n]
+    return [join [linsert $lines 1 ".include \"$header\"" ".include \"$netlist\""] \n]
+}
+
 set rc_corners {tt_27 fs_m20}
 set jobs {}
 foreach corner $rc_corners {
@@ -336,6 +345,8 @@ foreach corner $rc_corners {
         [dict get $spec seed] {vin_op vout_op}]
     lappend jobs [list rc_kept_$corner [file join $folder $corner rc_kept] [rc_op_deck $header $kept] \
         [dict get $spec seed] {vin_op vout_op}]
+    lappend jobs [list rc_bench_$corner [file join $folder $corner rc_bench] [rc_bench_deck $header $cell] \
+        [dict get $spec seed] vout_mv]
 }
 set figures [pool::run $jobs]
 
@@ -351,12 +362,14 @@ foreach corner $rc_corners {
                 [expr {1000 * abs([dict get $solution vout] - [dict get $figures rc_${netlist}_$corner vout_op])}]
         }
         lassign $differences vin_joined vout_joined vin_kept vout_kept
+        set vout_bench [expr {abs(1000 * [dict get $solution vout] - [dict get $figures rc_bench_$corner vout_mv])}]
         puts "vtc: rc $corner: solved Vin [format %.3f [expr {1000 * [dict get $solution vin]}]] mV,\
             Vout [format %.3f [expr {1000 * [dict get $solution vout]}]] mV; off the .op of the joined netlist by\
-            [format %.4f $vin_joined] and [format %.4f $vout_joined] mV, off the .op with the wiring of in kept by\
+            [format %.4f $vin_joined] and [format %.4f $vout_joined] mV, off the op testbench by\
+            [format %.4f $vout_bench] mV in Vout, off a plain .op with the wiring of in kept by\
             [format %.4f $vin_kept] and [format %.4f $vout_kept] mV"
-        expr {max($vin_joined, $vout_joined) < 5.0}
-    } -result 1
+        list [expr {max($vin_joined, $vout_joined) < 5.0}] [expr {$vout_bench < 5.0}]
+    } -result {1 1}
 }
 
 cleanupTests

@@ -1,15 +1,22 @@
 * pfga_spike operating point at the corner's supply
 * Written by fesgate views from the spec and sizing.tcl.
-vdd vdd 0 {vdd}
-vb vb 0 0.12
-vinp inp 0 0
-xdut inp out vb vdd 0 pfga_spike
-cload out 0 1p
+vss vss 0 0
+vdd vdd vss {vdd}
+vb vb vss 0.12
+vinp inp vss 0
+xdut inp out vb vdd vss pfga_spike
+cload out vss 1p
 
 .control
+* The second .op moves ground to the level of node in. The RC extraction joins the pieces of in
+* by wiring resistors down to 0.01 ohm, and read near 0.5 V their currents carry round-off of
+* about 1e-14 A, which moves the cold-corner bias by a few mV against femtoamperes at in.
 op
-let vout_mv = v(out) * 1000
-let vout_offset_mv = abs(v(out) - v(vdd) / 2) * 1000
+let shift = -v(xdut.in)
+alter vss dc = shift
+op
+let vout_mv = (v(out) - v(vss)) * 1000
+let vout_offset_mv = abs(v(out) - v(vss) - (v(vdd) - v(vss)) / 2) * 1000
 let idd_ua = -i(vdd) * 1e6
 print vout_mv
 print vout_offset_mv
