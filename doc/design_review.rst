@@ -29,7 +29,8 @@ The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from
      - Start-up time is a stretch row and constrains no sizing step. The startup testbench stops
        after a count of time constants from the predicted f_L. V_B stays a fixed voltage.
      - The startup testbench (bin/startup, run by signoff at every corner on the RC-extracted
-       netlist) stops after 200 time constants of its own predicted f_L. In the signoff run of
+       netlist, with the pieces of node in joined as W1 says) stops after 200 time constants of
+       its own predicted f_L. In the signoff run of
        the committed sizes with parasitics "rc", startup_match was met at all eleven corners, at
        most 0.63 mV at tt_m20, and the stretch row startup_time missed with 1168 ms at ss_m20,
        which stands in signoff/pending. The rival replica bias is not built yet.
@@ -72,7 +73,7 @@ The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from
      - sizing.md lists, from sizing step 2, the shift of a halved MN1 at each corner against its
        margin: +19.5 to +42.1 mV against 75.1 to 148.5 mV, so the design absorbs it. The fault
        nmos_half_width is planted in every signoff run. In the run of the committed sizes with
-       parasitics "rc" it moved the worst bias from 70.8 to 107.6 mV at fs_m20 and was not
+       parasitics "rc" it moved the worst bias from 75.0 to 105.6 mV at fs_m20 and was not
        caught, and it stands in signoff/pending as a listed miss.
    * - R10
      - medium
@@ -113,16 +114,20 @@ The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from
        points A and B of sizing step 2 were refused at tt_m20 and ss_m20. Node in is the
        circuit's reference in these decks, because the kit's models join the body of MN2, which
        is node in, through body resistors (rbodymod = 1): read with in near 1 V, the current
-       scatters by about 1e-17 A, and read at 0 V it is smooth. The startup testbench also
-       joins the pieces of node in of the RC-extracted netlist, whose wiring resistors of 0.01
-       to 1 ohm otherwise carry round-off of about 1e-14 A into the .op and the transients.
+       scatters by about 1e-17 A, and read at 0 V it is smooth. On the RC-extracted netlist the
+       wiring resistors of 0.01 to 1 ohm between the pieces of node in carry round-off of about
+       1e-14 A into a .op or a transient with in near 0.5 V. The startup testbench therefore
+       joins the pieces of in, and the op testbench runs a second .op with ground moved to the
+       level of in.
      - tests/vtc.test: vtc-5 solves the schematic-level amplifier at all eleven corners and at
        V_B of 0.12 V, 0.02 V (tests/cases/sizing_vb_low.tcl) and 0 V, where MN3 is off and the
        point is A and B of step 2, and holds each to a closed-loop .op within 5 mV. In the run
        of this change the largest difference was 0.158 mV (Vout at ss_m20, V_B = 0). vtc-9 does
        the same on the RC-extracted fixture at tt_27 and fs_m20: 0.003 mV from the .op of the
-       joined netlist, against 5.1 mV in Vout at fs_m20 from the .op with the wiring of in
-       kept. buffer_current_resolution.sp shows the body-resistor scatter at fs_m20: third
+       joined netlist and from the op testbench, against 5.1 mV in Vout at fs_m20 from a plain
+       .op with the wiring of in kept. In the signoff run of the committed sizes the op
+       testbench and the startup testbench's solved point agree within 0.005 mV in Vout at
+       tt_27, tt_m20, ss_m20, fs_m20, ff_85 and sf_85. buffer_current_resolution.sp shows the body-resistor scatter at fs_m20: third
        differences of the current over 0.5 mV steps of 7.3e-17 A with in at 1.05 V, and
        8.5e-19 A with in as the reference. sizing.md lists A and B at every corner.
    * - W2

@@ -20,7 +20,7 @@ prints.
 | `bin/fesgate size specs/spike.tcl` | sizing steps 1 and 2: gm/ID tables per corner, and the width of MN1 from the bias solved at every corner, written to build/NAME/size/sizing.tcl and sizing.md; steps 3 and 4 are not built yet |
 | `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/ |
 | `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/ |
-| `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the RC-extracted netlist |
+| `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the RC-extracted netlist, with the pieces of node in joined |
 | `bin/fesgate model`, `datasheet`, `crosscheck` | not built yet |
 
 The generators write under build/ only, and signoff signs off the files committed in
