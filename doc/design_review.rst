@@ -64,7 +64,9 @@ The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from
        forced and node in as the circuit's reference (see W1), since 1 mV DC steps cannot
        resolve them on an RC-extracted netlist.
      - The startup testbench already predicts f_L this way to set its stop time (146.9 Hz at
-       tt_27 and 4.0 kHz at ff_85 in the signoff run of the committed sizes). The comparison
+       tt_27 and 4.0 kHz at ff_85 in the signoff run of the committed sizes). Test vtc-10 holds
+       its small-signal conductances to central differences of 0.1 mV in DC runs at tt_27 and
+       fs_m20 within 1 %; they agreed to five digits in the run of this change. The comparison
        with .ac, f_low_prediction, stands in signoff/pending until the ac testbench exists.
    * - R9
      - medium

@@ -290,6 +290,54 @@ foreach corner [dict get $spec corners] {
 }
 puts "vtc: largest difference from the .op [format %.4f $largest] mV"
 
+# CONDUCTANCES AT NODE IN
+# The small-signal conductances of the startup testbench against central differences of 0.1 mV
+# in DC runs of the same forced point, whose currents are exact with in as the reference
+proc difference_deck {header vin vout} {
+    global exposed supply sizes
+    set step 0.0001
+    set text "* DC differences at node in of pfga_spike\n.include \"$header\"\n.include \"$exposed\"\n"
+    set instance "@INP@ @OUT@ @VB@ @VDD@ @VSS@ @IN@ pfga_spike"
+    foreach {prefix shift out} [list \
+        up [expr {-$vin + $step}] $vout down [expr {-$vin - $step}] $vout \
+        high -$vin [expr {$vout + $step}] low -$vin [expr {$vout - $step}]] {
+        append text [vtc::referenced $prefix "x$prefix $instance" $supply [dict get $sizes vb] $shift $out]
+    }
+    append text ".control\noption reltol=1e-9\nop\n"
+    append text "let g_total = (i(vup_in) - i(vdown_in)) / [expr {2 * $step}]\n"
+    append text "let g_feedback = (i(vhigh_in) - i(vlow_in)) / [expr {2 * $step}]\n"
+    append text "print g_total\nprint g_feedback\n.endc\n.end\n"
+    return $text
+}
+
+set jobs {}
+foreach corner {tt_27 fs_m20} {
+    set header [file join $folder header_$corner.spice]
+    set sweep [dict get $figures sweep_$corner]
+    set solution [vtc::solve [vtc::inverter_curve $sweep $corner] [vtc::buffer_curve $sweep buffer0 $corner] $supply $corner]
+    set vin [dict get $solution vin]
+    set vout [dict get $solution vout]
+    lappend jobs [list small_$corner [file join $folder $corner small] \
+        [startup::conductance_deck $header $exposed pfga_spike [dict get $sizes vb] $supply $vin $vout] \
+        [dict get $spec seed] {g_total g_feedback}]
+    lappend jobs [list difference_$corner [file join $folder $corner difference] [difference_deck $header $vin $vout] \
+        [dict get $spec seed] {g_total g_feedback}]
+}
+set conductances [pool::run $jobs]
+
+foreach corner {tt_27 fs_m20} {
+    test vtc-10.$corner "the small-signal conductances at $corner agree with DC differences within 1 %" -body {
+        set result {}
+        foreach key {g_total g_feedback} {
+            set small [dict get $conductances small_$corner $key]
+            set dc [dict get $conductances difference_$corner $key]
+            puts "vtc: $corner $key [format %.4e $small] S small-signal, [format %.4e $dc] S from DC differences"
+            lappend result [expr {$small > 0 && abs($small - $dc) <= 0.01 * abs($dc)}]
+        }
+        set result
+    } -result {1 1}
+}
+
 # RC-EXTRACTED NETLIST
 # The fixture that signoff extracted with parasitics "rc" is solved as the startup testbench does
 # it, with the pieces of in joined, and held against a .op of the same netlist and against the
