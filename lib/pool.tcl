@@ -87,7 +87,7 @@ proc pool::start {job} {
     }
     set here [pwd]
     cd $folder
-    set failed [catch {open "|[sim::command] 2>@1" r} pipe]
+    set failed [catch {open "|[sim::command] 2>ngspice.err" r} pipe]
     cd $here
     if {$failed} {
         dict set results $key [list 1 "pool: cannot start ngspice for $path: $pipe"]

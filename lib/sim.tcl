@@ -1,6 +1,7 @@
 package provide fesgate::sim 1.0
 
 namespace eval sim {
+    variable gmin 1e-18     ;# S, as in signoff/pfga_spike.toml; a test holds the two equal
     variable figure_line {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$}
     variable error_line {(?i)(^|\s)error\y|\yfatal\y|\ymeas(ure)?\y.*\yfail|\yfail.*\ymeas(ure)?\y|could not find|singular matrix|timestep too small|no such (vector|file)|is not a valid .* line}
 }
@@ -74,14 +75,23 @@ proc sim::parse {deck text status expected} {
     return $figures
 }
 
-# Keeps ngspice's output beside the deck and reads it. options are those of the catch around
-# the run, so that the exit status is taken from them.
+# Keeps ngspice's output beside the deck and reads it, standard error after standard output.
+# ngspice writes its notes (gmin stepping) to standard error unbuffered, so joined in one pipe
+# they can land inside a figure line. options are those of the catch around the run, so that
+# the exit status is taken from them.
 proc sim::finish {path text failed options expected} {
     set code 0
     if {$failed} {
         set code [lindex [dict get $options -errorcode] end]
         if {![string is integer -strict $code]} {set code 1}
     }
+    set errors [file join [file dirname $path] ngspice.err]
+    if {![file exists $errors]} {
+        error "sim: ngspice left no standard error file beside $path"
+    }
+    set channel [open $errors r]
+    append text \n [::read $channel]
+    close $channel
     set channel [open [file join [file dirname $path] ngspice.out] w]
     puts -nonewline $channel $text
     close $channel
@@ -93,7 +103,7 @@ proc sim::run {folder deck seed expected} {
     set path [prepare $folder $deck $seed]
     set here [pwd]
     cd $folder
-    set failed [catch {exec {*}[command] 2>@1} text options]
+    set failed [catch {exec {*}[command] 2>ngspice.err} text options]
     cd $here
     return [finish $path $text $failed $options $expected]
 }

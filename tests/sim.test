@@ -79,6 +79,33 @@ test sim-2.2 {a run folder holds one thread and the seed} -body {
     regexp -all -line {^set (num_threads=1|rndseed=17)$} $text
 } -result 2
 
+# STANDARD ERROR
+# ngspice's notes go to standard error, which is read after the figures, so a note cannot land
+# inside a figure line, and an error there still voids the run
+proc finish_case {folder out errors} {
+    file delete -force $folder
+    file mkdir $folder
+    if {$errors ne ""} {
+        set channel [open [file join $folder ngspice.err] w]
+        puts -nonewline $channel $errors
+        close $channel
+    }
+    return [sim::finish [file join $folder deck.sp] $out 0 {} vout_mv]
+}
+
+test sim-4.1 {a note on standard error leaves the figures whole} -body {
+    finish_case [file join $root build test sim_notes] "vout_mv = 6.0e+02\n" \
+        "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+} -result {vout_mv 6.0e+02}
+
+test sim-4.2 {an error on standard error voids the run} -body {
+    finish_case [file join $root build test sim_error] "vout_mv = 6.0e+02\n" "Error: no such vector vout\n"
+} -returnCodes error -match glob -result "sim: ngspice reports 'Error: no such vector vout' on *deck.sp"
+
+test sim-4.3 {a run that left no standard error file is an error} -body {
+    finish_case [file join $root build test sim_no_err] "vout_mv = 6.0e+02\n" ""
+} -returnCodes error -match glob -result "sim: ngspice left no standard error file beside *deck.sp"
+
 # CORNERS
 test sim-3.1 {tt_m20 is tt at -20 C} -body {
     sim::corner tt_m20
