@@ -104,8 +104,11 @@ proc startup::capacitances {text name} {
                 ![regexp -nocase {(?:^|\s)l=([0-9.eE+-]+)} $parameters -> l]} {
                 error "startup: cannot read the size of MIM line '$line'"
             }
-            if {[regexp -nocase {(?:^|\s)(m|mf|mult)=} $parameters]} {
-                error "startup: MIM line '$line' carries a multiplier, which is not read"
+            # xschem writes MF=1 m=1 on every instance, and a multiplier of 1 changes nothing
+            foreach {match key factor} [regexp -all -inline -nocase {(?:^|\s)(m|mf|mult)=(\S*)} $parameters] {
+                if {![string is double -strict $factor] || $factor != 1} {
+                    error "startup: MIM line '$line' carries a multiplier, which is not read"
+                }
             }
             set value [expr {$mim_density * ($w + 0.15) * ($l + 0.15)}]
         } elseif {[regexp -nocase {^c} $line]} {
@@ -221,14 +224,12 @@ print in_end_$start
     return $text
 }
 
-# BENCH
-# Figures in mV, ms and Hz, printed as name = number for signoff
-proc startup::run {spec sizes folder header netlist_path seed} {
-    variable time_constants
-    variable window
+# PREDICTED F_L
+# The bias point solved from the two curves, the small-signal conductances there and
+# f_L = (g_fb (1 + A) + g_in) / (2 pi (C_IN + C_G + C_F (1 + A))), for the startup and ac
+# testbenches alike. header holds the .lib, .temp and .options lines of the corner.
+proc startup::predict {spec sizes folder header netlist_path seed corner supply} {
     set name [dict get $spec name]
-    set supply $::env(SIGNOFF_VDD)
-    set corner $::env(SIGNOFF_CORNER)
     set vb [dict get $sizes vb]
 
     set channel [open $netlist_path r]
@@ -248,7 +249,7 @@ proc startup::run {spec sizes folder header netlist_path seed} {
     set vin [dict get $solution vin]
     set vout [dict get $solution vout]
 
-    # f_L from the conductances at the solved point
+    # Conductances at the solved point
     set figures [sim::run [file join $folder conductance] \
         [conductance_deck $header $exposed $name $vb $supply $vin $vout] $seed {g_total g_feedback}]
     set g_fb [dict get $figures g_feedback]
@@ -258,6 +259,24 @@ proc startup::run {spec sizes folder header netlist_path seed} {
     set cf [dict get $capacitance cf]
     set cg [dict get $capacitance cg]
     set fl [expr {($g_fb * (1 + $gain) + $g_in) / (2 * acos(-1) * ($cin + $cg + $cf * (1 + $gain)))}]
+    return [dict create vin $vin vout $vout g_fb $g_fb g_in $g_in gain $gain cin $cin cf $cf cg $cg \
+        fl_pred_hz $fl brackets [dict get $solution brackets] exposed $exposed]
+}
+
+# BENCH
+# Figures in mV, ms and Hz, printed as name = number for signoff
+proc startup::run {spec sizes folder header netlist_path seed} {
+    variable time_constants
+    variable window
+    set name [dict get $spec name]
+    set supply $::env(SIGNOFF_VDD)
+    set corner $::env(SIGNOFF_CORNER)
+    set vb [dict get $sizes vb]
+
+    set prediction [predict $spec $sizes $folder $header $netlist_path $seed $corner $supply]
+    set vin [dict get $prediction vin]
+    set vout [dict get $prediction vout]
+    set fl [dict get $prediction fl_pred_hz]
     if {!($fl > 0)} {
         error "startup: the predicted f_L at $corner is $fl Hz, so no stop time follows from it"
     }
@@ -269,7 +288,7 @@ proc startup::run {spec sizes folder header netlist_path seed} {
         lappend expected settled_$start out_end_$start in_end_$start
     }
     set figures [sim::run [file join $folder transient] \
-        [transient_deck $header $exposed $name $vb $supply $stop $vout] $seed $expected]
+        [transient_deck $header [dict get $prediction exposed] $name $vb $supply $stop $vout] $seed $expected]
     set error 0.0
     set settle 0.0
     foreach start {low high} {
@@ -283,5 +302,6 @@ proc startup::run {spec sizes folder header netlist_path seed} {
     }
     return [dict create err_mv [expr {$error * 1000}] t_settle_ms [expr {$settle * 1000}] \
         vin_solved_mv [expr {$vin * 1000}] vout_solved_mv [expr {$vout * 1000}] \
-        fl_pred_hz $fl gain_inverter $gain stop_s $stop brackets [dict get $solution brackets]]
+        fl_pred_hz $fl gain_inverter [dict get $prediction gain] stop_s $stop \
+        brackets [dict get $prediction brackets]]
 }

@@ -126,8 +126,27 @@ test startup-2.6 {a MIM line with a multiplier is an error} -body {
     startup::capacitances ".subckt pfga_spike inp out vb vdd vss\nX0 in inp sky130_fd_pr__cap_mim_m3_1 l=10 w=10 m=10\nX1 in out sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n.ends" pfga_spike
 } -returnCodes error -match glob -result "startup: MIM line * carries a multiplier, which is not read"
 
+test startup-2.9 {the multipliers of 1 that xschem writes are read as none} -body {
+    set text ".subckt pfga_spike inp out vb vdd vss\nX0 in inp sky130_fd_pr__cap_mim_m3_1 W=10.0 L=10.0 MF=1 m=1\nX1 in out sky130_fd_pr__cap_mim_m3_1 l=10 w=10 mult=1.0\n.ends"
+    dict map {key farads} [startup::capacitances $text pfga_spike] {format %.3f [expr {$farads * 1e15}]}
+} -result {cin 206.045 cf 206.045 cg 0.000}
+
+test startup-2.10 {a multiplier of 2 is an error} -body {
+    startup::capacitances ".subckt pfga_spike inp out vb vdd vss\nX0 in inp sky130_fd_pr__cap_mim_m3_1 l=10 w=10 MF=2 m=1\nX1 in out sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n.ends" pfga_spike
+} -returnCodes error -match glob -result "startup: MIM line * carries a multiplier, which is not read"
+
+test startup-2.11 {a multiplier that is not a number is an error} -body {
+    startup::capacitances ".subckt pfga_spike inp out vb vdd vss\nX0 in inp sky130_fd_pr__cap_mim_m3_1 l=10 w=10 m=one\nX1 in out sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n.ends" pfga_spike
+} -returnCodes error -match glob -result "startup: MIM line * carries a multiplier, which is not read"
+
+# By hand, C_IN = 10 x 206.045 fF and C_F = 206.045 fF
+test startup-2.12 {the schematic netlist gives ten MIM to inp and one to out} -body {
+    set sums [startup::capacitances [contents [file join $root designs pfga_spike pfga_spike.spice]] pfga_spike]
+    dict map {key farads} $sums {format %.3f [expr {$farads * 1e15}]}
+} -result {cin 2060.450 cf 206.045 cg 0.000}
+
 # PREDICTED F_L
-# The formula sits inside startup::run behind the ngspice runs, so sim::run is replaced here by
+# The formula sits inside startup::predict behind the ngspice runs, so sim::run is replaced here by
 # one that gives chosen figures: an inverter of gain 50 through Vin = 0.5 V and Vout = 0.6 V, a
 # buffer that sits 0.1 V below Vout, g_fb = 100 pS and g_in = 400 pS.
 namespace eval sim {}
@@ -177,5 +196,16 @@ test startup-3.1 {the predicted f_L is the hand value from g_fb, g_in, A and the
 } -cleanup {
     unset env(SIGNOFF_VDD) env(SIGNOFF_CORNER)
 } -result {500.0 50.000 270.81}
+
+test startup-3.2 {the prediction that the ac testbench shares gives the same f_L, g_fb and g_in} -setup {
+    set folder [file join $root build test startup_predict]
+    file delete -force $folder
+    file mkdir $folder
+} -body {
+    set prediction [startup::predict {name pfga_spike} {vb 0.12} $folder header.spice \
+        [file join $cases node_in_caps.spice] 1 tt_27 1.2]
+    list [format %.2f [dict get $prediction fl_pred_hz]] [format %.3e [dict get $prediction g_fb]] \
+        [format %.3e [dict get $prediction g_in]] [format %.3f [dict get $prediction gain]]
+} -result {270.81 1.000e-10 4.000e-10 50.000}
 
 cleanupTests
