@@ -4,11 +4,13 @@ Design review findings
 We keep here every failing case found in review of the plan, with its severity, the fix or the
 reason for none, and the test or run that covers it. R1 to R10 come from "Design review of the
 fesgate plan". S1 to S3 come from "Cases from a second review of the plan", which was found by
-reading alone. W1 and W2 come from the review of the first block and its bias solver. Where a
+reading alone. W1 and W2 come from the review of the first block and its bias solver. T1 to T4
+come from the second round of "Design review of the fesgate plan", on steps 3 and 4, the noise
+sizing, the buffer curve and RC extraction. Where a
 part is not built yet, the row says which part will carry the test, and the case stands in
 signoff/pending.
 
-The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from that folder.
+The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b`` from that folder.
 
 .. list-table::
    :header-rows: 1
@@ -20,20 +22,26 @@ The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from
      - Covered by
    * - R1
      - high
-     - MP2 is long (2 um in the starting sizes). Sizing step 3 lengthens MP2, and MN2 if needed,
-       until its channel current is at most a tenth of MN3's at every corner.
-     - The bias row, measured on the extracted netlist at all eleven corners by signoff. The
-       sizing test of the 0.1 ratio comes with sizing step 3, which is not built yet.
+     - Sizing step 3 checks, for every candidate at its V_B and at every corner, that MP2's
+       channel current is at most a tenth of MN3's, and takes the shortest MP2 that passes. No
+       MP2 up to the longest lvt length of 20 um passes at fs_85 with today's C_F, so MP2 is
+       20 um long and the miss stands in signoff/pending until step 4 raises MN3's current.
+     - The step 3 check table in designs/pfga_spike/sizing.md, from ``fesgate size``: MP2 carries
+       1.87 times MN3's current at fs_85, 0.44 at fs_m20 and 0.16 at ff_85 at the sizes taken,
+       and at most 0.03 at the other corners. tests/step3.test holds the shares (step3-4.1, 4.2) and the choice of the shortest
+       passing MP2 (step3-5.2). The bias row was met at all eleven corners in the signoff run of
+       this change with parasitics "rc", at most 118.5 mV at sf_m20.
    * - R2
      - high
      - Start-up time is a stretch row and constrains no sizing step. The startup testbench stops
        after a count of time constants from the predicted f_L. V_B stays a fixed voltage.
      - The startup testbench (bin/startup, run by signoff at every corner on the RC-extracted
        netlist, with the pieces of node in joined as W1 says) stops after 200 time constants of
-       its own predicted f_L. In the signoff run of
-       the committed sizes with parasitics "rc", startup_match was met at all eleven corners, at
-       most 0.63 mV at tt_m20, and the stretch row startup_time missed with 1168 ms at ss_m20,
-       which stands in signoff/pending. The rival replica bias is not built yet.
+       its own predicted f_L, 1583 s of simulated time at ss_m20 with the step 3 sizes. In the
+       signoff run of this change with parasitics "rc", startup_match was met at all eleven
+       corners, at most 1.20 mV at ss_m20, and the stretch row startup_time missed with
+       92842 ms at ss_m20, which stands in signoff/pending. The rival replica bias is not built
+       yet.
    * - R3
      - high
      - The thd testbench measures its own corner's gain first and sets the source for 100 to
@@ -41,9 +49,16 @@ The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from
      - Not built yet. thd_level stands in signoff/pending until the thd testbench is written.
    * - R4
      - high
-     - Sizing step 4 feeds its f_L ceiling back into step 3, at most three times.
-     - Not built yet. The starting sizes give an estimated f_L of about 5 kHz at ff_85
-       (designs/pfga_spike/sizing.md), and f_low stands in signoff/pending.
+     - Sizing step 3 takes the highest V_B at which f_L meets a ceiling at every hot corner, the
+       worst of them counting. Until step 4 feeds its own ceiling back, the ceiling is 60 Hz,
+       because THD at 1 kHz grows in proportion to f_L and reaches 1 % near 75 Hz. The step 4
+       half of the loop is not built yet.
+     - doc/runs/thd_against_fl.sp and thd_against_fl_ff.sp, run at the step 3 sizes on the
+       schematic: THD by Equation 1 rose from 0.36 % at f_L = 27.9 Hz to 4.36 % at 347.5 Hz at
+       sf_85, about 12.8 % per kHz of f_L, and reached 1 % at 78 Hz at sf_85 and 75 Hz at
+       ff_85. tests/step3.test holds the ceiling just met and just missed (step3-3.2) and the
+       worst hot corner in either order (step3-3.1). In the signoff run of this change the f_low
+       row was met at all eleven corners, at most 48.8 Hz at ff_85.
    * - R5
      - high
      - One ngspice process per corner and step, with sweeps looped inside .control.
@@ -63,11 +78,12 @@ The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from
      - f_L is predicted from small-signal conductances at the solved point, with in and out
        forced and node in as the circuit's reference (see W1), since 1 mV DC steps cannot
        resolve them on an RC-extracted netlist.
-     - The startup testbench already predicts f_L this way to set its stop time (146.9 Hz at
-       tt_27 and 4.0 kHz at ff_85 in the signoff run of the committed sizes). Test vtc-10 holds
-       its small-signal conductances to central differences of 0.1 mV in DC runs at tt_27 and
-       fs_m20 within 1 %; they agreed to five digits in the run of this change. The comparison
-       with .ac, f_low_prediction, stands in signoff/pending until the ac testbench exists.
+     - The ac testbench (bin/ac) compares the prediction with .ac at every corner on the
+       RC-extracted netlist in the row f_low_prediction. In the signoff run of this change the
+       ratio lay between 1.020 and 1.023. tests/ac.test compares, at tt_27 on the schematic,
+       the .ac f_L and f_H with g_m(MN2) / (2 pi C_F) and (g_m(MN1) + g_m(MP1)) C_F /
+       (2 pi C_IN C_L) within a factor of 1.3, and the prediction with .ac within 2 %. Test
+       vtc-10 holds the small-signal conductances to central differences of DC runs within 1 %.
    * - R9
      - medium
      - sizing.md will predict the shift of a halved MN1 at each corner against the bias margin.
@@ -79,13 +95,15 @@ The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from
        caught, and it stands in signoff/pending as a listed miss.
    * - R10
      - medium
-     - Every deck runs with gmin=1e-15 through signoff's [spice] options. Where gmin/10 moves the
-       bias by 1 mV or more, gmin is lowered for all testbenches.
-     - gmin=1e-15 is set in signoff/pfga_spike.toml and used by the op runs. tests/gmin.test runs
-       the schematic-level bias at all eleven corners with gmin at 1e-15 and 1e-16 and fails a
-       corner that moves by 1 mV or more. It also checks that gmin at 1e-12 moves the ss_m20 bias
-       by more than 100 mV, so that the option is seen to take hold. With the starting sizes the
-       largest shift in that test was 0.29 mV, at fs_m20.
+     - Every deck runs with the gmin of sim::gmin, which signoff/pfga_spike.toml repeats. At the
+       step 3 sizes gmin/10 moved the bias by up to 61 mV from 1e-15, so gmin is 1e-18 for every
+       testbench.
+     - tests/gmin.test runs the schematic-level bias at all eleven corners at gmin and gmin/10
+       and fails a corner that moves by 1 mV or more. In the run of this change the largest
+       shift was 0.174 mV at fs_m20, against 61.0 mV at ss_m20 and 9.5 mV at fs_m20 from 1e-15
+       to 1e-16. It also checks that gmin at 1e-12 moves the ss_m20 bias by more than 100 mV,
+       so that the option is seen to take hold, and that the gmin of signoff/pfga_spike.toml is
+       that of the project's own decks.
    * - S1
      - high
      - The op testbench cannot see the capacitors, since they are open at DC, so a capacitor
@@ -105,9 +123,13 @@ The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from
      - Vout follows V_B, so taking the lowest V_B in step 3 pushes the bias to its limit. In
        vb_moves_bias.sp, with the starting sizes at schematic level, Vout at sf_85 fell from
        534 mV to 494 mV and 455 mV as V_B went from 0.12 V to 0.08 V and 0.04 V, close to
-       1 mV for each mV. Step 3 must take the highest V_B that meets the f_L ceiling and weak
-       inversion, re-solve MN1's width there and finish on the centred bias.
-     - Not built yet. The rule stands in the step 3 row of signoff/pending.
+       1 mV for each mV. Step 3 takes the highest V_B that meets the f_L ceiling and weak
+       inversion, and step 2 then runs again at that V_B.
+     - tests/step3.test holds the highest V_B (step3-3.1 to 3.3) and the choice among candidates
+       (step3-5.1 to 5.5). ``fesgate size`` runs step 2, step 3 and step 2 again, and its output
+       equals the committed sizes, which signoff's rebuilt check holds. With V_B at 0.02 V, step
+       2 narrows MN1 to 0.5 um, and the bias row was met at all eleven corners in the signoff run
+       of this change, at most 118.5 mV at sf_m20 against 75 mV at V_B = 0.12 V before.
    * - W1
      - high
      - The buffer curve is taken where the current into a forced node in crosses zero, with out
@@ -122,13 +144,14 @@ The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from
        joins the pieces of in, and the op testbench runs a second .op with ground moved to the
        level of in.
      - tests/vtc.test: vtc-5 solves the schematic-level amplifier at all eleven corners and at
-       V_B of 0.12 V, 0.02 V (tests/cases/sizing_vb_low.tcl) and 0 V, where MN3 is off and the
-       point is A and B of step 2, and holds each to a closed-loop .op within 5 mV. In the run
-       of this change the largest difference was 0.158 mV (Vout at ss_m20, V_B = 0). vtc-9 does
-       the same on the RC-extracted fixture at tt_27 and fs_m20: 0.003 mV from the .op of the
-       joined netlist and from the op testbench, against 5.1 mV in Vout at fs_m20 from a plain
-       .op with the wiring of in kept. In the signoff run of the committed sizes the op
-       testbench and the startup testbench's solved point agree within 0.005 mV in Vout at
+       the design's V_B of 0.02 V, at 0.12 V (tests/cases/sizing_vb_high.tcl) and at 0 V, where
+       MN3 is off and the point is A and B of step 2, and holds each to a closed-loop .op within
+       5 mV. In the run of the step 3 sizes the largest difference was 0.224 mV (Vout at
+       fs_m20, V_B = 0). vtc-9 does the same on the RC-extracted fixture of the starting sizes
+       at tt_27 and fs_m20, with gmin at 1e-18: at most 0.005 mV from the .op of the joined
+       netlist and 0.038 mV from the op testbench, against 35.6 mV in Vout at fs_m20 from a
+       plain .op with the wiring of in kept. In the signoff run of the starting sizes the op
+       testbench and the startup testbench's solved point agreed within 0.005 mV in Vout at
        tt_27, tt_m20, ss_m20, fs_m20, ff_85 and sf_85. buffer_current_resolution.sp shows the body-resistor scatter at fs_m20: third
        differences of the current over 0.5 mV steps of 7.3e-17 A with in at 1.05 V, and
        8.5e-19 A with in as the reference. sizing.md lists A and B at every corner.
@@ -144,3 +167,37 @@ The runs named S2, S3 and W1 are decks in doc/runs, run with ``ngspice -b`` from
        reruns ``make size``. In the signoff run of this change it was caught by the rebuilt
        check with "designs/pfga_spike/sizing.tcl: differs from build/pfga_spike/size/sizing.tcl".
        Test sizing-2.3 shows that ``fesgate views`` leaves the design folder as it was.
+
+   * - T1
+     - high
+     - Sizing step 3 checks at every corner, cold ones too, that the junction currents at node
+       in (drain of MN3, drain of MN2 to its p-well, source of MP2) are at most a tenth of MN3's
+       current. At gmin 1e-15 those currents were gmin times the junction voltage at the cold
+       corners, so gmin is 1e-18 (R10). Step 4 will take the smallest C_IN that meets the
+       margin, since a larger C_F lets MN3 carry more current for the same f_L.
+     - The step 3 check table in designs/pfga_spike/sizing.md: at most 0.0042 at every cold
+       corner and 0.021 at tt_27, but 0.22 to 1.26 at the hot corners (1.26 at fs_85), where the
+       junctions leak about 0.3 pA each at 85 C. The hot-corner miss stands in signoff/pending. The p-well to deep n-well junction
+       of MN2 is not in the schematic netlist and is not counted.
+   * - T2
+     - high
+     - MN2 and MN3 are sized together at one length, so that Vout - Vin keeps close to V_B, and
+       MP2 is checked after every candidate at every corner and lengthened (R1).
+     - The step 3 candidate table in designs/pfga_spike/sizing.md, from ``fesgate size``, for
+       MN2 and MN3 at 0.5 to 8 um and MP2 at 2 to 20 um. Only MN2 and MN3 at 8 um with MP2 at
+       20 um meet the 60 Hz ceiling, at V_B up to 0.02 V. At those sizes MP2 carries 1.87 times
+       MN3's current at fs_85, which stands in signoff/pending.
+       tests/step3.test holds that the candidate cores change MN2, MN3 and MP2 alone
+       (step3-1.1).
+   * - T3
+     - medium
+     - g_fb and g_in come from a small-signal run at the forced point, and the DC sweeps run on
+       the extracted netlist with the pieces of node in joined.
+     - f_low_prediction on the "rc" netlist at all eleven corners, between 1.020 and 1.023 in
+       the signoff run of this change, with f_L down to 0.0197 Hz at ss_m20. The vtc tests of
+       W1.
+   * - T4
+     - medium
+     - The noise sweep runs after steps 2 to 4 converge, gates only on the rows the inverter
+       sets, and steps 2 to 4 then run once more.
+     - Not built yet. The noise row stands in signoff/pending.

@@ -6,11 +6,15 @@ namespace eval gmid {
     variable levels {-0.1 0.0 0.2}   ;# V_GS - V_th at which the summary reads the tables
 }
 
-# Every length that sizing.tcl gives each device kind, as {kind length}
-proc gmid::devices {sizes} {
+# Every length that sizing.tcl gives each device kind, and those in extra, as {kind length}
+proc gmid::devices {sizes {extra {}}} {
     set result {}
     foreach {device kind} {mn1 nfet mn2 nfet mn3 nfet mp1 pfet mp2 pfet} {
         lappend result [list $kind [format %.2f [dict get $sizes ${device}_l]]]
+    }
+    foreach device $extra {
+        lassign $device kind length
+        lappend result [list $kind [format %.2f $length]]
     }
     return [lsort -unique $result]
 }
@@ -92,8 +96,8 @@ proc gmid::rows {corner devices figures} {
 }
 
 # Runs the sweep at every corner of the spec, one ngspice process a corner, and returns the rows
-proc gmid::sweep {spec sizes folder} {
-    set devices [devices $sizes]
+proc gmid::sweep {spec sizes folder {extra {}}} {
+    set devices [devices $sizes $extra]
     set jobs {}
     foreach corner [dict get $spec corners] {
         lappend jobs [list $corner [file join $folder $corner] \

@@ -196,11 +196,13 @@ puts "ac: tt_27 schematic: f_L [format %.2f [dict get $figures fl_hz]] Hz by .ac
     [format %.2f [dict get $figures fl_pred_hz]] Hz predicted; f_H [format %.0f [dict get $figures fh_hz]] Hz by .ac,\
     [format %.0f $fh_hand] Hz by hand; gain [format %.3f [dict get $figures gain_ac_db]] dB"
 
-# In the run the hand f_L lay 15 % above .ac, as the C_IN / (A C_F) of 0.15 that it leaves out
-# gives at A = 65. The hand f_H lay 13 % above, since it leaves out C_F in the feedback factor and
+# In the runs of the starting sizes and of the step 3 sizes the hand f_L lay 15 to 17 % above .ac,
+# as the C_IN / (A C_F) of about 0.15 that it leaves out gives at A = 65 to 69. The hand f_H lay
+# 13 % above, since it leaves out C_F in the feedback factor and
 # C_F in series with C_IN as load on out (0.77 together by hand) and the inverter's own output
 # conductance (1.17 by hand). A bound of 30 % holds both and fails a factor of 2 either way. The
-# prediction and .ac solve the same equation at node in, and reading f_L 3.0 dB down in place of
+# prediction and .ac solve the same equation at node in, but for the gate capacitance of MN2
+# between out and in, which the prediction leaves out, and reading f_L 3.0 dB down in place of
 # the pole moves it by 0.24 %.
 test ac-5.1 {f_L by .ac at tt_27 lies within 30 % of g_m(MN2) / (2 pi C_F)} -body {
     expr {[ratio [dict get $figures fl_hz] $fl_hand] < 1.3}

@@ -9,7 +9,11 @@ foreach package {spec sizing sim pool gmid} {
 # DEVICES AND SUMMARY
 test gmid-1.1 {every length of sizing.tcl is swept once for its kind} -body {
     gmid::devices [sizing::read [file join $root designs pfga_spike sizing.tcl]]
-} -result {{nfet 0.50} {nfet 1.00} {pfet 1.00} {pfet 2.00}}
+} -result {{nfet 1.00} {nfet 8.00} {pfet 1.00} {pfet 20.00}}
+
+test gmid-1.2 {the lengths that step 3 tries are swept too, each once} -body {
+    gmid::devices {mn1_l 1.0 mn2_l 8.0 mn3_l 8.0 mp1_l 1.0 mp2_l 20.0} {{nfet 4.0} {nfet 8.0} {pfet 2}}
+} -result {{nfet 1.00} {nfet 4.00} {nfet 8.00} {pfet 1.00} {pfet 2.00} {pfet 20.00}}
 
 # Straight lines: I_D/W = vgs, gm/ID = 10 vgs, V_th = 0.4 V
 proc line_rows {} {

@@ -18,9 +18,14 @@ test step2-1.1 {only MN1 changes width, under a name of its own} -body {
     list [regexp {\.subckt pfga_core_w1p5 in} $text] [regexp {XMN1 [^\n]* W=1.5 } $text] [regexp {XMP1 [^\n]* W=0.42 } $text]
 } -result {1 1 1}
 
+test step2-1.3 {the long variant doubles MN1's length at that width, under a name of its own} -body {
+    set text [sizing::core_at_width $core 1.5 1]
+    list [regexp {\.subckt pfga_core_w1p5_long in} $text] [regexp {XMN1 [^\n]* L=2.0 W=1.5 } $text] [regexp {XMP1 [^\n]* L=1.0 W=0.42 } $text]
+} -result {1 1 1}
+
 test step2-1.2 {a core without MN1 is an error} -body {
     sizing::core_at_width [string map {XMN1 XMN9} $core] 1.5
-} -returnCodes error -result "sizing: the pfga_core netlist has no XMN1 with W="
+} -returnCodes error -result "sizing: the pfga_core netlist has no XMN1 with L= and W="
 
 # CHOICE OF WIDTH
 # Worst offsets of 79.5, 74 and 76 mV: the least is 74 mV at 3 um, and 2 um lies past the 5 mV band.
@@ -54,7 +59,7 @@ test step2-3.1 {one value of sizing.tcl is rewritten and the rest kept} -body {
     sizing::set_value $path mn1_w 4.0
     set sizes [sizing::read $path]
     list [dict get $sizes mn1_w] [dict get $sizes mp1_w] [dict get $sizes vb]
-} -result {4.0 0.42 0.12}
+} -result {4.0 0.42 0.020}
 
 test step2-3.2 {a key that is not there is an error} -body {
     sizing::set_value [file join $root build test step2 sizing.tcl] mn7_w 4.0

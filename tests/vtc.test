@@ -205,22 +205,22 @@ test vtc-4.1 {the inner root lies in its bracket and the other root does not} -b
 
 # CLOSED LOOP
 # The solved point of the schematic-level amplifier is held against a .op of the closed loop at
-# every corner, at the design's V_B, at the V_B of tests/cases/sizing_vb_low.tcl and at V_B = 0,
+# every corner, at the design's V_B, at the V_B of tests/cases/sizing_vb_high.tcl and at V_B = 0,
 # where MN3 is off and the point is the uncompensated one of sizing step 2. Both are DC, with the
 # capacitors open, so the two must agree.
 set spec [spec::read [file join $root specs spike.tcl]]
 set sizes [sizing::read [file join $root designs pfga_spike sizing.tcl]]
-set low [sizing::read [file join $root tests cases sizing_vb_low.tcl]]
+set high [sizing::read [file join $root tests cases sizing_vb_high.tcl]]
 set supply [dict get $spec supply]
 set netlist [file join $root designs pfga_spike pfga_spike.spice]
 set folder [file join $root build test vtc_op]
 file delete -force $folder
 file mkdir $folder
-set biases [list design [dict get $sizes vb] low [dict get $low vb] open 0]
+set biases [list design [dict get $sizes vb] high [dict get $high vb] open 0]
 
-test vtc-8.1 {the low case is the design with V_B 100 mV lower} -body {
-    list [expr {[dict remove $low vb] eq [dict remove $sizes vb]}] \
-        [format %.3f [expr {[dict get $sizes vb] - [dict get $low vb]}]]
+test vtc-8.1 {the high case is the design with V_B 100 mV higher} -body {
+    list [expr {[dict remove $high vb] eq [dict remove $sizes vb]}] \
+        [format %.3f [expr {[dict get $high vb] - [dict get $sizes vb]}]]
 } -result {1 0.100}
 
 # Node in made a port
@@ -261,7 +261,7 @@ foreach corner [dict get $spec corners] {
     lassign [sim::corner $corner] process temperature
     set header [file join $folder header_$corner.spice]
     set channel [open $header w]
-    puts $channel ".lib \"[sim::kit_lib]\" $process\n.temp $temperature\n.options gmin=1e-15"
+    puts $channel ".lib \"[sim::kit_lib]\" $process\n.temp $temperature\n.options gmin=$sim::gmin"
     close $channel
     set sweep [startup::sweep_deck $header $exposed pfga_spike [dict values $biases] $supply]
     lappend jobs [list sweep_$corner [file join $folder $corner sweep] $sweep [dict get $spec seed] points]

@@ -10,7 +10,7 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=vb}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1
-W=3.0
+W=0.5
 L=1.0
 nf=1
 mult=1
@@ -35,7 +35,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN2
 W=0.42
-L=0.5
+L=8.0
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -47,7 +47,7 @@ C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP2
 W=0.42
-L=2.0
+L=20.0
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -59,7 +59,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l15 sig_type=std_logic lab=in}
 C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MN3
 W=0.42
-L=0.5
+L=8.0
 nf=1
 mult=1
 model=nfet_01v8_lvt

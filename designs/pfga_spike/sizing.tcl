@@ -1,15 +1,15 @@
-# Starting sizes from the hand calculation in sizing.md; fesgate size step 2 sets mn1_w, and steps 3 and 4 will set the rest.
-mn1_w 3.0
+# Step 2 of fesgate size sets mn1_w and step 3 sets mn2_l, mn3_l, mp2_l and vb. The other values are starting sizes from sizing.md.
+mn1_w 0.5
 mn1_l 1.0
 mp1_w 0.42
 mp1_l 1.0
 mn2_w 0.42
-mn2_l 0.5
+mn2_l 8.0
 mp2_w 0.42
-mp2_l 2.0
+mp2_l 20.0
 mn3_w 0.42
-mn3_l 0.5
-vb 0.12
+mn3_l 8.0
+vb 0.020
 cap_w 10.0
 cap_l 10.0
 cin_units 10

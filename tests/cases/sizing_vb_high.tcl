@@ -1,15 +1,15 @@
-# The design's sizes with V_B 100 mV lower, for the closed-loop test of the bias solver
-mn1_w 3.0
+# The design's sizes with V_B 100 mV higher, for the closed-loop test of the bias solver
+mn1_w 0.5
 mn1_l 1.0
 mp1_w 0.42
 mp1_l 1.0
 mn2_w 0.42
-mn2_l 0.5
+mn2_l 8.0
 mp2_w 0.42
-mp2_l 2.0
+mp2_l 20.0
 mn3_w 0.42
-mn3_l 0.5
-vb 0.02
+mn3_l 8.0
+vb 0.120
 cap_w 10.0
 cap_l 10.0
 cin_units 10

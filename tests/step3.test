@@ -1,0 +1,162 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach package {spec sizing sim pool vtc gmid startup ac} {
+    source [file join $root lib $package.tcl]
+}
+
+proc within {value expected fraction} {
+    return [expr {abs($value - $expected) <= $fraction * abs($expected)}]
+}
+
+# NETLISTS OF A CANDIDATE
+set core {.subckt pfga_core in out vb vdd vss
+XMN1 out in vss vss sky130_fd_pr__nfet_01v8_lvt L=1.0 W=3.0 nf=1
+XMN2 vdd out in in sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1
+XMP2 vss out in vdd sky130_fd_pr__pfet_01v8_lvt L=2.0 W=0.42 nf=1
+XMN3 in vb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1
+.ends
+}
+set top {* top
+.subckt pfga_spike inp out vb vdd vss
+XCORE in out vb vdd vss pfga_core
+XCF1 in out sky130_fd_pr__cap_mim_m3_1 W=10.0 L=10.0 MF=1 m=1
+.ends
+
+.subckt pfga_core in out vb vdd vss
+XMN1 out in vss vss sky130_fd_pr__nfet_01v8_lvt L=1.0 W=3.0 nf=1
+.ends
+}
+
+test step3-1.1 {only the devices named change size, under the core's new name} -body {
+    set text [sizing::core_with $core core_a {mn2 {0.42 8.0} mn3 {0.42 8.0} mp2 {0.42 20.0}}]
+    list [regexp {\.subckt core_a in} $text] [regexp {XMN1 [^\n]* L=1.0 W=3.0 } $text] \
+        [regexp {XMN2 [^\n]* L=8.0 W=0.42 } $text] [regexp {XMN3 [^\n]* L=8.0 W=0.42 } $text] \
+        [regexp {XMP2 [^\n]* L=20.0 W=0.42 } $text]
+} -result {1 1 1 1 1}
+
+test step3-1.2 {a device the core lacks is an error} -body {
+    sizing::core_with $core core_a {mp1 {0.42 2.0}}
+} -returnCodes error -result "sizing: the pfga_core netlist has no XMP1 with L= and W="
+
+test step3-1.3 {the top cell alone is taken, renamed and put over the new core} -body {
+    set text [sizing::top_with $top top_a core_a]
+    list [regexp -all {\.subckt} $text] [regexp {^\.subckt top_a inp} $text] [regexp {XCORE in out vb vdd vss core_a\n} $text]
+} -result {1 1 1}
+
+test step3-1.4 {a top cell without a core, or no cell at all, is an error} -body {
+    list [catch {sizing::top_with [string map {XCORE XOTHER} $top] top_a core_a} message] $message \
+        [catch {sizing::top_with "* nothing" top_a core_a} message] $message
+} -result {1 {sizing: the top cell pfga_spike has no XCORE of pfga_core} 1 {sizing: the top netlist holds no subcircuit}}
+
+# HOT CORNERS
+test step3-2.1 {the hot corners are those at the highest temperature} -body {
+    sizing::hot_corners {tt_27 ff_85 ss_m20 sf_85 fs_27}
+} -result {ff_85 sf_85}
+
+test step3-2.2 {a garbled corner is an error} -body {
+    sizing::hot_corners {tt_27 hot}
+} -returnCodes error -result "sim: 'hot' is not a corner of the form <process>_<temperature>"
+
+# HIGHEST V_B
+# The grid is cut to 0, 10 and 20 mV here. search holds f_L by corner and V_B.
+proc search {values} {
+    set search [dict create]
+    foreach {corner vb fl} $values {
+        dict set search $corner $vb fl $fl
+    }
+    return $search
+}
+set sizing::vb_top 0.02
+
+test step3-3.1 {the highest V_B whose worst hot f_L meets the ceiling is taken, worst in either order} -body {
+    list [sizing::highest_vb [search {a 0.000 20 a 0.010 40 a 0.020 80 b 0.000 30 b 0.010 61 b 0.020 90}] {a b} 60] \
+        [sizing::highest_vb [search {a 0.000 30 a 0.010 61 a 0.020 90 b 0.000 20 b 0.010 40 b 0.020 80}] {a b} 60]
+} -result {0.000 0.000}
+
+test step3-3.2 {f_L at the ceiling meets it and just past it does not} -body {
+    list [sizing::highest_vb [search {a 0.000 20 a 0.010 60.0 a 0.020 60.01}] {a} 60] \
+        [sizing::highest_vb [search {a 0.000 60.01 a 0.010 70 a 0.020 80}] {a} 60]
+} -result {0.010 {}}
+
+test step3-3.3 {a run without a lower -3 dB point is an error} -body {
+    sizing::highest_vb [search {a 0.000 20 a 0.010 -1 a 0.020 80}] {a} 60
+} -returnCodes error -match glob -result "sizing: the .ac at a with V_B = 0.010 V has no lower -3 dB point*"
+set sizing::vb_top 0.3
+
+# CHECKS
+test step3-4.1 {the three shares of one run} -body {
+    lmap value [sizing::ratios {i_mn3 1e-12 gm_mn3 2.5e-11 i_mp2 2e-13 j_mn3 1e-13 j_mn2 3e-14 j_mp2 2e-14} 20.0] {
+        format %.3f $value
+    }
+} -result {1.250 0.200 0.150}
+
+test step3-4.2 {an MN3 that carries nothing fails every check} -body {
+    sizing::ratios {i_mn3 0 gm_mn3 0 i_mp2 2e-13 j_mn3 1e-13 j_mn2 3e-14 j_mp2 2e-14} 20.0
+} -result {0.0 Inf Inf}
+
+test step3-4.3 {a missing figure of a run is an error} -body {
+    sizing::candidate_figures {b1_0_vin 0.5} b1 0 tt_27
+} -returnCodes error -result "sizing: figure b1_0_vout is missing from the step 3 run at tt_27"
+
+# CHOICE
+proc candidate {buffer mp2 vb passes {mp2_share 0.05}} {
+    return [dict create buffer $buffer mp2 $mp2 vb $vb passes $passes worst [dict create mp2 [list $mp2_share x]]]
+}
+
+test step3-5.1 {of two passing buffers the higher V_B is taken, in either order} -body {
+    list [sizing::choose_candidate [dict create a [candidate 4.0 20.0 0.010 {1 1 0}] b [candidate 8.0 20.0 0.030 {1 1 0}]]] \
+        [sizing::choose_candidate [dict create b [candidate 8.0 20.0 0.030 {1 1 0}] a [candidate 4.0 20.0 0.010 {1 1 0}]]]
+} -result {b b}
+
+test step3-5.2 {for one buffer the shortest passing MP2 is kept though a longer one allows a higher V_B} -body {
+    sizing::choose_candidate [dict create long [candidate 8.0 20.0 0.040 {1 1 0}] short [candidate 8.0 8.0 0.030 {1 1 0}] \
+        failing [candidate 8.0 4.0 0.050 {1 0 0}]]
+} -result short
+
+test step3-5.3 {at equal V_B the shorter buffer is taken} -body {
+    sizing::choose_candidate [dict create a [candidate 8.0 20.0 0.030 {1 1 1}] b [candidate 4.0 20.0 0.030 {1 1 1}]]
+} -result b
+
+test step3-5.4 {with no MP2 passing, the highest V_B in weak inversion is taken, and a candidate without V_B is skipped} -body {
+    sizing::choose_candidate [dict create a [candidate 4.0 20.0 0.000 {1 0 0} 1.8] b [candidate 8.0 20.0 0.030 {1 0 0} 0.96] \
+        c [candidate 8.0 8.0 0.040 {0 1 1}] d [candidate 0.5 2.0 "" {0 0 0}]]
+} -result b
+
+test step3-5.5 {no candidate in weak inversion is an error} -body {
+    sizing::choose_candidate [dict create c [candidate 8.0 8.0 0.040 {0 1 1}]]
+} -returnCodes error -result "sizing: step 3 finds no candidate that keeps MN3 in weak inversion at every corner"
+
+# SECOND MEASUREMENT OF THE BAND
+# The step 3 deck finds f_L and f_H inside ngspice at 10 points a decade; the ac testbench's own
+# code finds them in Tcl at 40 points a decade. Both run on the committed schematic at tt_27.
+set spec [spec::read [file join $root specs spike.tcl]]
+set sizes [sizing::read [file join $root designs pfga_spike sizing.tcl]]
+proc contents {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test step3-6.1 {the step 3 band agrees with the ac testbench's within 2 %} -body {
+    set folder [file join $root build test step3]
+    set core_text [contents [file join $root designs pfga_spike pfga_core.spice]]
+    set top_text [contents [file join $root designs pfga_spike pfga_spike.spice]]
+    set deck [sizing::candidates_deck tt_27 $core_text $top_text {now {}} [list [list now [dict get $sizes vb]]] 1.2 1p]
+    set figures [sim::run [file join $folder deck] $deck 1 {now_0_fl now_0_fh now_0_peak}]
+    set header [file join $folder header.spice]
+    sizing::write_header $header tt_27
+    sizing::write_schematic [file join $folder pfga_spike.spice] $top_text $core_text {}
+    file mkdir [file join $folder bench]
+    set bench [ac::run $spec $sizes [file join $folder bench] $header [file join $folder pfga_spike.spice] 1 tt_27 1.2]
+    puts "step3: f_L [dict get $figures now_0_fl] Hz against [dict get $bench fl_hz] Hz,\
+        f_H [dict get $figures now_0_fh] Hz against [dict get $bench fh_hz] Hz,\
+        peak [dict get $figures now_0_peak] dB against [dict get $bench gain_ac_db] dB"
+    list [within [dict get $figures now_0_fl] [dict get $bench fl_hz] 0.02] \
+        [within [dict get $figures now_0_fh] [dict get $bench fh_hz] 0.02] \
+        [expr {abs([dict get $figures now_0_peak] - [dict get $bench gain_ac_db]) < 0.05}]
+} -result {1 1 1}
+
+cleanupTests

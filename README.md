@@ -17,10 +17,11 @@ prints.
 
 | command | what it does |
 |---|---|
-| `bin/fesgate size specs/spike.tcl` | sizing steps 1 and 2: gm/ID tables per corner, and the width of MN1 from the bias solved at every corner, written to build/NAME/size/sizing.tcl and sizing.md; steps 3 and 4 are not built yet |
+| `bin/fesgate size specs/spike.tcl` | sizing steps 1 to 3: gm/ID tables per corner, the width of MN1 from the bias solved at every corner, then the lengths of MN2, MN3 and MP2 and V_B from the f_L ceiling, and step 2 again at that V_B, written to build/NAME/size/sizing.tcl and sizing.md; step 4 is not built yet |
 | `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/ |
 | `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/ |
 | `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the RC-extracted netlist, with the pieces of node in joined |
+| `bin/ac specs/spike.tcl` | the ac testbench, which signoff runs at each corner on the RC-extracted netlist: f_L, f_H and the midband gain from .ac of the top cell, and f_L predicted from the conductances at the solved bias point |
 | `bin/fesgate model`, `datasheet`, `crosscheck` | not built yet |
 
 The generators write under build/ only, and signoff signs off the files committed in
@@ -33,7 +34,10 @@ on designs/pfga_spike/sizing.tcl.
 Simulations run one ngspice process of one thread at a time per worker, as many workers as there
 are cores (`nproc`, with OMP_NUM_THREADS set aside) or as FESGATE_JOBS sets. Step 1 is one
 process per corner, and step 2 two per corner, one for the inverter curves of every width and one
-for the buffer curves. `make bench` prints the process count and wall time of step 1 with one
+for the buffer curves. Step 3 is one process per hot corner for the V_B search of every candidate,
+one per corner for the checks and, for the sizes taken, three per corner run one after another
+through the ac testbench's own code. ngspice writes its notes to standard error, which is kept
+apart from the figures (ngspice.err beside each deck). `make bench` prints the process count and wall time of step 1 with one
 worker and with all of them, and of step 2 with all of them.
 
 ## Tools
