@@ -770,7 +770,7 @@ the first two checks is kept, and of those the highest V_B is taken.\n\n"
     dict for {label values} [dict get $result candidates] {
         set row "| [dict get $values buffer] | [dict get $values mp2] |"
         if {[dict get $values vb] eq ""} {
-            append row " none | above the ceiling at 0 V | | | |"
+            append row " none | [format %.1f [dict get $values floor]] at V_B = 0 | | | |"
         } else {
             set worst [dict get $values worst]
             lassign [dict get $worst fl] fl corner

@@ -274,25 +274,25 @@ Written by `fesgate size specs/spike.tcl`. Each candidate takes MN2 and MN3 at o
 
 | MN2, MN3 L (um) | MP2 L (um) | V_B (V) | worst hot f_L (Hz) | least gm/ID share | worst MP2 share | worst junction share |
 |---|---|---|---|---|---|---|
-| 0.5 | 2.0 | none | above the ceiling at 0 V | | | |
-| 0.5 | 4.0 | none | above the ceiling at 0 V | | | |
-| 0.5 | 8.0 | none | above the ceiling at 0 V | | | |
-| 0.5 | 20.0 | none | above the ceiling at 0 V | | | |
-| 1.0 | 2.0 | none | above the ceiling at 0 V | | | |
-| 1.0 | 4.0 | none | above the ceiling at 0 V | | | |
-| 1.0 | 8.0 | none | above the ceiling at 0 V | | | |
-| 1.0 | 20.0 | none | above the ceiling at 0 V | | | |
-| 2.0 | 2.0 | none | above the ceiling at 0 V | | | |
-| 2.0 | 4.0 | none | above the ceiling at 0 V | | | |
-| 2.0 | 8.0 | none | above the ceiling at 0 V | | | |
-| 2.0 | 20.0 | none | above the ceiling at 0 V | | | |
-| 4.0 | 2.0 | none | above the ceiling at 0 V | | | |
-| 4.0 | 4.0 | none | above the ceiling at 0 V | | | |
-| 4.0 | 8.0 | none | above the ceiling at 0 V | | | |
-| 4.0 | 20.0 | none | above the ceiling at 0 V | | | |
-| 8.0 | 2.0 | none | above the ceiling at 0 V | | | |
-| 8.0 | 4.0 | none | above the ceiling at 0 V | | | |
-| 8.0 | 8.0 | none | above the ceiling at 0 V | | | |
+| 0.5 | 2.0 | none | 507.0 at V_B = 0 | | | |
+| 0.5 | 4.0 | none | 358.4 at V_B = 0 | | | |
+| 0.5 | 8.0 | none | 313.7 at V_B = 0 | | | |
+| 0.5 | 20.0 | none | 313.7 at V_B = 0 | | | |
+| 1.0 | 2.0 | none | 395.7 at V_B = 0 | | | |
+| 1.0 | 4.0 | none | 266.6 at V_B = 0 | | | |
+| 1.0 | 8.0 | none | 206.4 at V_B = 0 | | | |
+| 1.0 | 20.0 | none | 188.0 at V_B = 0 | | | |
+| 2.0 | 2.0 | none | 281.3 at V_B = 0 | | | |
+| 2.0 | 4.0 | none | 180.8 at V_B = 0 | | | |
+| 2.0 | 8.0 | none | 132.2 at V_B = 0 | | | |
+| 2.0 | 20.0 | none | 98.7 at V_B = 0 | | | |
+| 4.0 | 2.0 | none | 204.4 at V_B = 0 | | | |
+| 4.0 | 4.0 | none | 128.4 at V_B = 0 | | | |
+| 4.0 | 8.0 | none | 91.0 at V_B = 0 | | | |
+| 4.0 | 20.0 | none | 62.9 at V_B = 0 | | | |
+| 8.0 | 2.0 | none | 152.1 at V_B = 0 | | | |
+| 8.0 | 4.0 | none | 94.3 at V_B = 0 | | | |
+| 8.0 | 8.0 | none | 64.6 at V_B = 0 | | | |
 | 8.0 | 20.0 | 0.020 | 53.6 (ff_85) | 1.12 (ff_85) | 1.87 (fs_85) | 1.26 (fs_85) | taken
 
 The candidate taken has MN2 and MN3 at 0.42/8.0 um, MP2 at 0.42/20.0 um and V_B = 0.020 V. The check on MP2's channel current misses: it is 1.87 of MN3's current at fs_85 against 0.1. The check on the junction current at node in misses: it is 1.26 of MN3's current at fs_85 against 0.1. No MP2 in the kit's lvt range, up to 20.0 um long, passes the MP2 check with the present C_F. A larger C_F lets MN3 carry more current for the same f_L, which helps both checks, and it is step 4's choice.
