@@ -93,15 +93,13 @@ namespace eval sizing {
 # The schematic netlist of pfga_core with MN1 at another width, as a subcircuit of its own name.
 # With long set, MN1's length is doubled too, as the planted fault nmos_half_width does.
 proc sizing::core_at_width {core_text width {long 0}} {
-    set label [width_label $width $long]
-    set text [regsub {(?n)^\.subckt\s+pfga_core\s} $core_text ".subckt pfga_core_w$label "]
-    if {![regexp {(?n)^XMN1\s[^\n]*\sL=([0-9.]+) W=[0-9.]+} $text -> length]} {
+    if {![regexp {(?n)^XMN1\s[^\n]*\sL=([0-9.]+) W=[0-9.]+} $core_text -> length]} {
         error "sizing: the pfga_core netlist has no XMN1 with L= and W="
     }
     if {$long} {
         set length [expr {2 * $length}]
     }
-    return [regsub {(?n)^(XMN1\s[^\n]*\sL=)[0-9.]+ W=[0-9.]+} $text "\\1$length W=$width"]
+    return [core_with $core_text pfga_core_w[width_label $width $long] [dict create mn1 [list $width $length]]]
 }
 
 proc sizing::width_label {width long} {
@@ -339,6 +337,16 @@ proc sizing::core_with {core_text name changes} {
     return $text
 }
 
+# The first subcircuit of a netlist, which xschem writes as the top cell
+proc sizing::first_cell {text} {
+    set start [string first ".subckt " $text]
+    set end [string first "\n.ends" $text $start]
+    if {$start < 0 || $end < 0} {
+        error "sizing: the top netlist holds no subcircuit"
+    }
+    return [string range $text $start [expr {$end + 5}]]
+}
+
 # Every device of sizing.tcl as device {W L}, for core_with
 proc sizing::device_sizes {sizes} {
     variable devices
@@ -351,12 +359,7 @@ proc sizing::device_sizes {sizes} {
 
 # The top cell over a core of another name
 proc sizing::top_with {top_text name core} {
-    set start [string first ".subckt " $top_text]
-    set end [string first "\n.ends" $top_text $start]
-    if {$start < 0 || $end < 0} {
-        error "sizing: the top netlist holds no subcircuit"
-    }
-    set cell [string range $top_text $start [expr {$end + 5}]]
+    set cell [first_cell $top_text]
     set top [lindex $cell 1]
     if {![regexp {(?n)^XCORE\s[^\n]*\spfga_core\s*$} $cell]} {
         error "sizing: the top cell $top has no XCORE of pfga_core"
@@ -695,9 +698,7 @@ proc sizing::compare_keys {first second} {
 # The schematic netlist of the top cell over a core with the given changes, and a header of one
 # corner, as files for the ac testbench's own code
 proc sizing::write_schematic {path top_text core_text changes} {
-    set start [string first ".subckt " $top_text]
-    set end [string first "\n.ends" $top_text $start]
-    set text "[string range $top_text $start [expr {$end + 5}]]\n\n[core_with $core_text pfga_core $changes]\n"
+    set text "[first_cell $top_text]\n\n[core_with $core_text pfga_core $changes]\n"
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -731,12 +732,13 @@ proc sizing::step3_final {spec sizes core_text top_text rows folder} {
     set result [dict create]
     foreach corner [dict get $spec corners] {
         set values [candidate_figures [dict get $figures $corner] $label 0 $corner]
-        lassign [ratios $values [weak_gm_id $rows $corner [format %.2f [dict get $sizes mn3_l]]]] weak mp2 leakage
+        set weak_gm_id [weak_gm_id $rows $corner [dict get $sizes mn3_l]]
+        lassign [ratios $values $weak_gm_id] weak mp2 leakage
         set header [file join $folder $corner header.spice]
         write_header $header $corner
         set bench [ac::run $spec $sizes [file join $folder $corner] $header $netlist $seed $corner $supply]
         dict set result $corner [dict merge $values $bench [dict create weak $weak mp2_share $mp2 leakage_share $leakage \
-            weak_gm_id [weak_gm_id $rows $corner [format %.2f [dict get $sizes mn3_l]]]]]
+            weak_gm_id $weak_gm_id]]
     }
     return $result
 }
