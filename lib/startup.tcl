@@ -171,7 +171,7 @@ proc startup::conductance_deck {header netlist name vb supply vin vout} {
     return "* conductances at node in of $name
 .include \"$header\"
 .include \"$netlist\"
-[vtc::referenced whole "xwhole $instance" $supply $vb -$vin $vout 1 0][vtc::referenced feedback "xfeedback $instance" $supply $vb -$vin $vout 0 1]
+[vtc::referenced whole "xwhole $instance" $supply $vb [expr {-$vin}] $vout 1 0][vtc::referenced feedback "xfeedback $instance" $supply $vb [expr {-$vin}] $vout 0 1]
 .control
 option reltol=1e-9
 ac lin 1 1 1

@@ -208,4 +208,10 @@ test startup-3.2 {the prediction that the ac testbench shares gives the same f_L
         [format %.3e [dict get $prediction g_in]] [format %.3f [dict get $prediction gain]]
 } -result {270.81 1.000e-10 4.000e-10 50.000}
 
+# DECK TEXT AT A ROOT OUTSIDE THE SUPPLY
+test startup-5.1 {a solved Vin below 0 V shifts ground up by its size, and one above 0 V down} -body {
+    list [regexp {(?n)^vwhole_vss whole_vss 0 dc 0.19 ac 1$} [startup::conductance_deck header.spice cell.spice pfga_spike 0.01 1.2 -0.19 0.4]] \
+        [regexp {(?n)^vfeedback_vss feedback_vss 0 dc -0.55 ac 0$} [startup::conductance_deck header.spice cell.spice pfga_spike 0.01 1.2 0.55 0.6]]
+} -result {1 1}
+
 cleanupTests
