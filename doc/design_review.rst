@@ -10,7 +10,8 @@ sizing, the buffer curve and RC extraction. Where a
 part is not built yet, the row says which part will carry the test, and the case stands in
 signoff/pending.
 
-The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b`` from that folder.
+The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b`` from that folder,
+and the .tcl runs there are run with ``tclsh`` from the project's root.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +25,16 @@ The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b
      - high
      - Sizing step 3 checks, for every candidate at its V_B and at every corner, that MP2's
        channel current is at most a tenth of MN3's, and takes the shortest MP2 that passes. No
-       MP2 up to the longest lvt length of 20 um passes at fs_85 with today's C_F, so MP2 is
-       20 um long and the miss stands in signoff/pending until step 4 raises MN3's current.
+       MP2 up to the longest lvt length of 20 um passes at fs_85 with one unit of C_F, so MP2 is
+       20 um long. A larger C_F lowers the share, but with MN2 and MN3 alike it raises V_B and THD
+       with it, so the miss stands in signoff/pending.
      - The step 3 check table in designs/pfga_spike/sizing.md, from ``fesgate size``: MP2 carries
-       1.87 times MN3's current at fs_85, 0.44 at fs_m20 and 0.16 at ff_85 at the sizes taken,
-       and at most 0.03 at the other corners. tests/step3.test holds the shares (step3-4.1, 4.2) and the choice of the shortest
-       passing MP2 (step3-5.2). The bias row was met at all eleven corners in the signoff run of
-       this change with parasitics "rc", at most 118.5 mV at sf_m20.
+       2.51 times MN3's current at fs_85 at the sizes taken. The step 4 count scan there gives
+       0.087 with 8 units of C_F and 0.021 with 16, and doc/runs/thd_larger_cf.tcl gives a worst
+       case THD of 1.05 % and 1.53 % at those counts. tests/step3.test holds the shares
+       (step3-4.1, 4.2) and the choice of the shortest passing MP2 (step3-5.2). The bias row was met
+       at all eleven corners in the signoff run of this change with parasitics "rc", at most
+       128.4 mV at sf_m20.
    * - R2
      - high
      - Start-up time is a stretch row and constrains no sizing step. The startup testbench stops
@@ -46,25 +50,38 @@ The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b
      - high
      - The thd testbench measures its own corner's gain first and sets the source for 100 to
        105 mVpp before the THD run.
-     - Not built yet. thd_level stands in signoff/pending until the thd testbench is written.
+     - The thd testbench (designs/pfga_spike/benches/thd.sp) runs a pass at 1 mV, then scales the
+       source by the output it gave, up to three passes, until the fundamental lies within 100 to
+       105 mVpp. In the signoff run of this change with parasitics "rc" thd_level lay between
+       102.39 and 102.52 mVpp at all eleven corners and the capacitor crossings. tests/thd.test
+       holds a low-gain amplifier of 12 dB to the window (thd-3.1), one that compresses into the
+       window on its third pass (thd-3.2), and one that saturates below 100 mVpp to a level under
+       100, so that thd_level fails (thd-3.3).
    * - R4
      - high
      - Sizing step 3 takes the highest V_B at which f_L meets a ceiling at every hot corner, the
-       worst of them counting. Until step 4 feeds its own ceiling back, the ceiling is 60 Hz,
-       because THD at 1 kHz grows in proportion to f_L and reaches 1 % near 75 Hz. The step 4
-       half of the loop is not built yet.
-     - doc/runs/thd_against_fl.sp and thd_against_fl_ff.sp, run at the step 3 sizes on the
-       schematic: THD by Equation 1 rose from 0.36 % at f_L = 27.9 Hz to 4.36 % at 347.5 Hz at
-       sf_85, about 12.8 % per kHz of f_L, and reached 1 % at 78 Hz at sf_85 and 75 Hz at
-       ff_85. tests/step3.test holds the ceiling just met and just missed (step3-3.2) and the
-       worst hot corner in either order (step3-3.1). In the signoff run of this change the f_low
-       row was met at all eleven corners, at most 48.8 Hz at ff_85.
+       worst of them counting. Step 4 runs THD at the test level at every hot corner and at V_B
+       from two grid steps below the one taken to two above, with the capacitors nominal and low
+       and MN3 and MN2 at 3 sigma, and feeds back as the ceiling the worst hot f_L of the highest
+       V_B whose worst case is at most 0.8 %. Steps 3 and 4 repeat, at most three times, until
+       the ceiling and C_F come back unchanged, and sizing.md lists each pass. The first
+       inverter, 1 um long, distorted by itself at fs_85, and the inverter is now 8 um long.
+     - The step 4 tables in designs/pfga_spike/sizing.md, from ``fesgate size``: the worst case
+       was 0.719 % at V_B = 0.01 V and 0.927 % at 0.02 V, so the ceiling is 53 Hz, and from the
+       60 Hz start the loop settled on its second pass. doc/runs/thd_against_fl.sp and
+       thd_against_fl_ff.sp, at the step 3 sizes of the last change, show THD in proportion to
+       f_L. doc/runs/thd_inverter_length.tcl shows THD at fs_85 of 1.474 % with the inverter
+       1 um long and 0.569 % at 8 um. tests/step4.test holds the ceiling at the margin and just
+       past it in either order of V_B (step4-4.1) and the case where no V_B meets it (step4-4.2).
+       In the signoff run of this change with parasitics "rc" the thd row was met at all eleven
+       corners and the crossings, at most 0.530 % at fs_85, and f_low at most 47.7 Hz at ff_85.
    * - R5
      - high
      - One ngspice process per corner and step, with sweeps looped inside .control.
      - ``make bench`` prints the ngspice process count and wall time of sizing step 1 with one
-       worker and with all of them. Steps 2 to 4 are not built yet, so the whole sizing budget is
-       not measured.
+       worker and with all of them, and of step 2 with all of them. Steps 3 and 4 are not timed
+       there. A whole ``fesgate size`` took about 9.5 minutes on 8 cores in this change with two
+       passes of steps 3 and 4, and CI's time is in the closing note.
    * - R6
      - high
      - The LFP specification has the band 20 Hz to 300 Hz.
@@ -86,21 +103,21 @@ The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b
        vtc-10 holds the small-signal conductances to central differences of DC runs within 1 %.
    * - R9
      - medium
-     - sizing.md will predict the shift of a halved MN1 at each corner against the bias margin.
+     - sizing.md predicts the shift of a weaker MN1 at each corner against the bias margin.
        The design is never weakened to catch the fault.
-     - sizing.md lists, from sizing step 2, the shift of a halved MN1 at each corner against its
-       margin: +19.5 to +42.1 mV against 75.1 to 148.5 mV, so the design absorbs it. The fault
-       nmos_half_width is planted in every signoff run. In the run of the committed sizes with
-       parasitics "rc" it moved the worst bias from 75.0 to 105.6 mV at fs_m20 and was not
-       caught, and it stands in signoff/pending as a listed miss.
+     - sizing.md lists, from sizing step 2, the shift of MN1 at twice its length at each corner
+       against its margin: at fs_85 +53.7 mV against 53.7 mV, and the other corners well inside.
+       The fault nmos_half_width is planted in every signoff run. In the run of this change with
+       parasitics "rc" it moved the bias at fs_85 to 150.02 mV, past the 150 mV limit by 0.02 mV,
+       so it is caught, but by a hair.
    * - R10
      - medium
      - Every deck runs with the gmin of sim::gmin, which signoff/pfga_spike.toml repeats. At the
-       step 3 sizes gmin/10 moved the bias by up to 61 mV from 1e-15, so gmin is 1e-18 for every
-       testbench.
+       step 3 and step 4 sizes gmin/10 moved the bias by up to 61 mV and 254 mV from 1e-15, so
+       gmin is 1e-18 for every testbench.
      - tests/gmin.test runs the schematic-level bias at all eleven corners at gmin and gmin/10
        and fails a corner that moves by 1 mV or more. In the run of this change the largest
-       shift was 0.174 mV at fs_m20, against 61.0 mV at ss_m20 and 9.5 mV at fs_m20 from 1e-15
+       shift was 0.079 mV at fs_m20, against 253.9 mV at ss_m20 and 13.0 mV at fs_m20 from 1e-15
        to 1e-16. It also checks that gmin at 1e-12 moves the ss_m20 bias by more than 100 mV,
        so that the option is seen to take hold, and that the gmin of signoff/pfga_spike.toml is
        that of the project's own decks.
@@ -110,14 +127,23 @@ The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b
        crossing run on op alone always passes. The crossings must run ac and thd as well, and
        step 4 must choose C_IN so that both pass there. No run was made for this case, because
        the .op result does not depend on any capacitor value.
-     - Not built yet. The rule stands in the step 4 and crossing rows of signoff/pending.
+     - signoff/pfga_spike.toml adds five crossing corners, ss, fs and sf at -20 C with the
+       capacitors high and fs and sf at 85 C with them low, and every row runs there, ac and thd
+       included. Step 4 holds THD with the capacitors at their low corner at every hot corner. In
+       the signoff run of this change with parasitics "rc" every binding row was met at all five,
+       with the lowest f_H of 35.6 kHz at sf_m20_cap_high and the highest THD of 0.536 % at
+       fs_85_cap_low.
    * - S2
      - high
      - MN3 is in weak inversion, so a threshold shift moves its current, f_L and THD
        exponentially. In mn3_gate_shift.sp a gate 15 mV above 0.12 V raised the MN3 current at
        ff_85 from 0.270 nA to 0.390 nA, 1.45 times, as the case states. ac and thd must run with
        mismatch samples at the worst hot corner, and step 4 must meet f_L and THD at 3 sigma.
-     - Not built yet. The rule stands in the step 4 and mismatch rows of signoff/pending.
+     - Step 4 sets MN3's threshold 3 sigma low and MN2's 3 sigma either way in its THD search
+       (sigma 2.98 mV each from the kit's parameters). signoff/pfga_spike.toml adds the rows
+       f_low_mismatch (ac.fl_hz over 20 mismatch samples at ff_85) and thd_mismatch (thd.thd_pct
+       over 20 samples at sf_85). In the signoff run of this change with parasitics "rc" f_L
+       reached 50.7 Hz and THD 0.526 %, both met.
    * - S3
      - high
      - Vout follows V_B, so taking the lowest V_B in step 3 pushes the bias to its limit. In
@@ -144,12 +170,12 @@ The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b
        joins the pieces of in, and the op testbench runs a second .op with ground moved to the
        level of in.
      - tests/vtc.test: vtc-5 solves the schematic-level amplifier at all eleven corners and at
-       the design's V_B of 0.02 V, at 0.12 V (tests/cases/sizing_vb_high.tcl) and at 0 V, where
+       the design's V_B of 0.01 V, at 0.11 V (tests/cases/sizing_vb_high.tcl) and at 0 V, where
        MN3 is off and the point is A and B of step 2, and holds each to a closed-loop .op within
-       5 mV. In the run of the step 3 sizes the largest difference was 0.224 mV (Vout at
-       fs_m20, V_B = 0). vtc-9 does the same on the RC-extracted fixture of the starting sizes
+       5 mV. In the run of the step 4 sizes the largest difference was 0.025 mV (Vout at
+       tt_85, V_B = 0.11 V). vtc-9 does the same on the RC-extracted fixture of the starting sizes
        at tt_27 and fs_m20, with gmin at 1e-18: at most 0.005 mV from the .op of the joined
-       netlist and 0.038 mV from the op testbench, against 35.6 mV in Vout at fs_m20 from a
+       netlist and 0.042 mV from the op testbench, against 35.6 mV in Vout at fs_m20 from a
        plain .op with the wiring of in kept. In the signoff run of the starting sizes the op
        testbench and the startup testbench's solved point agreed within 0.005 mV in Vout at
        tt_27, tt_m20, ss_m20, fs_m20, ff_85 and sf_85. buffer_current_resolution.sp shows the body-resistor scatter at fs_m20: third
@@ -175,10 +201,12 @@ The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b
        current. At gmin 1e-15 those currents were gmin times the junction voltage at the cold
        corners, so gmin is 1e-18 (R10). Step 4 will take the smallest C_IN that meets the
        margin, since a larger C_F lets MN3 carry more current for the same f_L.
-     - The step 3 check table in designs/pfga_spike/sizing.md: at most 0.0042 at every cold
-       corner and 0.021 at tt_27, but 0.22 to 1.26 at the hot corners (1.26 at fs_85), where the
-       junctions leak about 0.3 pA each at 85 C. The hot-corner miss stands in signoff/pending. The p-well to deep n-well junction
-       of MN2 is not in the schematic netlist and is not counted.
+     - The step 3 check table in designs/pfga_spike/sizing.md: at most 0.028 below 85 C (tt_27),
+       but up to 1.63 at the hot corners (fs_85), where the junctions leak about 0.3 pA each. Step 4
+       takes the smallest C_F that keeps the share at most 0.1 below 85 C, one unit, and its count
+       scan lowers the hot share to 0.078 only at 16 units. The hot-corner miss stands in
+       signoff/pending. The p-well to deep n-well junction of MN2 is not in the schematic netlist
+       and is not counted.
    * - T2
      - high
      - MN2 and MN3 are sized together at one length, so that Vout - Vin keeps close to V_B, and
@@ -200,4 +228,5 @@ The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b
      - medium
      - The noise sweep runs after steps 2 to 4 converge, gates only on the rows the inverter
        sets, and steps 2 to 4 then run once more.
-     - Not built yet. The noise row stands in signoff/pending.
+     - Not built yet. The noise row stands in signoff/pending. The inverter's length was raised
+       from 1 to 8 um ahead of the sweep, for THD at fs_85 (see R4).

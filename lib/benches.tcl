@@ -7,10 +7,11 @@ namespace eval benches {}
 proc benches::write {spec sizes folder} {
     set benches [file join $folder benches]
     file mkdir $benches
-    set text [op $spec $sizes]
-    set channel [open [file join $benches op.sp] w]
-    puts -nonewline $channel $text
-    close $channel
+    foreach bench {op thd} {
+        set channel [open [file join $benches $bench.sp] w]
+        puts -nonewline $channel [$bench $spec $sizes]
+        close $channel
+    }
 }
 
 proc benches::op {spec sizes} {
@@ -40,6 +41,99 @@ let idd_ua = -i(vdd) * 1e6
 print vout_mv
 print vout_offset_mv
 print idd_ua
+.endc
+.end
+}]
+}
+
+# THD AND GAIN
+namespace eval benches {
+    variable settle_cycles 20       ;# of the tone, from the operating point
+    variable window_cycles 10
+    variable cycle_points 400
+    variable target_mvpp 102.5      ;# output fundamental, inside the 100 to 105 mVpp of the thd row
+    variable probe_amplitude 1e-3   ;# V, the small-signal pass that measures the corner's gain
+    variable passes 3
+}
+
+# Control lines that define harmonic(wave, t, f), the amplitude at frequency f over a uniform grid
+# of whole cycles of the tone
+proc benches::harmonic_function {} {
+    return "define harmonic(wave, t, f) 2 * sqrt(mean(wave * cos(2 * pi * f * t)) ^ 2 + mean(wave * sin(2 * pi * f * t)) ^ 2)\n"
+}
+
+# The transient of one pass, as {step stop start}. The stop is one step short of the whole
+# window, so that the uniform grid holds exactly window_cycles periods and no repeated end point.
+proc benches::window {tone} {
+    variable settle_cycles
+    variable window_cycles
+    variable cycle_points
+    set period [expr {1.0 / $tone}]
+    set step [expr {$period / $cycle_points}]
+    set start [expr {$settle_cycles * $period}]
+    set stop [expr {$start + $window_cycles * $period - $step}]
+    return [list [format %.6g $step] [format %.10g $stop] [format %.10g $start]]
+}
+
+proc benches::thd {spec sizes} {
+    variable target_mvpp
+    variable probe_amplitude
+    variable passes
+    set name [dict get $spec name]
+    set tone [dict get $spec tone]
+    lassign [window $tone] step stop start
+    set counts {}
+    for {set pass 0} {$pass < $passes} {incr pass} {lappend counts $pass}
+    set map [list @NAME@ $name @VB@ [dict get $sizes vb] @LOAD@ [dict get $spec load] @TONE@ $tone \
+        @STEP@ $step @STOP@ $stop @START@ $start @TARGET@ $target_mvpp @PROBE@ $probe_amplitude \
+        @PASSES@ $counts \
+        @HARMONIC@ [harmonic_function] @TONE2@ [expr {2 * $tone}] @TONE3@ [expr {3 * $tone}]]
+    return [string map $map {* @NAME@ THD and gain at @TONE@ Hz with the source set for @TARGET@ mVpp out
+* Written by fesgate views from the spec and sizing.tcl.
+vss vss 0 0
+vdd vdd vss {vdd}
+vb vb vss @VB@
+vinp inp vss dc 0 sin(0 @PROBE@ @TONE@)
+xdut inp out vb vdd vss @NAME@
+cload out vss @LOAD@
+
+.control
+@HARMONIC@
+* Ground moves to the level of node in, as in the op testbench, before every transient
+op
+let shift = -v(xdut.in)
+alter vss dc = shift
+
+* The first pass measures the gain at a small amplitude, and each later one scales the source
+* by the output it gave, until the fundamental lies within 100 to 105 mVpp.
+set amplitude = @PROBE@
+foreach pass @PASSES@
+  alter @vinp[sin] = [ 0 $amplitude @TONE@ ]
+  tran @STEP@ @STOP@ @START@ @STEP@
+  linearize v(out) v(inp) v(vss)
+  let wave = v(out) - v(vss)
+  let source = v(inp) - v(vss)
+  let level = 2000 * harmonic(wave, time, @TONE@)
+  echo "pass $pass: source $amplitude V, fundamental $&level mVpp"
+  let within = level >= 100 & level <= 105
+  if $pass > 0 & within
+    break
+  end
+  let scaled = $amplitude * @TARGET@ / level
+  set amplitude = "$&scaled"
+end
+
+* Equation 1 up to the third harmonic and Equation 2 of the PFGA paper, Section 6
+let v1 = harmonic(wave, time, @TONE@)
+let vout_pp_mv = 2000 * v1
+let gain_db = 20 * log10(v1 / harmonic(source, time, @TONE@))
+let thd_pct = 100 * sqrt(harmonic(wave, time, @TONE2@) ^ 2 + harmonic(wave, time, @TONE3@) ^ 2) / v1
+print gain_db
+print vout_pp_mv
+print thd_pct
+set wr_singlescale
+set wr_vecnames
+wrdata thd_wave.txt wave source
 .endc
 .end
 }]

@@ -13,7 +13,7 @@ proc sizing::keys {} {
     foreach device $devices {
         lappend keys ${device}_w ${device}_l
     }
-    lappend keys vb cap_w cap_l cin_units cf_units
+    lappend keys vb cap_w cap_l cin_units cf_units fl_ceiling
     return $keys
 }
 
@@ -24,9 +24,12 @@ proc sizing::check_value {key value} {
         if {![regexp {^[1-9][0-9]{0,5}$} $value]} {return "is not a whole number of at least 1"}
         return ""
     }
-    set unit [expr {$key eq "vb" ? "V" : "um"}]
+    set unit [expr {$key eq "vb" ? "V" : $key eq "fl_ceiling" ? "Hz" : "um"}]
     if {![string is double -strict $value]} {return "is not a number in $unit"}
     switch -glob -- $key {
+        fl_ceiling {
+            if {!($value > 0.0 && $value < 1e6)} {return "is outside 0 to 1 MHz"}
+        }
         cap_* {
             if {$value < 2.0 || $value > 30.0} {return "is outside the MIM range 2 to 30 um"}
         }
@@ -310,7 +313,6 @@ proc sizing::set_value {path key value} {
 
 # STEP 3: MN3, MN2, MP2 AND V_B
 namespace eval sizing {
-    variable fl_ceiling 60.0                    ;# Hz, worst hot corner, until step 4 feeds back its own
     variable buffer_lengths {0.5 1.0 2.0 4.0 8.0}   ;# um, MN2 and MN3 together
     variable mp2_lengths {2.0 4.0 8.0 20.0}     ;# um, the pfet lvt bins from 2 um up
     variable vb_step 0.01                       ;# V, the grid of the V_B search
@@ -357,15 +359,36 @@ proc sizing::device_sizes {sizes} {
     return $changes
 }
 
-# The top cell over a core of another name
-proc sizing::top_with {top_text name core} {
+# The top cell over a core of another name. units, where given, replaces C_IN and C_F: as
+# {CIN CF} counts of the unit MIM capacitor of the top cell, or as {ideal CIN CF} in farads.
+proc sizing::top_with {top_text name core {units ""}} {
     set cell [first_cell $top_text]
     set top [lindex $cell 1]
     if {![regexp {(?n)^XCORE\s[^\n]*\spfga_core\s*$} $cell]} {
         error "sizing: the top cell $top has no XCORE of pfga_core"
     }
     set cell [regsub {^\.subckt\s+\S+} $cell ".subckt $name"]
-    return [regsub {(?n)^(XCORE\s[^\n]*\s)pfga_core\s*$} $cell "\\1$core"]
+    set cell [regsub {(?n)^(XCORE\s[^\n]*\s)pfga_core\s*$} $cell "\\1$core"]
+    if {$units eq ""} {
+        return $cell
+    }
+    if {![regexp {(?n)^XCF1 in out ([^\n]*)$} $cell -> unit]} {
+        error "sizing: the top cell $top has no XCF1 from in to out"
+    }
+    set lines [lmap line [split $cell \n] {
+        expr {[regexp {^(XCIN|XCF)[0-9]+\s} $line] ? [continue] : $line}
+    }]
+    set ends [lsearch -exact $lines .ends]
+    if {[lindex $units 0] eq "ideal"} {
+        lassign $units - cin cf
+        set added [list "cin in inp $cin" "cf in out $cf"]
+    } else {
+        lassign $units cin cf
+        set added {}
+        for {set k 1} {$k <= $cin} {incr k} {lappend added "XCIN$k in inp $unit"}
+        for {set k 1} {$k <= $cf} {incr k} {lappend added "XCF$k in out $unit"}
+    }
+    return [join [linsert $lines $ends {*}$added] \n]
 }
 
 # Control lines that find the peak of vdb(NODE) and the -3 dB points on both sides of it, as
@@ -414,11 +437,12 @@ echo \"${label}_peak = \$&peak\"
 # One deck a corner: every candidate is a copy of the amplifier with its own vb source, run at each
 # of the V_B settings in vbs (a list of {label vb} lists, one per setting). Each setting prints the
 # operating point of MN3, MN2 and MP2, the junction currents at in and the band of the .ac.
-proc sizing::candidates_deck {corner core_text top_text candidates settings supply load} {
+proc sizing::candidates_deck {corner core_text top_text candidates settings supply load {tops {}}} {
     set text [deck_header "step 3 candidates" $corner]
     foreach {label changes} $candidates {
+        set units [expr {[dict exists $tops $label] ? [dict get $tops $label] : ""}]
         append text [core_with $core_text core_$label $changes]\n
-        append text [top_with $top_text top_$label core_$label]\n
+        append text [top_with $top_text top_$label core_$label $units]\n
         append text "x$label inp out_$label vb_$label vdd 0 top_$label\ncload_$label out_$label 0 $load\n"
         append text "vb_$label vb_$label 0 0\n"
     }
@@ -552,38 +576,57 @@ proc sizing::weak_gm_id {rows corner length} {
 # Runs the search at the hot corners and the checks at every corner, and returns a dict with the
 # candidates (label to buffer, mp2, vb, worst figures, passes) and the label taken
 proc sizing::step3 {spec sizes core_text top_text rows folder} {
-    variable fl_ceiling
-    variable current_share
-    variable weak_share
-    set supply [dict get $spec supply]
-    set load [dict get $spec load]
-    set seed [dict get $spec seed]
-    set corners [dict get $spec corners]
-    set hot [hot_corners $corners]
+    set ceiling [dict get $sizes fl_ceiling]
+    set hot [hot_corners [dict get $spec corners]]
     set candidates [candidates $sizes]
+    set changes {}
+    set tops [dict create]
+    set lengths [dict create]
+    foreach candidate $candidates {
+        lassign $candidate label change buffer
+        lappend changes $label $change
+        dict set tops $label [units_of $sizes]
+        dict set lengths $label $buffer
+    }
+    set found [vb_search $spec $core_text $top_text $changes $tops $ceiling [file join $folder search]]
+    set result [dict create ceiling $ceiling hot $hot candidates [dict create]]
+    foreach candidate $candidates {
+        lassign $candidate label - buffer mp2
+        dict set result candidates $label [dict merge [dict create buffer $buffer mp2 $mp2] [dict get $found $label]]
+    }
+    set checks [corner_checks $spec $core_text $top_text $changes $tops $found $lengths $rows [file join $folder check]]
+    if {[dict size $checks] == 0} {
+        error "sizing: step 3 meets the f_L ceiling of $ceiling Hz with no candidate, even at V_B = 0"
+    }
+    dict for {label values} $checks {
+        dict set result candidates $label [dict merge [dict get $result candidates $label] $values]
+    }
+    dict set result taken [choose_candidate [dict get $result candidates]]
+    return $result
+}
 
-    # Search
+# The highest V_B of every candidate at which f_L meets the ceiling at every hot corner, as label
+# to {vb floor}, floor being the worst hot f_L at V_B = 0. changes maps label to core changes, and
+# tops maps a label to a top cell of its own (see top_with), where it has one.
+proc sizing::vb_search {spec core_text top_text changes tops ceiling folder} {
+    set hot [hot_corners [dict get $spec corners]]
     set settings {}
     foreach vb [vb_grid] {
         set setting {}
-        foreach candidate $candidates {
-            lappend setting [lindex $candidate 0] $vb
+        foreach {label -} $changes {
+            lappend setting $label $vb
         }
         lappend settings $setting
     }
-    set changes {}
-    foreach candidate $candidates {
-        lappend changes [lindex $candidate 0] [lindex $candidate 1]
-    }
     set jobs {}
     foreach corner $hot {
-        lappend jobs [list search_$corner [file join $folder search $corner] \
-            [candidates_deck $corner $core_text $top_text $changes $settings $supply $load] $seed {}]
+        lappend jobs [list search_$corner [file join $folder $corner] \
+            [candidates_deck $corner $core_text $top_text $changes $settings [dict get $spec supply] \
+                [dict get $spec load] $tops] [dict get $spec seed] {}]
     }
     set figures [pool::run $jobs]
-    set result [dict create ceiling $fl_ceiling hot $hot candidates [dict create]]
-    foreach candidate $candidates {
-        lassign $candidate label - buffer mp2
+    set result [dict create]
+    foreach {label -} $changes {
         set search [dict create]
         foreach corner $hot {
             set index 0
@@ -592,40 +635,47 @@ proc sizing::step3 {spec sizes core_text top_text rows folder} {
                 incr index
             }
         }
-        dict set result candidates $label [dict create buffer $buffer mp2 $mp2 \
-            vb [highest_vb $search $hot $fl_ceiling]]
         set floor 0.0
         foreach corner $hot {
             set floor [expr {max($floor, [dict get $search $corner 0.000 fl])}]
         }
-        dict set result candidates $label floor $floor
+        dict set result $label [dict create vb [highest_vb $search $hot $ceiling] floor $floor]
     }
+    return $result
+}
 
-    # Checks at every corner, each candidate at its own V_B
+# Every candidate that has a V_B, run at it at every corner, as label to {corners worst passes}.
+# lengths maps label to the length of MN3, for its step 1 gm/ID.
+proc sizing::corner_checks {spec core_text top_text changes tops found lengths rows folder} {
+    variable current_share
+    variable weak_share
+    set corners [dict get $spec corners]
+    set hot [hot_corners $corners]
     set setting {}
     set checked {}
-    dict for {label values} [dict get $result candidates] {
+    dict for {label values} $found {
         if {[dict get $values vb] ne ""} {
             lappend setting $label [dict get $values vb]
             lappend checked $label [dict get $changes $label]
         }
     }
     if {[llength $setting] == 0} {
-        error "sizing: step 3 meets the f_L ceiling of $fl_ceiling Hz with no candidate, even at V_B = 0"
+        return [dict create]
     }
     set jobs {}
     foreach corner $corners {
-        lappend jobs [list check_$corner [file join $folder check $corner] \
-            [candidates_deck $corner $core_text $top_text $checked [list $setting] $supply $load] $seed {}]
+        lappend jobs [list check_$corner [file join $folder $corner] \
+            [candidates_deck $corner $core_text $top_text $checked [list $setting] [dict get $spec supply] \
+                [dict get $spec load] $tops] [dict get $spec seed] {}]
     }
     set figures [pool::run $jobs]
+    set result [dict create]
     foreach {label vb} $setting {
-        set buffer [dict get $result candidates $label buffer]
         set worst [dict create weak [list Inf ""] mp2 [list 0.0 ""] leakage [list 0.0 ""] fl [list 0.0 ""]]
         foreach corner $corners {
             set values [candidate_figures [dict get $figures check_$corner] $label 0 $corner]
-            lassign [ratios $values [weak_gm_id $rows $corner $buffer]] weak mp2 leakage
-            dict set result candidates $label corners $corner [dict merge $values \
+            lassign [ratios $values [weak_gm_id $rows $corner [dict get $lengths $label]]] weak mp2 leakage
+            dict set result $label corners $corner [dict merge $values \
                 [dict create weak $weak mp2_share $mp2 leakage_share $leakage]]
             if {$weak < [lindex [dict get $worst weak] 0]} {dict set worst weak [list $weak $corner]}
             foreach {key value} [list mp2 $mp2 leakage $leakage] {
@@ -635,13 +685,12 @@ proc sizing::step3 {spec sizes core_text top_text rows folder} {
                 dict set worst fl [list [dict get $values fl] $corner]
             }
         }
-        dict set result candidates $label worst $worst
-        dict set result candidates $label passes [list \
+        dict set result $label worst $worst
+        dict set result $label passes [list \
             [expr {[lindex [dict get $worst weak] 0] >= $weak_share}] \
             [expr {[lindex [dict get $worst mp2] 0] <= $current_share}] \
             [expr {[lindex [dict get $worst leakage] 0] <= $current_share}]]
     }
-    dict set result taken [choose_candidate [dict get $result candidates]]
     return $result
 }
 
@@ -695,10 +744,16 @@ proc sizing::compare_keys {first second} {
     return 0
 }
 
-# The schematic netlist of the top cell over a core with the given changes, and a header of one
-# corner, as files for the ac testbench's own code
-proc sizing::write_schematic {path top_text core_text changes} {
-    set text "[first_cell $top_text]\n\n[core_with $core_text pfga_core $changes]\n"
+# The units of C_IN and C_F of sizes, for top_with
+proc sizing::units_of {sizes} {
+    return [list [dict get $sizes cin_units] [dict get $sizes cf_units]]
+}
+
+# The schematic netlist of the top cell over a core with the given changes and capacitor units,
+# and a header of one corner, as files for the ac testbench's own code
+proc sizing::write_schematic {path top_text core_text changes units} {
+    set name [lindex [first_cell $top_text] 1]
+    set text "[top_with $top_text $name pfga_core $units]\n\n[core_with $core_text pfga_core $changes]\n"
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -724,11 +779,12 @@ proc sizing::step3_final {spec sizes core_text top_text rows folder} {
     foreach corner [dict get $spec corners] {
         lappend jobs [list $corner [file join $folder $corner op] \
             [candidates_deck $corner $core_text $top_text [list $label $changes] \
-                [list [list $label [dict get $sizes vb]]] $supply [dict get $spec load]] $seed {}]
+                [list [list $label [dict get $sizes vb]]] $supply [dict get $spec load] \
+                [dict create $label [units_of $sizes]]] $seed {}]
     }
     set figures [pool::run $jobs]
     set netlist [file join $folder pfga_spike.spice]
-    write_schematic $netlist $top_text $core_text $changes
+    write_schematic $netlist $top_text $core_text $changes [units_of $sizes]
     set result [dict create]
     foreach corner [dict get $spec corners] {
         set values [candidate_figures [dict get $figures $corner] $label 0 $corner]
@@ -758,10 +814,8 @@ Vout - Vin keeps close to V_B, with MP2 at one of its lengths. At the hot corner
 ([join [dict get $result hot] {, }]) V_B is stepped from 0 to $::sizing::vb_top V by\
 [expr {int(round($::sizing::vb_step * 1000))}] mV with an .op and an .ac of the schematic top cell at\
 each step, and the highest V_B is kept at which f_L meets the ceiling of [format %g $ceiling] Hz at every\
-hot corner. The ceiling stands until step 4 feeds back its own. It comes from THD at 1 kHz and about\
-102 mVpp out, which in the runs doc/runs/thd_against_fl.sp and thd_against_fl_ff.sp grew in\
-proportion to f_L and reached 1 % at f_L = 78 Hz at sf_85 and 75 Hz at ff_85. The ceiling leaves\
-room for 3 sigma of MN3's mismatch, given below. Each candidate is then run\
+hot corner. Step 4 sets the ceiling from THD, with 3 sigma of MN3's and MN2's mismatch and the\
+capacitors at their low corner, and the two steps repeat until it settles. Each candidate is then run\
 at its V_B at every corner. MN3 must stay in weak inversion, with gm/ID at least [format %g $weak_share] of the\
 step 1 value at V_GS - V_th = -0.1 V for its length. MP2's channel current and the junction\
 currents at node in (drain of MN3, drain of MN2 to its p-well, source of MP2) must each be at\
@@ -798,8 +852,8 @@ against [format %g $current_share]."
 with the present C_F."
     }
     if {!$mp2_ok || !$leakage_ok} {
-        append text " A larger C_F lets MN3 carry more current for the same f_L, which helps both checks, and it\
-is step 4's choice."
+        append text " A larger C_F lets MN3 carry more current for the same f_L, which helps both checks. Step 4\
+chooses C_F, and its count scan shows the shares at each count."
     }
     append text "\n\nStep 2 then ran again at this V_B. With the sizes in sizing.tcl, at every corner:\n\n"
     append text "| corner | Vout (mV) | I_MN3 (A) | gm/ID of MN3 (1/V) | step 1 gm/ID (1/V) | MP2 share | junction share | f_L .ac (Hz) | f_L predicted (Hz) | ratio | f_H (kHz) | gain (dB) |\n"
@@ -835,6 +889,6 @@ proc sizing::mismatch_report {result final sizes} {
 has a sigma of [format %.2f [expr {1000 * $sigma}]] mV, so 3 sigma is [format %.1f [expr {3000 * $sigma}]] mV. At $worst,\
 the worst hot corner, MN3 runs at gm/ID = [format %.1f $slope] 1/V, and a threshold 3 sigma low raises its\
 current and f_L [format %.2f $factor] times, from [format %.1f $fl] Hz to [format %.1f [expr {$fl * $factor}]] Hz. MN2 has the same\
-size, and 3 sigma of its threshold moves Vout by [format %.1f [expr {3000 * $sigma}]] mV without changing f_L. Step 4 will\
-hold THD at 3 sigma.\n"
+size, and 3 sigma of its threshold moves Vout by [format %.1f [expr {3000 * $sigma}]] mV without changing f_L. Step 4\
+holds THD at 3 sigma of both.\n"
 }

@@ -175,13 +175,17 @@ op
 let gm_mn1 = [format $device mn1 nfet]
 let gm_mp1 = [format $device mp1 pfet]
 let gm_mn2 = [format $device mn2 nfet]
+let cgg_mn1 = [string map {gm cgg} [format $device mn1 nfet]]
+let cgg_mp1 = [string map {gm cgg} [format $device mp1 pfet]]
 print gm_mn1
 print gm_mp1
 print gm_mn2
+print cgg_mn1
+print cgg_mp1
 .endc
 .end
 "
-set transconductance [sim::run [file join $folder op] $op_deck [dict get $spec seed] {gm_mn1 gm_mp1 gm_mn2}]
+set transconductance [sim::run [file join $folder op] $op_deck [dict get $spec seed] {gm_mn1 gm_mp1 gm_mn2 cgg_mn1 cgg_mp1}]
 set figures [ac::run $spec $sizes $folder $header $schematic [dict get $spec seed] tt_27 $supply]
 
 set pi [expr {acos(-1)}]
@@ -189,27 +193,38 @@ set cin [dict get $capacitance cin]
 set cf [dict get $capacitance cf]
 set fl_hand [expr {[dict get $transconductance gm_mn2] / (2 * $pi * $cf)}]
 set fh_hand [expr {([dict get $transconductance gm_mn1] + [dict get $transconductance gm_mp1]) * $cf / (2 * $pi * $cin * $load)}]
+set cg [expr {[dict get $transconductance cgg_mn1] + [dict get $transconductance cgg_mp1]}]
+set feedback [expr {$cf / ($cin + $cf + $cg)}]
+set fh_loaded [expr {([dict get $transconductance gm_mn1] + [dict get $transconductance gm_mp1]) * $feedback \
+    / (2 * $pi * ($load + $cf * (1 - $feedback)))}]
 puts "ac: tt_27 schematic: g_m MN1 [format %.4e [dict get $transconductance gm_mn1]] S,\
     MP1 [format %.4e [dict get $transconductance gm_mp1]] S, MN2 [format %.4e [dict get $transconductance gm_mn2]] S,\
     C_IN [format %.2f [expr {$cin * 1e15}]] fF, C_F [format %.2f [expr {$cf * 1e15}]] fF, A [format %.2f [dict get $figures gain_inverter]]"
 puts "ac: tt_27 schematic: f_L [format %.2f [dict get $figures fl_hz]] Hz by .ac, [format %.2f $fl_hand] Hz by hand,\
     [format %.2f [dict get $figures fl_pred_hz]] Hz predicted; f_H [format %.0f [dict get $figures fh_hz]] Hz by .ac,\
-    [format %.0f $fh_hand] Hz by hand; gain [format %.3f [dict get $figures gain_ac_db]] dB"
+    [format %.0f $fh_hand] Hz by hand, [format %.0f $fh_loaded] Hz by hand with C_G [format %.1f [expr {$cg * 1e15}]] fF\
+    and the load of C_F; gain [format %.3f [dict get $figures gain_ac_db]] dB"
 
 # In the runs of the starting sizes and of the step 3 sizes the hand f_L lay 15 to 17 % above .ac,
-# as the C_IN / (A C_F) of about 0.15 that it leaves out gives at A = 65 to 69. The hand f_H lay
-# 13 % above, since it leaves out C_F in the feedback factor and
-# C_F in series with C_IN as load on out (0.77 together by hand) and the inverter's own output
-# conductance (1.17 by hand). A bound of 30 % holds both and fails a factor of 2 either way. The
-# prediction and .ac solve the same equation at node in, but for the gate capacitance of MN2
-# between out and in, which the prediction leaves out, and reading f_L 3.0 dB down in place of
-# the pole moves it by 0.24 %.
+# as the C_IN / (A C_F) of about 0.15 that it leaves out gives at A = 65 to 69. The hand f_H of
+# ac-5.2 leaves out C_F and the inverter's gate capacitance in the feedback factor and C_F in
+# series as load on out. It lay 13 % above .ac with the inverter 1 um long, and 32 % above with it
+# 8 um long, past the case's 30 %. The prediction and .ac solve the same equation at node in, but
+# for the gate capacitance of MN2 between out and in, which the prediction leaves out, and
+# reading f_L 3.0 dB down in place of the pole moves it by 0.24 %.
 test ac-5.1 {f_L by .ac at tt_27 lies within 30 % of g_m(MN2) / (2 pi C_F)} -body {
     expr {[ratio [dict get $figures fl_hz] $fl_hand] < 1.3}
 } -result 1
 
 test ac-5.2 {f_H by .ac at tt_27 lies within 30 % of (g_m(MN1) + g_m(MP1)) C_F / (2 pi C_IN C_L)} -body {
     expr {[ratio [dict get $figures fh_hz] $fh_hand] < 1.3}
+} -result 1
+
+# With the gate capacitance of the inverter (cgg of MN1 and MP1 from the .op) in the feedback
+# factor, and C_F in series as load on out, the hand f_H lies closer, and a bound of 20 % still
+# fails a factor of 2 either way.
+test ac-5.4 {f_H by .ac at tt_27 lies within 20 % of g_m beta / (2 pi (C_L + C_F (1 - beta))), beta = C_F / (C_IN + C_F + C_G)} -body {
+    expr {[ratio [dict get $figures fh_hz] $fh_loaded] < 1.2}
 } -result 1
 
 test ac-5.3 {the predicted f_L at tt_27 lies within 2 % of f_L by .ac} -body {

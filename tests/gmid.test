@@ -8,8 +8,8 @@ foreach package {spec sizing sim pool gmid} {
 
 # DEVICES AND SUMMARY
 test gmid-1.1 {every length of sizing.tcl is swept once for its kind} -body {
-    gmid::devices [sizing::read [file join $root designs pfga_spike sizing.tcl]]
-} -result {{nfet 1.00} {nfet 8.00} {pfet 1.00} {pfet 20.00}}
+    lsort [gmid::devices [sizing::read [file join $root designs pfga_spike sizing.tcl]]]
+} -result {{nfet 8.00} {pfet 20.00} {pfet 8.00}}
 
 test gmid-1.2 {the lengths that step 3 tries are swept too, each once} -body {
     gmid::devices {mn1_l 1.0 mn2_l 8.0 mn3_l 8.0 mp1_l 1.0 mp2_l 20.0} {{nfet 4.0} {nfet 8.0} {pfet 2}}

@@ -10,7 +10,7 @@ set cases [file join $root tests cases]
 test sizing-1.1 {the design's sizing file is read whole} -body {
     set sizes [sizing::read [file join $root designs pfga_spike sizing.tcl]]
     list [dict size $sizes] [dict get $sizes mp2_l] [dict get $sizes cin_units]
-} -result {15 20.0 10}
+} -result {16 20.0 10}
 
 test sizing-1.2 {a missing key is named with the file} -body {
     sizing::read [file join $cases sizing_missing_key.tcl]
@@ -33,16 +33,17 @@ test sizing-1.6 {a length just below 0.35 um is refused} -body {
 } -result "is below the lvt minimum length of 0.35 um"
 
 test sizing-1.10 {values just past the other limits are refused} -body {
-    lmap {key value} {vb -0.01 vb 1.21 cap_w 1.99 cap_l 30.01 cin_units 0 cf_units 1.5 cin_units 010} {
+    lmap {key value} {vb -0.01 vb 1.21 cap_w 1.99 cap_l 30.01 cin_units 0 cf_units 1.5 cin_units 010
+            fl_ceiling 0 fl_ceiling 1e6 fl_ceiling 60Hz} {
         expr {[sizing::check_value $key $value] ne ""}
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test sizing-1.11 {values at those limits are taken} -body {
-    lmap {key value} {vb 0.0 vb 1.2 cap_w 2.0 cap_l 30.0 cin_units 1} {
+    lmap {key value} {vb 0.0 vb 1.2 cap_w 2.0 cap_l 30.0 cin_units 1 fl_ceiling 1e-3 fl_ceiling 999999} {
         sizing::check_value $key $value
     }
-} -result {{} {} {} {} {}}
+} -result {{} {} {} {} {} {} {}}
 
 test sizing-1.7 {an unbalanced brace is refused} -body {
     sizing::read [file join $cases sizing_unbalanced_brace.tcl]

@@ -148,7 +148,7 @@ test step3-6.1 {the step 3 band agrees with the ac testbench's within 2 %} -body
     set figures [sim::run [file join $folder deck] $deck 1 {now_0_fl now_0_fh now_0_peak}]
     set header [file join $folder header.spice]
     sizing::write_header $header tt_27
-    sizing::write_schematic [file join $folder pfga_spike.spice] $top_text $core_text {}
+    sizing::write_schematic [file join $folder pfga_spike.spice] $top_text $core_text {} [sizing::units_of $sizes]
     file mkdir [file join $folder bench]
     set bench [ac::run $spec $sizes [file join $folder bench] $header [file join $folder pfga_spike.spice] 1 tt_27 1.2]
     puts "step3: f_L [dict get $figures now_0_fl] Hz against [dict get $bench fl_hz] Hz,\

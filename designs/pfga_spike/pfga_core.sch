@@ -10,8 +10,8 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=vb}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1
-W=0.5
-L=1.0
+W=1.5
+L=8.0
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -22,8 +22,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP1
-W=0.42
-L=1.0
+W=3.36
+L=8.0
 nf=1
 mult=1
 model=pfet_01v8_lvt

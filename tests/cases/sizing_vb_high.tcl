@@ -1,16 +1,17 @@
 # The design's sizes with V_B 100 mV higher, for the closed-loop test of the bias solver
-mn1_w 0.5
-mn1_l 1.0
-mp1_w 0.42
-mp1_l 1.0
+mn1_w 1.5
+mn1_l 8.0
+mp1_w 3.36
+mp1_l 8.0
 mn2_w 0.42
 mn2_l 8.0
 mp2_w 0.42
 mp2_l 20.0
 mn3_w 0.42
 mn3_l 8.0
-vb 0.120
+vb 0.110
 cap_w 10.0
 cap_l 10.0
 cin_units 10
 cf_units 1
+fl_ceiling 53.0

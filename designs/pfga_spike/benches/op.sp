@@ -2,7 +2,7 @@
 * Written by fesgate views from the spec and sizing.tcl.
 vss vss 0 0
 vdd vdd vss {vdd}
-vb vb vss 0.020
+vb vb vss 0.010
 vinp inp vss 0
 xdut inp out vb vdd vss pfga_spike
 cload out vss 1p

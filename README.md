@@ -17,11 +17,12 @@ prints.
 
 | command | what it does |
 |---|---|
-| `bin/fesgate size specs/spike.tcl` | sizing steps 1 to 3: gm/ID tables per corner, the width of MN1 from the bias solved at every corner, then the lengths of MN2, MN3 and MP2 and V_B from the f_L ceiling, and step 2 again at that V_B, written to build/NAME/size/sizing.tcl and sizing.md; step 4 is not built yet |
+| `bin/fesgate size specs/spike.tcl` | sizing steps 1 to 4: gm/ID tables per corner, the width of MN1 from the bias solved at every corner, the lengths of MN2, MN3 and MP2 and V_B from the f_L ceiling, then C_IN and a new ceiling from THD, with steps 3 and 4 repeated until they settle and step 2 again at the V_B taken, written to build/NAME/size/sizing.tcl and sizing.md |
 | `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/ |
 | `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/ |
 | `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the RC-extracted netlist, with the pieces of node in joined |
 | `bin/ac specs/spike.tcl` | the ac testbench, which signoff runs at each corner on the RC-extracted netlist: f_L, f_H and the midband gain from .ac of the top cell, and f_L predicted from the conductances at the solved bias point |
+| `checks/thd_fft.py --tone 1000` | the thd testbench's post script: a numpy FFT of the waveform the testbench wrote, with the difference from its own THD |
 | `bin/fesgate model`, `datasheet`, `crosscheck` | not built yet |
 
 The generators write under build/ only, and signoff signs off the files committed in
@@ -36,7 +37,9 @@ are cores (`nproc`, with OMP_NUM_THREADS set aside) or as FESGATE_JOBS sets. Ste
 process per corner, and step 2 two per corner, one for the inverter curves of every width and one
 for the buffer curves. Step 3 is one process per hot corner for the V_B search of every candidate,
 one per corner for the checks and, for the sizes taken, three per corner run one after another
-through the ac testbench's own code. ngspice writes its notes to standard error, which is kept
+through the ac testbench's own code. Step 4 is one process per hot corner for THD at V_B near the
+one taken, two at the worst hot corner for the mismatch and capacitor cases, and, for each count of
+C_F units, the V_B search and checks of step 3. ngspice writes its notes to standard error, which is kept
 apart from the figures (ngspice.err beside each deck). `make bench` prints the process count and wall time of step 1 with one
 worker and with all of them, and of step 2 with all of them.
 
@@ -52,7 +55,8 @@ The versions found on the build machine:
 | netgen | 1.5.321 |
 | KLayout | 0.30.8 |
 | Tcl | 8.6.16 |
+| Python | 3.11.7, with numpy 2.4.6 |
 
 The process kit is sky130A under PDK_ROOT. The netlists are made by `xschem -n -s -q -x` with the
-kit's xschemrc. .ci/run installs the Debian packages it needs and runs `make test` with an empty
-HOME.
+kit's xschemrc. .ci/run installs the Debian packages it needs, and numpy where python3 lacks it,
+and runs `make test` with an empty HOME.
