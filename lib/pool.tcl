@@ -113,3 +113,102 @@ proc pool::read {pipe key path expected} {
     dict set results $key [list [catch {sim::finish $path $text $failed $options $expected} value] $value]
     incr running -1
 }
+
+# COMMANDS
+# Runs every job, each {key folder command}, a command that prints its figures as name = number
+# and exits non-zero when it fails, with at most count at once, and returns a dict from key to
+# figures. Standard error goes to command.err in the job's folder. All failures are raised
+# together at the end.
+proc pool::commands {jobs {count ""}} {
+    variable running
+    variable results
+    if {$count eq ""} {
+        set count [workers]
+    }
+    set running 0
+    set results [dict create]
+    set queue $jobs
+    set keys {}
+    foreach job $jobs {
+        lappend keys [lindex $job 0]
+    }
+    if {[llength [lsort -unique $keys]] != [llength $keys]} {
+        error "pool: a command job is given twice"
+    }
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $count && [llength $queue] > 0} {
+            launch [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+        if {$running > 0} {
+            vwait pool::running
+        }
+    }
+    set figures [dict create]
+    set failures {}
+    foreach key $keys {
+        lassign [dict get $results $key] status value
+        if {$status} {
+            lappend failures $value
+        } else {
+            dict set figures $key $value
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    return $figures
+}
+
+proc pool::launch {job} {
+    variable running
+    variable results
+    variable output
+    lassign $job key folder command
+    file mkdir $folder
+    set errors [file join $folder command.err]
+    if {[catch {open "|[list {*}$command 2> $errors]" r} pipe]} {
+        dict set results $key [list 1 "pool: cannot start the command of job $key: $pipe"]
+        return
+    }
+    fconfigure $pipe -blocking 0
+    incr running
+    set output($pipe) ""
+    fileevent $pipe readable [list pool::collect $pipe $key $errors]
+}
+
+proc pool::collect {pipe key errors} {
+    variable running
+    variable results
+    variable output
+    append output($pipe) [::read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set failed [catch {close $pipe} message]
+    set text $output($pipe)
+    unset output($pipe)
+    dict set results $key [list [catch {figures_of $key $text $failed $errors} value] $value]
+    incr running -1
+}
+
+# The figures of a finished command. A failed exit or a line that is not name = number is an error.
+proc pool::figures_of {key text failed errors} {
+    if {$failed} {
+        set channel [open $errors r]
+        set reason [string trim [::read $channel]]
+        close $channel
+        error "pool: the command of job $key failed: $reason"
+    }
+    set figures [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {![regexp -- $::sim::figure_line $line -> name value] ||
+                ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "pool: the command of job $key printed '$line', not name = number"
+        }
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {
+        error "pool: the command of job $key printed no figure"
+    }
+    return $figures
+}

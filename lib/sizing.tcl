@@ -1,6 +1,7 @@
 package provide fesgate::sizing 1.0
 
 namespace eval sizing {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable devices {mn1 mp1 mn2 mp2 mn3}
     variable min_w 0.42
     variable min_l 0.35
@@ -769,8 +770,8 @@ proc sizing::write_header {path corner} {
 }
 
 # The design taken, at every corner: the step 3 figures, and f_L from .ac and predicted by the ac
-# testbench's own code on the schematic netlist
-proc sizing::step3_final {spec sizes core_text top_text rows folder} {
+# testbench's own command on the schematic netlist. spec_path is the spec file that command reads.
+proc sizing::step3_final {spec spec_path sizes core_text top_text rows folder} {
     set supply [dict get $spec supply]
     set seed [dict get $spec seed]
     set changes [device_sizes $sizes]
@@ -783,20 +784,41 @@ proc sizing::step3_final {spec sizes core_text top_text rows folder} {
                 [dict create $label [units_of $sizes]]] $seed {}]
     }
     set figures [pool::run $jobs]
+
+    # The ac testbench's own command at each corner, several at once, on these sizes
     set netlist [file join $folder pfga_spike.spice]
     write_schematic $netlist $top_text $core_text $changes [units_of $sizes]
+    set sizing [file join $folder sizing.tcl]
+    write_sizes $sizing $sizes
+    set commands {}
+    foreach corner [dict get $spec corners] {
+        set header [file join $folder $corner header.spice]
+        write_header $header $corner
+        set bench [file join $folder $corner]
+        lappend commands [list $corner $bench [list env SIGNOFF_DIR=$bench SIGNOFF_HEADER=$header \
+            SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner SIGNOFF_VDD=$supply SIGNOFF_SEED=$seed \
+            [info nameofexecutable] [file join $::sizing::root bin ac] $spec_path $sizing]]
+    }
+    set benches [pool::commands $commands]
     set result [dict create]
     foreach corner [dict get $spec corners] {
         set values [candidate_figures [dict get $figures $corner] $label 0 $corner]
         set weak_gm_id [weak_gm_id $rows $corner [dict get $sizes mn3_l]]
         lassign [ratios $values $weak_gm_id] weak mp2 leakage
-        set header [file join $folder $corner header.spice]
-        write_header $header $corner
-        set bench [ac::run $spec $sizes [file join $folder $corner] $header $netlist $seed $corner $supply]
-        dict set result $corner [dict merge $values $bench [dict create weak $weak mp2_share $mp2 leakage_share $leakage \
-            weak_gm_id $weak_gm_id]]
+        dict set result $corner [dict merge $values [dict get $benches $corner] \
+            [dict create weak $weak mp2_share $mp2 leakage_share $leakage weak_gm_id $weak_gm_id]]
     }
     return $result
+}
+
+# Every value of sizes as a sizing file, in the order of the keys
+proc sizing::write_sizes {path sizes} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    foreach key [keys] {
+        puts $channel "$key [dict get $sizes $key]"
+    }
+    close $channel
 }
 
 proc sizing::share_text {pair} {

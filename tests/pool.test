@@ -97,4 +97,25 @@ test pool-2.3 {OMP_NUM_THREADS=1, as signoff sets it for a fault's build, leaves
 unset -nocomplain env(FESGATE_JOBS)
 array set env $saved
 
+# COMMANDS
+proc shell_job {key text} {
+    global root
+    return [list $key [file join $root build test pool_commands $key] [list sh -c $text]]
+}
+
+test pool-3.1 {command jobs give their figures, in the order given, with one worker and with three} -body {
+    set jobs [list [shell_job first "echo 'a = 1.5'; echo 'b = 2'"] [shell_job second "echo 'a = 3e-3'"] \
+        [shell_job third "echo 'c = -4'"]]
+    list [pool::commands $jobs 1] [expr {[pool::commands $jobs 3] eq [pool::commands $jobs 1]}]
+} -result {{first {a 1.5 b 2} second {a 3e-3} third {c -4}} 1}
+
+test pool-3.2 {a command that exits 1 raises its standard error once the others have run} -body {
+    pool::commands [list [shell_job good "echo 'a = 1'"] [shell_job bad "echo 'a = 1'; echo 'no netlist' >&2; exit 1"]] 2
+} -returnCodes error -result "pool: the command of job bad failed: no netlist"
+
+test pool-3.3 {a line that is not name = number, or no figure at all, is an error} -body {
+    list [catch {pool::commands [list [shell_job garbled "echo 'a = 1.5V'"]] 1} message] $message \
+        [catch {pool::commands [list [shell_job silent "true"]] 1} message] $message
+} -result {1 {pool: the command of job garbled printed 'a = 1.5V', not name = number} 1 {pool: the command of job silent printed no figure}}
+
 cleanupTests

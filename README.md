@@ -21,7 +21,7 @@ prints.
 | `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/ |
 | `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/ |
 | `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the RC-extracted netlist, with the pieces of node in joined |
-| `bin/ac specs/spike.tcl` | the ac testbench, which signoff runs at each corner on the RC-extracted netlist: f_L, f_H and the midband gain from .ac of the top cell, and f_L predicted from the conductances at the solved bias point |
+| `bin/ac specs/spike.tcl [SIZING]` | the ac testbench, which signoff runs at each corner on the RC-extracted netlist: f_L, f_H and the midband gain from .ac of the top cell, and f_L predicted from the conductances at the solved bias point |
 | `checks/thd_fft.py --tone 1000` | the thd testbench's post script: a numpy FFT of the waveform the testbench wrote, with the difference from its own THD |
 | `bin/fesgate model`, `datasheet`, `crosscheck` | not built yet |
 
@@ -36,8 +36,9 @@ Simulations run one ngspice process of one thread at a time per worker, as many 
 are cores (`nproc`, with OMP_NUM_THREADS set aside) or as FESGATE_JOBS sets. Step 1 is one
 process per corner, and step 2 two per corner, one for the inverter curves of every width and one
 for the buffer curves. Step 3 is one process per hot corner for the V_B search of every candidate,
-one per corner for the checks and, for the sizes taken, three per corner run one after another
-through the ac testbench's own code. Step 4 is one process per hot corner for THD at V_B near the
+one per corner for the checks and, for the sizes taken, the ac testbench's own command
+(bin/ac with the sizes as its second argument) at every corner, as many at once as there are
+workers. Step 4 is one process per hot corner for THD at V_B near the
 one taken, two at the worst hot corner for the mismatch and capacitor cases, and, for each count of
 C_F units, the V_B search and checks of step 3. ngspice writes its notes to standard error, which is kept
 apart from the figures (ngspice.err beside each deck). `make bench` prints the process count and wall time of step 1 with one
