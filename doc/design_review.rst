@@ -80,8 +80,9 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
      - One ngspice process per corner and step, with sweeps looped inside .control.
      - ``make bench`` prints the ngspice process count and wall time of sizing step 1 with one
        worker and with all of them, and of step 2 with all of them. Steps 3 and 4 are not timed
-       there. A whole ``fesgate size`` took about 9.5 minutes on 8 cores in this change with two
-       passes of steps 3 and 4, and CI's time is in the closing note.
+       there. From the committed sizes, with one pass of steps 3 and 4, a whole ``fesgate size``
+       took 16.5 minutes on 2 cores in CI while step 3's final ac runs went one corner after
+       another, and 5.0 minutes on 6 cores once they ran at once.
    * - R6
      - high
      - The LFP specification has the band 20 Hz to 300 Hz.
