@@ -27,6 +27,12 @@ proc pool::workers {} {
 # Runs every job, each {key folder deck seed expected}, with at most count ngspice processes at
 # once, and returns a dict from key to figures. All failures are raised together at the end.
 proc pool::run {jobs {count ""}} {
+    return [drive $jobs $count pool::start]
+}
+
+# Starts every job with starter, at most count at once, and waits for them all. starter sets
+# running and leaves {status value} in results under the job's key.
+proc pool::drive {jobs count starter} {
     variable running
     variable queue
     variable results
@@ -52,7 +58,7 @@ proc pool::run {jobs {count ""}} {
         while {$running < $count && [llength $queue] > 0} {
             set job [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            start $job
+            $starter $job
         }
         # A job whose folder could not be prepared never starts, so nothing may be left to wait for
         if {$running > 0} {
@@ -120,44 +126,7 @@ proc pool::read {pipe key path expected} {
 # figures. Standard error goes to command.err in the job's folder. All failures are raised
 # together at the end.
 proc pool::commands {jobs {count ""}} {
-    variable running
-    variable results
-    if {$count eq ""} {
-        set count [workers]
-    }
-    set running 0
-    set results [dict create]
-    set queue $jobs
-    set keys {}
-    foreach job $jobs {
-        lappend keys [lindex $job 0]
-    }
-    if {[llength [lsort -unique $keys]] != [llength $keys]} {
-        error "pool: a command job is given twice"
-    }
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $count && [llength $queue] > 0} {
-            launch [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-        }
-        if {$running > 0} {
-            vwait pool::running
-        }
-    }
-    set figures [dict create]
-    set failures {}
-    foreach key $keys {
-        lassign [dict get $results $key] status value
-        if {$status} {
-            lappend failures $value
-        } else {
-            dict set figures $key $value
-        }
-    }
-    if {[llength $failures] > 0} {
-        error [join $failures \n]
-    }
-    return $figures
+    return [drive $jobs $count pool::launch]
 }
 
 proc pool::launch {job} {
