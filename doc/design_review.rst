@@ -143,8 +143,9 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
      - Step 4 sets MN3's threshold 3 sigma low and MN2's 3 sigma either way in its THD search
        (sigma 2.98 mV each from the kit's parameters). signoff/pfga_spike.toml adds the rows
        f_low_mismatch (ac.fl_hz over 20 mismatch samples at ff_85) and thd_mismatch (thd.thd_pct
-       over 20 samples at sf_85). In the signoff run of this change with parasitics "rc" f_L
-       reached 50.7 Hz and THD 0.526 %, both met.
+       over 20 samples at each of sf_85 and fs_85). In the signoff runs of this change with
+       parasitics "rc" f_L reached 50.7 Hz, and THD 0.526 % at sf_85 and 0.561 % at fs_85, all
+       met.
    * - S3
      - high
      - Vout follows V_B, so taking the lowest V_B in step 3 pushes the bias to its limit. In

@@ -109,6 +109,7 @@ eleven corners and the five capacitor crossings:
 | startup.t_settle_ms | 6.4 | 119940 (ss_m20_cap_high) | 50 (stretch) |
 | ac.fl_hz over 20 samples at ff_85 | 43.0 | 50.7 | 250 |
 | thd.thd_pct over 20 samples at sf_85 | 0.394 | 0.526 | 1 |
+| thd.thd_pct over 20 samples at fs_85 | 0.485 | 0.561 | 1 |
 | sigma of op.vout_mv over 40 samples at tt_27 | 4.40 | | 50 (stretch) |
 
 The f_L prediction reads the MIM capacitors at their nominal density, so at the crossings with
