@@ -1,6 +1,8 @@
 # PFGA CORE
 # Devices sit in one row with their gate pads on top. Gate nets run on met2 buses above the row
-# and diffusion and tap nets on met2 buses below it, reached by upright met1 wires.
+# and diffusion and tap nets on met2 buses below it, reached by upright met1 wires. A bus of
+# another net lies between the buses of in and out above and below the row, because side by side
+# they added about 9 fF between in and out, 4 % of C_F, which lowers the gain.
 
 namespace eval core {
     variable gap 2.4            ;# between tap rings, for nwell.2a between the two pfets
@@ -53,11 +55,11 @@ proc core::draw {sizes} {
     set right [expr {$w2 + 0.4 + 1.0}]
 
     set upper {}
-    foreach net {vb out in} index {0 1 2} {
+    foreach net {out vb in} index {0 1 2} {
         dict set upper $net [expr {$top + 1.2 + $index * $pitch}]
     }
     set lower {}
-    foreach net {in out vdd vss} index {0 1 2 3} {
+    foreach net {in vdd out vss} index {0 1 2 3} {
         dict set lower $net [expr {$bottom - 1.2 - $index * $pitch}]
     }
     foreach {net y} [concat $upper $lower] {

@@ -89,6 +89,24 @@ shares falling with it. With MN2 and MN3 alike, V_B must then rise and Vout with
 doc/runs/thd_larger_cf.tcl (8 and 16 units of C_F, V_B near 0.10 and 0.13 V) gives a worst case
 THD of 1.05 % and 1.53 % at f_L near 50 Hz, past the 1 % row. So step 4 keeps one unit.
 
+## Wiring between in and out
+
+Any capacitance from in to out adds to C_F and lowers the gain. Magic's extraction of the layout
+of this change, in its signoff run and in doc/runs/in_out_coupling.tcl, gives 14.2 fF from in to
+out. The script extracts every cell of the GDS alone, which splits the figure in three parts:
+
+| part | in to out (fF) | cell extracted alone |
+|---|---|---|
+| the C_F unit itself, met4 over its met3 bottom plate | 9.5 | the kit generator's unit |
+| gate to drain, source or body of the devices, 3.0 fF of it from MN2's gate over its own p-well | 3.5 | each generated MOS device |
+| wiring of pfga_core and the top cell | 1.2 | the rest of pfga_core (4.3 fF) and pfga_spike |
+
+Every unit of C_IN carries the same 9.5 fF between its plates, so that part scales both
+capacitors alike and leaves the ratio at 10. The wiring left is 0.6 % of C_F. Before this change
+the buses of in and out lay side by side above and below the device row, and the same extraction
+gave 23.0 fF in all and 13.0 fF in pfga_core alone. A bus of vb or vdd now lies between them, which
+took 8.7 fF out of pfga_core and raised the midband gain by about 0.3 dB.
+
 ## Figures after extraction
 
 The signoff run of this change on the extracted layout, with parasitics "rc", gave over the
@@ -96,20 +114,20 @@ eleven corners and the five capacitor crossings:
 
 | figure | least | greatest | limit |
 |---|---|---|---|
-| thd.gain_db | 18.35 (fs_85_cap_low) | 18.86 (fs_m20_cap_high) | 16 to 20.5 |
-| thd.thd_pct | 0.0097 (tt_m20) | 0.536 (fs_85_cap_low) | 1 |
+| thd.gain_db | 18.68 (fs_85_cap_low) | 19.13 (fs_m20_cap_high) | 16 to 20.5 |
+| thd.thd_pct | 0.0100 (tt_m20) | 0.557 (fs_85_cap_low) | 1 |
 | thd.vout_pp_mv | 102.39 (ss_85) | 102.52 (ff_85) | at least 100 |
-| thd.thd_delta_pct | | 1.3e-9 (fs_85) | 0.05 |
-| op.vout_offset_mv | 4.9 | 128.4 (sf_m20) | 150 |
-| op.idd_ua | 0.076 (ss_m20) | 0.838 (ff_85) | 5 |
-| ac.fl_hz | 0.0131 (ss_m20_cap_high) | 47.7 (ff_85) | 250 |
-| ac.fh_hz | 35.6 kHz (sf_m20_cap_high) | 147 kHz | at least 7 kHz |
-| ac.fl_pred_ratio | 1.026 | 1.149 (sf_m20_cap_high) | 1.5 |
-| startup.err_mv | 0.002 | 1.30 (ss_m20_cap_high) | 20 |
-| startup.t_settle_ms | 6.4 | 119940 (ss_m20_cap_high) | 50 (stretch) |
-| ac.fl_hz over 20 samples at ff_85 | 43.0 | 50.7 | 250 |
-| thd.thd_pct over 20 samples at sf_85 | 0.394 | 0.526 | 1 |
-| thd.thd_pct over 20 samples at fs_85 | 0.485 | 0.561 | 1 |
+| thd.thd_delta_pct | | 1.2e-9 (fs_85) | 0.05 |
+| op.vout_offset_mv | 4.9 (ff_85) | 128.4 (sf_m20) | 150 |
+| op.idd_ua | 0.076 (sf_m20) | 0.838 (ff_85) | 5 |
+| ac.fl_hz | 0.0135 (ss_m20_cap_high) | 49.4 (ff_85) | 250 |
+| ac.fh_hz | 34.5 kHz (sf_m20_cap_high) | 142 kHz (ff_85) | at least 7 kHz |
+| ac.fl_pred_ratio | 1.027 (fs_m20) | 1.155 (sf_m20_cap_high) | 1.5 |
+| startup.err_mv | 0.003 (ff_85) | 2.05 (ss_m20_cap_high) | 20 |
+| startup.t_settle_ms | 6.1 (fs_85_cap_low) | 132958 (ss_m20_cap_high) | 50 (stretch) |
+| ac.fl_hz over 20 samples at ff_85 | 44.6 | 52.5 | 250 |
+| thd.thd_pct over 20 samples at sf_85 | 0.407 | 0.545 | 1 |
+| thd.thd_pct over 20 samples at fs_85 | 0.501 | 0.581 | 1 |
 | sigma of op.vout_mv over 40 samples at tt_27 | 4.40 | | 50 (stretch) |
 
 The f_L prediction reads the MIM capacitors at their nominal density, so at the crossings with
