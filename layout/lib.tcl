@@ -78,7 +78,7 @@ proc layout::label {net layer x1 y1 x2 y2 {port ""}} {
     if {$port ne ""} {
         port $net make $port
         port $net class bidirectional
-        port $net use signal
+        port $net use [expr {$net eq "vdd" ? "power" : $net eq "vss" ? "ground" : "signal"}]
     }
 }
 

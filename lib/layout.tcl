@@ -2,7 +2,8 @@ package provide fesgate::layout 1.0
 
 namespace eval layout {}
 
-# Draws pfga_core and the top cell in Magic from the sizes and writes both as GDS under folder.
+# Draws pfga_core and the top cell in Magic from the sizes and writes both as GDS, and the top cell
+# as LEF, under folder.
 # The Magic scripts live in layout/; this writes the small run script that feeds them.
 proc layout::build {root sizes name folder} {
     set run [file join $folder layout]
@@ -28,6 +29,7 @@ if {[catch {
     gds write @FOLDER@/pfga_core.gds
     load @NAME@
     gds write @FOLDER@/@NAME@.gds
+    lef write @FOLDER@/@NAME@.lef
     file copy -force @NAME@.mag @FOLDER@/@NAME@.mag
 } message]} {
     puts "LAYOUT ERROR: $message"
@@ -36,8 +38,8 @@ quit -noprompt
 }]
     close $channel
 
-    foreach cell [list pfga_core $name] {
-        file delete -force [file join $folder $cell.gds]
+    foreach file [list pfga_core.gds $name.gds $name.lef] {
+        file delete -force [file join $folder $file]
     }
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set here [pwd]
@@ -53,9 +55,9 @@ quit -noprompt
     if {$failed} {
         error "layout: magic failed, see [file join $run magic.log]"
     }
-    foreach cell [list pfga_core $name] {
-        if {![file exists [file join $folder $cell.gds]]} {
-            error "layout: magic wrote no [file join $folder $cell.gds], see [file join $run magic.log]"
+    foreach file [list pfga_core.gds $name.gds $name.lef] {
+        if {![file exists [file join $folder $file]]} {
+            error "layout: magic wrote no [file join $folder $file], see [file join $run magic.log]"
         }
     }
 }
