@@ -1,9 +1,10 @@
 SPEC ?= specs/spike.tcl
 NAME ?= pfga_spike
 FESGATE = tclsh bin/fesgate
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 VIEWS = pfga_core.sch pfga_core.sym $(NAME).sch $(NAME).sym pfga_core.spice $(NAME).spice
 
-.PHONY: all views layout size update signoff unit test bench clean
+.PHONY: all views layout check-ring size update signoff unit test bench clean
 
 all: signoff
 
@@ -16,6 +17,9 @@ size:
 layout:
 	$(FESGATE) layout $(SPEC)
 
+check-ring: layout
+	$(PYTHON) checks/guard_ring.py build/$(NAME)/$(NAME).gds
+
 # The generators write under build/ only; this copies their output over the committed files
 update: size
 	cp build/$(NAME)/size/sizing.tcl build/$(NAME)/size/sizing.md designs/$(NAME)/
@@ -24,7 +28,7 @@ update: size
 	mkdir -p designs/$(NAME)/benches
 	cp build/$(NAME)/views/benches/*.sp designs/$(NAME)/benches/
 
-signoff: views layout
+signoff: views layout check-ring
 	signoff run signoff/$(NAME).toml
 
 unit:
