@@ -6,12 +6,13 @@ reason for none, and the test or run that covers it. R1 to R10 come from "Design
 fesgate plan". S1 to S3 come from "Cases from a second review of the plan", which was found by
 reading alone. W1 and W2 come from the review of the first block and its bias solver. T1 to T4
 come from the second round of "Design review of the fesgate plan", on steps 3 and 4, the noise
-sizing, the buffer curve and RC extraction. Where a
-part is not built yet, the row says which part will carry the test, and the case stands in
-signoff/pending.
+sizing, the buffer curve and RC extraction. U1 to U6 come from its third round, on node in's
+whole current budget. Where a part is not built yet, the row says which part will carry the test,
+and the case stands in signoff/pending.
 
 The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b`` from that folder,
-and the .tcl runs there are run with ``tclsh`` from the project's root.
+and the .tcl runs there are run with ``tclsh`` from the project's root, except
+in_out_coupling.tcl, a Magic script whose first lines give its command.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,8 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
        0.087 with 8 units of C_F and 0.021 with 16, and doc/runs/thd_larger_cf.tcl gives a worst
        case THD of 1.05 % and 1.53 % at those counts. tests/step3.test holds the shares
        (step3-4.1, 4.2) and the choice of the shortest passing MP2 (step3-5.2). The bias row was met
-       at all eleven corners in the signoff run of this change with parasitics "rc", at most
-       128.4 mV at sf_m20.
+       at all eleven corners in the signoff run of the guard-ring change with parasitics "rc", at
+       most 128.4 mV at sf_m20.
    * - R2
      - high
      - Start-up time is a stretch row and constrains no sizing step. The startup testbench stops
@@ -42,9 +43,9 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
      - The startup testbench (bin/startup, run by signoff at every corner on the RC-extracted
        netlist, with the pieces of node in joined as W1 says) stops after 200 time constants of
        its own predicted f_L, 1583 s of simulated time at ss_m20 with the step 3 sizes. In the
-       signoff run of this change with parasitics "rc", startup_match was met at all eleven
-       corners, at most 1.20 mV at ss_m20, and the stretch row startup_time missed with
-       92842 ms at ss_m20, which stands in signoff/pending. The rival replica bias is not built
+       signoff run of the guard-ring change with parasitics "rc", startup_match was met at all
+       eleven corners and the crossings, at most 2.05 mV at ss_m20_cap_high, and the stretch row
+       startup_time missed with 132958 ms there, which stands in signoff/pending. The rival replica bias is not built
        yet.
    * - R3
      - high
@@ -52,7 +53,7 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
        105 mVpp before the THD run.
      - The thd testbench (designs/pfga_spike/benches/thd.sp) runs a pass at 1 mV, then scales the
        source by the output it gave, up to three passes, until the fundamental lies within 100 to
-       105 mVpp. In the signoff run of this change with parasitics "rc" thd_level lay between
+       105 mVpp. In the signoff run of the guard-ring change with parasitics "rc" thd_level lay between
        102.39 and 102.52 mVpp at all eleven corners and the capacitor crossings. tests/thd.test
        holds a low-gain amplifier of 12 dB to the window (thd-3.1), one that compresses into the
        window on its third pass (thd-3.2), and one that saturates below 100 mVpp to a level under
@@ -73,8 +74,9 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
        f_L. doc/runs/thd_inverter_length.tcl shows THD at fs_85 of 1.474 % with the inverter
        1 um long and 0.569 % at 8 um. tests/step4.test holds the ceiling at the margin and just
        past it in either order of V_B (step4-4.1) and the case where no V_B meets it (step4-4.2).
-       In the signoff run of this change with parasitics "rc" the thd row was met at all eleven
-       corners and the crossings, at most 0.530 % at fs_85, and f_low at most 47.7 Hz at ff_85.
+       In the signoff run of the guard-ring change with parasitics "rc" the thd row was met at
+       all eleven corners and the crossings, at most 0.549 % at fs_85 and 0.557 % at
+       fs_85_cap_low, and f_low at most 49.4 Hz at ff_85.
    * - R5
      - high
      - One ngspice process per corner and step, with sweeps looped inside .control.
@@ -97,8 +99,8 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
        forced and node in as the circuit's reference (see W1), since 1 mV DC steps cannot
        resolve them on an RC-extracted netlist.
      - The ac testbench (bin/ac) compares the prediction with .ac at every corner on the
-       RC-extracted netlist in the row f_low_prediction. In the signoff run of this change the
-       ratio lay between 1.020 and 1.023. tests/ac.test compares, at tt_27 on the schematic,
+       RC-extracted netlist in the row f_low_prediction. In the signoff run of the guard-ring change
+       the ratio lay between 1.027 and 1.155. tests/ac.test compares, at tt_27 on the schematic,
        the .ac f_L and f_H with g_m(MN2) / (2 pi C_F) and (g_m(MN1) + g_m(MP1)) C_F /
        (2 pi C_IN C_L) within a factor of 1.3, and the prediction with .ac within 2 %. Test
        vtc-10 holds the small-signal conductances to central differences of DC runs within 1 %.
@@ -108,8 +110,8 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
        The design is never weakened to catch the fault.
      - sizing.md lists, from sizing step 2, the shift of MN1 at twice its length at each corner
        against its margin: at fs_85 +53.7 mV against 53.7 mV, and the other corners well inside.
-       The fault nmos_half_width is planted in every signoff run. In the run of this change with
-       parasitics "rc" it moved the bias at fs_85 to 150.02 mV, past the 150 mV limit by 0.02 mV,
+       The fault nmos_half_width is planted in every signoff run. In the run of the guard-ring
+       change with parasitics "rc" it moved the bias at fs_85 to 150.02 mV, past the 150 mV limit by 0.02 mV,
        so it is caught, but by a hair.
    * - R10
      - medium
@@ -117,7 +119,7 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
        step 3 and step 4 sizes gmin/10 moved the bias by up to 61 mV and 254 mV from 1e-15, so
        gmin is 1e-18 for every testbench.
      - tests/gmin.test runs the schematic-level bias at all eleven corners at gmin and gmin/10
-       and fails a corner that moves by 1 mV or more. In the run of this change the largest
+       and fails a corner that moves by 1 mV or more. In the run of the step 4 sizes the largest
        shift was 0.079 mV at fs_m20, against 253.9 mV at ss_m20 and 13.0 mV at fs_m20 from 1e-15
        to 1e-16. It also checks that gmin at 1e-12 moves the ss_m20 bias by more than 100 mV,
        so that the option is seen to take hold, and that the gmin of signoff/pfga_spike.toml is
@@ -131,9 +133,9 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
      - signoff/pfga_spike.toml adds five crossing corners, ss, fs and sf at -20 C with the
        capacitors high and fs and sf at 85 C with them low, and every row runs there, ac and thd
        included. Step 4 holds THD with the capacitors at their low corner at every hot corner. In
-       the signoff run of this change with parasitics "rc" every binding row was met at all five,
-       with the lowest f_H of 35.6 kHz at sf_m20_cap_high and the highest THD of 0.536 % at
-       fs_85_cap_low.
+       the signoff run of the guard-ring change with parasitics "rc" every binding row was met at
+       all five, with the lowest f_H of 34.5 kHz at sf_m20_cap_high and the highest THD of
+       0.557 % at fs_85_cap_low.
    * - S2
      - high
      - MN3 is in weak inversion, so a threshold shift moves its current, f_L and THD
@@ -143,9 +145,9 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
      - Step 4 sets MN3's threshold 3 sigma low and MN2's 3 sigma either way in its THD search
        (sigma 2.98 mV each from the kit's parameters). signoff/pfga_spike.toml adds the rows
        f_low_mismatch (ac.fl_hz over 20 mismatch samples at ff_85) and thd_mismatch (thd.thd_pct
-       over 20 samples at each of sf_85 and fs_85). In the signoff runs of this change with
-       parasitics "rc" f_L reached 50.7 Hz, and THD 0.526 % at sf_85 and 0.561 % at fs_85, all
-       met.
+       over 20 samples at each of sf_85 and fs_85). In the signoff run of the guard-ring change
+       with parasitics "rc" f_L reached 52.5 Hz, and THD 0.545 % at sf_85 and 0.581 % at fs_85,
+       all met.
    * - S3
      - high
      - Vout follows V_B, so taking the lowest V_B in step 3 pushes the bias to its limit. In
@@ -157,7 +159,7 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
        (step3-5.1 to 5.5). ``fesgate size`` runs step 2, step 3 and step 2 again, and its output
        equals the committed sizes, which signoff's rebuilt check holds. With V_B at 0.02 V, step
        2 narrows MN1 to 0.5 um, and the bias row was met at all eleven corners in the signoff run
-       of this change, at most 118.5 mV at sf_m20 against 75 mV at V_B = 0.12 V before.
+       of the step 3 sizes, at most 118.5 mV at sf_m20 against 75 mV at V_B = 0.12 V before.
    * - W1
      - high
      - The buffer curve is taken where the current into a forced node in crosses zero, with out
@@ -192,7 +194,7 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
        sizing.md, the schematics, symbols, netlists and testbenches in designs/pfga_spike to the
        files just built, and ``make update`` copies them over.
      - The planted fault stale_sizing commits mn1_w = 4.0, which step 2 does not choose, and
-       reruns ``make size``. In the signoff run of this change it was caught by the rebuilt
+       reruns ``make size``. In the signoff run of the guard-ring change it was caught by the rebuilt
        check with "designs/pfga_spike/sizing.tcl: differs from build/pfga_spike/size/sizing.tcl".
        Test sizing-2.3 shows that ``fesgate views`` leaves the design folder as it was.
 
@@ -223,8 +225,8 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
      - medium
      - g_fb and g_in come from a small-signal run at the forced point, and the DC sweeps run on
        the extracted netlist with the pieces of node in joined.
-     - f_low_prediction on the "rc" netlist at all eleven corners, between 1.020 and 1.023 in
-       the signoff run of this change, with f_L down to 0.0197 Hz at ss_m20. The vtc tests of
+     - f_low_prediction on the "rc" netlist at all eleven corners, between 1.027 and 1.155 in
+       the signoff run of the guard-ring change, with f_L down to 0.0135 Hz at ss_m20_cap_high. The vtc tests of
        W1.
    * - T4
      - medium
@@ -232,3 +234,38 @@ and the .tcl runs there are run with ``tclsh`` from the project's root.
        sets, and steps 2 to 4 then run once more.
      - Not built yet. The noise row stands in signoff/pending. The inverter's length was raised
        from 1 to 8 um ahead of the sweep, for THD at fs_85 (see R4).
+   * - U1
+     - high
+     - Every deck that simulates node in adds the junction of MN2's isolated p-well to the deep
+       n-well from the layout's own measurement, and step 3 chooses the ring's tie and the
+       island with it.
+     - Not built yet, and no deck holds the junction today. The row fesgate:junction of
+       signoff/pending names it. checks/guard_ring.py finds the island as part of net in, and a
+       KLayout run on the GDS of the guard-ring change measured 33.5 um2 of p-well.
+   * - U2
+     - high
+     - The project's model file carries the kit's generic card with rs = 0, held to the kit's
+       subcircuit by a test at two temperatures.
+     - Not built yet (fesgate:junction).
+   * - U3
+     - high
+     - The layout writes the island and the net of its ring into an include that every deck
+       reads, and a planted fault that moves the ring back to vdd must fail a row.
+     - Not built yet (fesgate:junction).
+   * - U4
+     - high
+     - The generic card is the card of record, every row holds at three times its currents at
+       the hot corners, and sizing.md gives the factor at which each row fails with the
+       pfet_20v0 card.
+     - Not built yet (fesgate:junction).
+   * - U5
+     - high
+     - Tied to out, the junction is counted by its current at the solved Vout - Vin and by its
+       conductance, and step 4 tries MN3's and MN2's mismatch both ways.
+     - Step 4 already tries MN2's mismatch both ways (R4). The junction is not built yet
+       (fesgate:junction).
+   * - U6
+     - medium
+     - The decks include the layout's junction file by path, and step 3 predicts the island
+       from the geometry of layout/core.tcl, held to the KLayout measurement by a test.
+     - Not built yet (fesgate:junction).

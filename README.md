@@ -5,7 +5,7 @@ one spike-band channel of a neural-recording implant tile. A local-field-potenti
 It is a Tcl 8.6 tool that writes xschem schematics, ngspice testbenches and Magic layouts from a
 spec file and a sizing file.
 
-    make          # views, layout and signoff run of the spike amplifier
+    make          # views, layout, guard-ring check and signoff run of the spike amplifier
     make test     # unit tests, sizing, then the same build and signoff run
     make update   # sizing and views rebuilt and copied into designs/NAME for a commit
 
@@ -19,7 +19,8 @@ prints.
 |---|---|
 | `bin/fesgate size specs/spike.tcl` | sizing steps 1 to 4: gm/ID tables per corner, the width of MN1 from the bias solved at every corner, the lengths of MN2, MN3 and MP2 and V_B from the f_L ceiling, then C_IN and a new ceiling from THD, with steps 3 and 4 repeated until they settle and step 2 again at the V_B taken, written to build/NAME/size/sizing.tcl and sizing.md |
 | `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/ |
-| `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/ |
+| `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/, and the top cell's LEF (Magic's `lef write`), which signoff's lef check judges |
+| `make check-ring` | the layout, then checks/guard_ring.py on build/NAME/NAME.gds (KLayout Python under $PYTHON_EXE): one closed loop of p+ tap with li1 and met1 on it, tied to vss, with every shape of net in inside its hole |
 | `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the RC-extracted netlist, with the pieces of node in joined |
 | `bin/ac specs/spike.tcl [SIZING]` | the ac testbench, which signoff runs at each corner on the RC-extracted netlist: f_L, f_H and the midband gain from .ac of the top cell, and f_L predicted from the conductances at the solved bias point |
 | `checks/thd_fft.py --tone 1000` | the thd testbench's post script: a numpy FFT of the waveform the testbench wrote, with the difference from its own THD |
@@ -30,7 +31,8 @@ designs/NAME. Its rebuilt check holds each committed sizing file, view and testb
 just built and names any file that differs, so a build that would change a committed file fails
 CI. `make update` copies the built files over the committed ones. The planted fault stale_sizing
 commits a width of MN1 that step 2 does not choose, and signoff must see the rebuilt check fail
-on designs/pfga_spike/sizing.tcl.
+on designs/pfga_spike/sizing.tcl. The planted fault ring_removed draws the top cell without its guard
+ring, which neither LVS nor a testbench can see, and `make check-ring` must fail on it.
 
 Simulations run one ngspice process of one thread at a time per worker, as many workers as there
 are cores (`nproc`, with OMP_NUM_THREADS set aside) or as FESGATE_JOBS sets. Step 1 is one
@@ -56,8 +58,8 @@ The versions found on the build machine:
 | netgen | 1.5.321 |
 | KLayout | 0.30.8 |
 | Tcl | 8.6.16 |
-| Python | 3.11.7, with numpy 2.4.6 |
+| Python | 3.11.7, with numpy 2.4.6 and klayout 0.30.12 |
 
 The process kit is sky130A under PDK_ROOT. The netlists are made by `xschem -n -s -q -x` with the
-kit's xschemrc. .ci/run installs the Debian packages it needs, and numpy where python3 lacks it,
-and runs `make test` with an empty HOME.
+kit's xschemrc. .ci/run installs the Debian packages it needs, numpy where python3 lacks it and
+klayout where the Python of $PYTHON_EXE lacks it, and runs `make test` with an empty HOME.
