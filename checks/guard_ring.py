@@ -250,8 +250,11 @@ def check(path, top_name):
     ring_nets = {}
     for layer, polygon in loops.items():
         net = extraction.net_of_region(layer, db.Region(polygon))
-        if net is not None:
-            ring_nets.setdefault(net.cluster_id, (net, layer, polygon))
+        if net is None:
+            findings.append(f"the net of the ring's {SHOWN[layer]} loop at "
+                            f"{place(polygon.bbox(), dbu)} cannot be found")
+            continue
+        ring_nets.setdefault(net.cluster_id, (net, layer, polygon))
     if len(ring_nets) > 1:
         layers = [SHOWN[layer] for layer in loops]
         findings.append(f"the loops of {', '.join(layers)} are on {len(ring_nets)} nets, "
