@@ -28,13 +28,14 @@ update: size
 	mkdir -p designs/$(NAME)/benches
 	cp build/$(NAME)/views/benches/*.sp designs/$(NAME)/benches/
 
-signoff: views layout check-ring
+# The rebuilt check holds the committed sizing to a fresh one, so the run needs the sizing first
+signoff: size views layout check-ring
 	signoff run signoff/$(NAME).toml
 
 unit:
 	tclsh tests/all.tcl
 
-test: unit size signoff
+test: unit signoff
 
 clean:
 	rm -rf build

@@ -5,8 +5,8 @@ one spike-band channel of a neural-recording implant tile. A local-field-potenti
 It is a Tcl 8.6 tool that writes xschem schematics, ngspice testbenches and Magic layouts from a
 spec file and a sizing file.
 
-    make          # views, layout, guard-ring check and signoff run of the spike amplifier
-    make test     # unit tests, sizing, then the same build and signoff run
+    make          # sizing, views, layout, guard-ring check and signoff run of the spike amplifier
+    make test     # unit tests, then the same build and signoff run
     make update   # sizing and views rebuilt and copied into designs/NAME for a commit
 
 `signoff` is a tool the project needs and does not ship. Only a signoff run whose last line is
