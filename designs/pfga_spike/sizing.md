@@ -92,7 +92,7 @@ THD of 1.05 % and 1.53 % at f_L near 50 Hz, past the 1 % row. So step 4 keeps on
 ## Wiring between in and out
 
 Any capacitance from in to out adds to C_F and lowers the gain. Magic's extraction of the layout
-of this change, in its signoff run and in doc/runs/in_out_coupling.tcl, gives 14.2 fF from in to
+of the guard-ring change, in its signoff run and in doc/runs/in_out_coupling.tcl, gives 14.2 fF from in to
 out. The script extracts every cell of the GDS alone, which splits the figure in three parts:
 
 | part | in to out (fF) | cell extracted alone |
@@ -102,14 +102,14 @@ out. The script extracts every cell of the GDS alone, which splits the figure in
 | wiring of pfga_core and the top cell | 1.2 | the rest of pfga_core (4.3 fF) and pfga_spike |
 
 Every unit of C_IN carries the same 9.5 fF between its plates, so that part scales both
-capacitors alike and leaves the ratio at 10. The wiring left is 0.6 % of C_F. Before this change
+capacitors alike and leaves the ratio at 10. The wiring left is 0.6 % of C_F. Before that change
 the buses of in and out lay side by side above and below the device row, and the same extraction
 gave 23.0 fF in all and 13.0 fF in pfga_core alone. A bus of vb or vdd now lies between them, which
 took 8.7 fF out of pfga_core and raised the midband gain by about 0.3 dB.
 
 ## Figures after extraction
 
-The signoff run of this change on the extracted layout, with parasitics "rc", gave over the
+The signoff run of the guard-ring change on the extracted layout, with parasitics "rc", gave over the
 eleven corners and the five capacitor crossings:
 
 | figure | least | greatest | limit |
