@@ -5,6 +5,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "lib"))
+from sky130_gds import DRAWN, LABEL_DATATYPES, LABELLED, place
+
 DESCRIPTION = """\
 Holds the guard ring of a PFGA layout. Net in is found from its labels: every text 'in' on a
 metal or li1 label layer, in any cell, is probed on that layer after a flat connectivity
@@ -13,16 +16,6 @@ poly, the isolated p-well of MN2, li1, metals, the MIM top plate) must lie in th
 closed loop of p+ tap, and li1 and met1 must each close a loop on that tap, all on one net with
 the labels 'vss'. Prints one line per finding and exits 1 on any finding or unreadable input."""
 
-# SKY130 GDS LAYERS
-DRAWN = {
-    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
-    "poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-}
-LABELLED = ["li1", "met1", "met2", "met3", "met4", "met5"]
-LABEL_PURPOSES = [5, 16]
 SHOWN = {"ptap": "p+ tap", "li1": "li1", "met1": "met1"}
 
 
@@ -33,11 +26,6 @@ class Failure(Exception):
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise Failure(f"guard_ring: {message}")
-
-
-def place(box, dbu):
-    return (f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-"
-            f"({box.right * dbu:.3f}, {box.top * dbu:.3f})")
 
 
 def read_layout(path, top_name):
@@ -112,7 +100,7 @@ class Extraction:
         self.labels = []
         for name in LABELLED:
             layer = DRAWN[name][0]
-            for purpose in LABEL_PURPOSES:
+            for purpose in LABEL_DATATYPES:
                 index = layout.find_layer(layer, purpose)
                 if index is None:
                     continue

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-import argparse
 import os
 
 import klayout.db as db
+
+import gds_cases
 
 # SKY130 GDS LAYERS
 LAYERS = {
@@ -183,17 +184,5 @@ def write(folder, name, changes):
     drawing.layout.write(os.path.join(folder, f"{name}.gds"))
 
 
-def main():
-    parser = argparse.ArgumentParser(prog="guard_ring.py")
-    parser.add_argument("folder")
-    options = parser.parse_args()
-    os.makedirs(options.folder, exist_ok=True)
-    for name, changes in CASES.items():
-        write(options.folder, name, changes)
-    with open(os.path.join(options.folder, "not_gds.gds"), "w") as channel:
-        channel.write("this is not a GDS stream\n")
-    open(os.path.join(options.folder, "empty.gds"), "w").close()
-
-
 if __name__ == "__main__":
-    main()
+    gds_cases.main("guard_ring.py", CASES, write)
