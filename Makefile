@@ -4,7 +4,7 @@ FESGATE = tclsh bin/fesgate
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 VIEWS = pfga_core.sch pfga_core.sym $(NAME).sch $(NAME).sym pfga_core.spice $(NAME).spice
 
-.PHONY: all views layout check-ring size update signoff unit test bench clean
+.PHONY: all views layout check-ring check-junction size update signoff unit test bench clean
 
 all: signoff
 
@@ -20,6 +20,9 @@ layout:
 check-ring: layout
 	$(PYTHON) checks/guard_ring.py build/$(NAME)/$(NAME).gds
 
+check-junction: layout
+	$(FESGATE) junction $(SPEC)
+
 # The generators write under build/ only; this copies their output over the committed files
 update: size
 	cp build/$(NAME)/size/sizing.tcl build/$(NAME)/size/sizing.md designs/$(NAME)/
@@ -29,7 +32,7 @@ update: size
 	cp build/$(NAME)/views/benches/*.sp designs/$(NAME)/benches/
 
 # The rebuilt check holds the committed sizing to a fresh one, so the run needs the sizing first
-signoff: size views layout check-ring
+signoff: size views layout check-ring check-junction
 	signoff run signoff/$(NAME).toml
 
 unit:

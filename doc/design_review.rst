@@ -10,7 +10,7 @@ sizing, the buffer curve and RC extraction. U1 to U6 come from its third round, 
 whole current budget. Where a part is not built yet, the row says which part will carry the test,
 and the case stands in signoff/pending.
 
-The runs named in S2, S3, W1 and R4 are decks in doc/runs, run with ``ngspice -b`` from that folder,
+The runs named in S2, S3, W1, R4 and U2 are decks in doc/runs, run with ``ngspice -b`` from that folder,
 and the .tcl runs there are run with ``tclsh`` from the project's root, except
 in_out_coupling.tcl, a Magic script whose first lines give its command.
 
@@ -237,35 +237,66 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
    * - U1
      - high
      - Every deck that simulates node in adds the junction of MN2's isolated p-well to the deep
-       n-well from the layout's own measurement, and step 3 chooses the ring's tie and the
-       island with it.
-     - Not built yet, and no deck holds the junction today. The row fesgate:junction of
-       signoff/pending names it. checks/guard_ring.py finds the island as part of net in, and a
-       KLayout run on the GDS of the guard-ring change measured 33.5 um2 of p-well.
+       n-well. The signoff benches take it from the layout's own measurement, and the sizing
+       decks from the island that layout/core.tcl will draw. The junction study in sizing takes
+       the tie of the deep n-well and MN2 with the junction in every deck.
+     - The signoff run of the junction change with parasitics "rc": the op, thd, ac and startup
+       decks hold the pw2dn junction from build/pfga_spike/pfga_spike_pw2dn.spice at every corner,
+       and every binding row was met at the eleven corners and the five crossings, the bias at most
+       96.97 mV at fs_85, THD at most 0.608 % at sf_85_cap_low and f_L at most 53.25 Hz there. The
+       junction study table in designs/pfga_spike/sizing.md gives each option at the card of record,
+       three times it and the pfet_20v0 card.
    * - U2
      - high
-     - The project's model file carries the kit's generic card with rs = 0, held to the kit's
-       subcircuit by a test at two temperatures.
-     - Not built yet (fesgate:junction).
+     - models/pw2dn.spice carries the kit's generic card with rs = 0, and signoff loads it through
+       [spice] include.
+     - tests/pw2dn.test holds its reverse current to the kit's own subcircuit within 1 % at 27 C
+       and 85 C (4.450e-16 and 7.894e-13 A for the island of 33.5 um2 and 27.9 um), to a hand
+       calculation at 85 C within 5 %, and checks that the current flows from vdd into node in.
+       On the schematic at tt_27 with the deep n-well at out, doc/runs/junction_card_kit.sp, with
+       the kit's card, failed gmin and source stepping and gave Vout = 109.8 mV, and
+       doc/runs/junction_card_own.sp, with pw2dn, gave 600.7 mV.
    * - U3
      - high
-     - The layout writes the island and the net of its ring into an include that every deck
-       reads, and a planted fault that moves the ring back to vdd must fail a row.
-     - Not built yet (fesgate:junction).
+     - `fesgate layout` runs layout/pwell.py on the GDS, which measures the isolated p-well and
+       traces the net of its deep n-well into build/NAME/NAME_pw2dn.spice. The op and thd
+       testbenches include it by path, and bin/ac and bin/startup put its line into the top cell.
+     - tests/pwell.test (a known island, no deep n-well, the ring on vdd and on out, an
+       unlabelled ring, two islands, garbled and empty files). The planted fault pw_tie_vdd ties
+       the deep n-well back to vdd in layout/core.tcl. In the signoff run of the junction change
+       the bias row still held with it, at most 94.65 mV at fs_85, because the design's V_B lets
+       MN3 carry more than the junction's reverse current at the card of record. It stands in
+       signoff/pending as a listed miss. ``make check-junction`` holds the include's tie and
+       island to sizing.tcl, and the fault pw_tie_vdd_checked must see it name the wrong tie
+       (tests/junction.test, junction-8.1 to 8.6).
    * - U4
      - high
-     - The generic card is the card of record, every row holds at three times its currents at
-       the hot corners, and sizing.md gives the factor at which each row fails with the
-       pfet_20v0 card.
-     - Not built yet (fesgate:junction).
+     - The generic card is the card of record. The sizing decks hold the junction at three times
+       its js and jsw, and the junction study runs each option with the card of record, three
+       times it and the pfet_20v0 card, then scans the leakage of the option taken.
+     - The junction study in designs/pfga_spike/sizing.md, from ``fesgate size``. With the deep
+       n-well at out, two units of C_F and V_B = 0.050 V, THD first fails at ten times the card of
+       record and f_L at fifty times, and the pfet_20v0 card gives a worst case THD of 0.953 %.
+       tests/cure.test holds the margin, the row picks and the first failures.
    * - U5
      - high
      - Tied to out, the junction is counted by its current at the solved Vout - Vin and by its
-       conductance, and step 4 tries MN3's and MN2's mismatch both ways.
-     - Step 4 already tries MN2's mismatch both ways (R4). The junction is not built yet
-       (fesgate:junction).
+       conductance, and step 4 and the junction study try MN3's and MN2's mismatch in both
+       directions.
+     - The budget table of step 3 in designs/pfga_spike/sizing.md, with the p-well junction's
+       current and conductance at every corner, and step 4's worst case table with ten cases at
+       each hot corner.
    * - U6
      - medium
      - The decks include the layout's junction file by path, and step 3 predicts the island
-       from the geometry of layout/core.tcl, held to the KLayout measurement by a test.
-     - Not built yet (fesgate:junction).
+       from the geometry of layout/core.tcl.
+     - tests/junction.test holds the prediction to the KLayout measurement within 0.5 % at
+       MN2's size and at 0.42/2 um (33.496 um2 and 27.860 um measured at 0.42/8 um), and the
+       rebuilt check holds the committed benches to the ones built.
+   * - make
+     - high
+     - ``make`` on a fresh clone ran signoff before the sizing that the rebuilt check reads, and
+       ended SIGNOFF FAIL. The signoff target now runs the sizing, views, layout and guard-ring
+       check first.
+     - ``make`` on a fresh clone without ../shared, run before the closing note of the junction
+       change.

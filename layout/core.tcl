@@ -102,12 +102,17 @@ proc core::draw {sizes} {
         layout::via via1 $cx $y
     }
 
-    # Deep n-well ring to vdd, on its lower edge just inside the left corner
+    # Deep n-well ring to the net that sizing ties it to, on its lower edge just inside the left
+    # corner. Tied to out, its junction to MN2's p-well sees only Vout - Vin in reverse.
+    set tie [dict get $sizes pw_tie]
+    if {$tie ni {vdd out}} {
+        error "core: the deep n-well tie '$tie' is not vdd or out"
+    }
     set cx [expr {$w1 + 0.6}]
     set cy [expr {$v1 - 0.03}]
     layout::via mcon $cx $cy
-    layout::wire m1 $wire_width $cx $cy $cx [dict get $lower vdd]
-    layout::via via1 $cx [dict get $lower vdd]
+    layout::wire m1 $wire_width $cx $cy $cx [dict get $lower $tie]
+    layout::via via1 $cx [dict get $lower $tie]
 
     # UPPER AND LOWER BUSES OF ONE NET
     foreach {net column} {in -2.5 out -1.5} {

@@ -140,7 +140,7 @@ proc ac::run {spec sizes folder header netlist_path seed corner supply} {
 
     # Pieces of in joined, as for the prediction
     set channel [open $netlist_path r]
-    set text [startup::merge [read $channel] $name in]
+    set text [startup::with_junction [startup::merge [read $channel] $name in] $name]
     close $channel
     set merged [file join $folder merged.spice]
     set channel [open $merged w]

@@ -26,6 +26,8 @@ vb vb vss @VB@
 vinp inp vss 0
 xdut inp out vb vdd vss @NAME@
 cload out vss @LOAD@
+* MN2's p-well junction, which the extraction leaves out, as `fesgate layout` measured it
+.include "$ROOT/build/@NAME@/@NAME@_pw2dn.spice"
 
 .control
 * The second .op moves ground to the level of node in. The RC extraction joins the pieces of in
@@ -96,6 +98,8 @@ vb vb vss @VB@
 vinp inp vss dc 0 sin(0 @PROBE@ @TONE@)
 xdut inp out vb vdd vss @NAME@
 cload out vss @LOAD@
+* MN2's p-well junction, which the extraction leaves out, as `fesgate layout` measured it
+.include "$ROOT/build/@NAME@/@NAME@_pw2dn.spice"
 
 .control
 @HARMONIC@

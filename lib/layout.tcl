@@ -60,4 +60,15 @@ quit -noprompt
             error "layout: magic wrote no [file join $folder $file], see [file join $run magic.log]"
         }
     }
+
+    # MN2's p-well junction, which Magic does not extract, measured for every testbench
+    set python python3
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        set python $::env(PYTHON_EXE)
+    }
+    set include [file join $folder ${name}_pw2dn.spice]
+    if {[catch {exec $python [file join $root layout pwell.py] [file join $folder $name.gds] \
+            --top $name --out $include 2>@1} output]} {
+        error "layout: the p-well measurement failed: [string trim [regsub {child process exited abnormally} $output {}]]"
+    }
 }

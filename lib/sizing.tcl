@@ -1,5 +1,9 @@
 package provide fesgate::sizing 1.0
 
+if {![namespace exists ::junction]} {
+    source [file join [file dirname [file normalize [info script]]] junction.tcl]
+}
+
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable devices {mn1 mp1 mn2 mp2 mn3}
@@ -14,13 +18,17 @@ proc sizing::keys {} {
     foreach device $devices {
         lappend keys ${device}_w ${device}_l
     }
-    lappend keys vb cap_w cap_l cin_units cf_units fl_ceiling
+    lappend keys vb cap_w cap_l cin_units cf_units fl_ceiling pw_tie
     return $keys
 }
 
 proc sizing::check_value {key value} {
     variable min_w
     variable min_l
+    if {$key eq "pw_tie"} {
+        if {$value ni $::junction::ties} {return "is not one of [join $::junction::ties {, }]"}
+        return ""
+    }
     if {[regexp {_units$} $key]} {
         if {![regexp {^[1-9][0-9]{0,5}$} $value]} {return "is not a whole number of at least 1"}
         return ""
@@ -113,7 +121,7 @@ proc sizing::width_label {width long} {
 # Header of a step 2 deck at one corner
 proc sizing::deck_header {title corner} {
     lassign [sim::corner $corner] process temperature
-    return "* $title at $corner\n.lib \"[sim::kit_lib]\" $process\n.temp $temperature\n.options gmin=$::sim::gmin\n"
+    return "* $title at $corner\n.lib \"[sim::kit_lib]\" $process\n[junction::model_lines].temp $temperature\n.options gmin=$::sim::gmin\n"
 }
 
 # Inverter curves of every width at one corner, each width as its own core on a shared forced in,
@@ -144,10 +152,11 @@ proc sizing::inverter_deck {corner core_text widths vb supply} {
 # Buffer curves at V_B and at V_B = 0 (MN3 off). The kit's lvt models carry no gate current
 # (igcmod = igbmod = 0), so MN1 and MP1 draw nothing from node in at DC, and one buffer curve
 # serves every width.
-proc sizing::buffer_deck {corner core_text vb supply} {
+proc sizing::buffer_deck {corner core_text vb supply changes} {
     set text [deck_header "buffer curves" $corner]
     append text $core_text
-    append text [vtc::referenced buffer "xbuffer @IN@ @OUT@ @VB@ @VDD@ @VSS@ pfga_core" $supply $vb 0 0]
+    set junction [junction_element buffer $changes @IN@ @OUT@ @VDD@]
+    append text [vtc::referenced buffer "xbuffer @IN@ @OUT@ @VB@ @VDD@ @VSS@ pfga_core\n$junction" $supply $vb 0 0]
     append text "\n.control\n[vtc::buffer_control buffer $supply [list $vb 0]].endc\n.end\n"
     return $text
 }
@@ -172,7 +181,7 @@ proc sizing::width_sweep {spec sizes core_text folder} {
         lappend jobs [list inverter_$corner [file join $folder $corner inverters] \
             [inverter_deck $corner $core_text $widths $vb $supply] $seed points]
         lappend jobs [list buffer_$corner [file join $folder $corner buffers] \
-            [buffer_deck $corner $core_text $vb $supply] $seed {buffer0_points buffer1_points}]
+            [buffer_deck $corner $core_text $vb $supply [device_sizes $sizes]] $seed {buffer0_points buffer1_points}]
     }
     set figures [pool::run $jobs]
     set result [dict create]
@@ -325,6 +334,27 @@ namespace eval sizing {
     variable ac_points 10                       ;# a decade
 }
 
+# MN2's p-well junction in every copy of a deck: tie, card and leakage of the run, or a copy's own
+# in junction_of (label to a dict of any of those keys)
+namespace eval sizing {
+    variable junction [dict create tie vdd card pw2dn leak $::junction::design_leak]
+    variable junction_of [dict create]
+}
+
+# The junction of one copy, with its island from the copy's MN2 and its tie on node out or vdd
+proc sizing::junction_element {label changes pwell out vdd} {
+    variable junction
+    variable junction_of
+    set settings $junction
+    if {[dict exists $junction_of $label]} {
+        set settings [dict merge $settings [dict get $junction_of $label]]
+    }
+    lassign [dict get $changes mn2] w l
+    set island [junction::island [dict create mn2_w $w mn2_l $l]]
+    set tie [expr {[dict get $settings tie] eq "out" ? $out : $vdd}]
+    return "[junction::line xpw_$label $pwell $tie $island [dict get $settings card] [dict get $settings leak]]\n"
+}
+
 # The pfga_core netlist with some devices at another size, as a subcircuit of its own name.
 # changes maps a device (mn2) to {W L}.
 proc sizing::core_with {core_text name changes} {
@@ -446,6 +476,7 @@ proc sizing::candidates_deck {corner core_text top_text candidates settings supp
         append text [top_with $top_text top_$label core_$label $units]\n
         append text "x$label inp out_$label vb_$label vdd 0 top_$label\ncload_$label out_$label 0 $load\n"
         append text "vb_$label vb_$label 0 0\n"
+        append text [junction_element $label $changes x$label.in out_$label vdd]
     }
     append text "vdd vdd 0 $supply\nvinp inp 0 dc 0 ac 1\n\n.control\n"
     set index 0
@@ -464,6 +495,8 @@ proc sizing::candidates_deck {corner core_text top_text candidates settings supp
             foreach {figure value} [list vin v(x$label.in) vout v(out_$label) i_mn3 $mn3\[id\] \
                     gm_mn3 $mn3\[gm\] i_mn2 $mn2\[id\] i_mp2 "abs($mp2\[id\])" \
                     j_mn3 "abs($mn3\[ibd\])" j_mn2 "abs($mn2\[ibd\])" j_mp2 "abs($mp2\[ibs\])" \
+                    j_pw "-@d.xpw_$label.dpw2dn\[id\]" g_pw "@d.xpw_$label.dpw2dn\[gd\]" \
+                    g_mn2 "$mn2\[gm\]" g_mn3 "$mn3\[gds\]" g_mp2 "$mp2\[gm\] + $mp2\[gds\]" \
                     idd "-i(vdd)"] {
                 append text "let value = $value\necho \"${name}_$figure = \$&value\"\n"
             }
@@ -483,14 +516,21 @@ proc sizing::candidate_label {buffer_length mp2_length} {
     return "b[string map {. p} $buffer_length]_p[string map {. p} $mp2_length]"
 }
 
-# Every pair of MN2 = MN3 length and MP2 length, as label {changes} buffer_length mp2_length
+# Whether MN2 is sized apart from MN3, for a small p-well island, rather than at MN3's size
+proc sizing::mn2_apart {sizes} {
+    return [expr {[dict get $sizes mn2_w] != [dict get $sizes mn3_w] || [dict get $sizes mn2_l] != [dict get $sizes mn3_l]}]
+}
+
+# Every pair of MN3 length and MP2 length, as label {changes} buffer_length mp2_length. MN2 takes
+# MN3's length unless it is sized apart.
 proc sizing::candidates {sizes} {
     variable buffer_lengths
     variable mp2_lengths
     set result {}
     foreach buffer $buffer_lengths {
         foreach mp2 $mp2_lengths {
-            set changes [dict create mn2 [list [dict get $sizes mn2_w] $buffer] \
+            set mn2 [expr {[mn2_apart $sizes] ? [dict get $sizes mn2_l] : $buffer}]
+            set changes [dict create mn2 [list [dict get $sizes mn2_w] $mn2] \
                 mn3 [list [dict get $sizes mn3_w] $buffer] mp2 [list [dict get $sizes mp2_w] $mp2]]
             lappend result [list [candidate_label $buffer $mp2] $changes $buffer $mp2]
         }
@@ -522,7 +562,7 @@ proc sizing::vb_grid {} {
 # Figures of one candidate at one setting as a dict, with the band checked
 proc sizing::candidate_figures {figures label index corner} {
     set values [dict create]
-    foreach figure {vin vout i_mn3 gm_mn3 i_mn2 i_mp2 j_mn3 j_mn2 j_mp2 idd fl fh peak} {
+    foreach figure {vin vout i_mn3 gm_mn3 i_mn2 i_mp2 j_mn3 j_mn2 j_mp2 j_pw g_pw g_mn2 g_mn3 g_mp2 idd fl fh peak} {
         set key ${label}_${index}_$figure
         if {![dict exists $figures $key]} {
             error "sizing: figure $key is missing from the step 3 run at $corner"
@@ -558,7 +598,8 @@ proc sizing::ratios {values weak_gm_id} {
     if {!($current > 0)} {
         return [list 0.0 Inf Inf]
     }
-    set leakage [expr {[dict get $values j_mn3] + [dict get $values j_mn2] + [dict get $values j_mp2]}]
+    set leakage [expr {[dict get $values j_mn3] + [dict get $values j_mn2] + [dict get $values j_mp2] +
+        abs([dict get $values j_pw])}]
     return [list [expr {[dict get $values gm_mn3] / $current / $weak_gm_id}] \
         [expr {[dict get $values i_mp2] / $current}] [expr {$leakage / $current}]]
 }
@@ -765,7 +806,7 @@ proc sizing::write_header {path corner} {
     lassign [sim::corner $corner] process temperature
     file mkdir [file dirname $path]
     set channel [open $path w]
-    puts $channel ".lib \"[sim::kit_lib]\" $process\n.temp $temperature\n.options gmin=$::sim::gmin"
+    puts $channel ".lib \"[sim::kit_lib]\" $process\n[junction::model_lines].temp $temperature\n.options gmin=$::sim::gmin"
     close $channel
 }
 
@@ -790,12 +831,14 @@ proc sizing::step3_final {spec spec_path sizes core_text top_text rows folder} {
     write_schematic $netlist $top_text $core_text $changes [units_of $sizes]
     set sizing [file join $folder sizing.tcl]
     write_sizes $sizing $sizes
+    set include [file join $folder pw2dn.spice]
+    write_junction $include $sizes
     set commands {}
     foreach corner [dict get $spec corners] {
         set header [file join $folder $corner header.spice]
         write_header $header $corner
         set bench [file join $folder $corner]
-        lappend commands [list $corner $bench [list env SIGNOFF_DIR=$bench SIGNOFF_HEADER=$header \
+        lappend commands [list $corner $bench [list env FESGATE_PW2DN=$include SIGNOFF_DIR=$bench SIGNOFF_HEADER=$header \
             SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner SIGNOFF_VDD=$supply SIGNOFF_SEED=$seed \
             [info nameofexecutable] [file join $::sizing::root bin ac] $spec_path $sizing]]
     }
@@ -809,6 +852,17 @@ proc sizing::step3_final {spec spec_path sizes core_text top_text rows folder} {
             [dict create weak $weak mp2_share $mp2 leakage_share $leakage weak_gm_id $weak_gm_id]]
     }
     return $result
+}
+
+# The junction include of the island that sizes will draw, in the form that `fesgate layout` writes,
+# with the leakage and card of the sizing run
+proc sizing::write_junction {path sizes} {
+    variable junction
+    set island [junction::island $sizes]
+    set channel [open $path w]
+    puts $channel "* MN2's isolated p-well to its deep n-well, predicted by fesgate size from sizing.tcl"
+    puts $channel [junction::line xpw2dn xdut.in [dict get $sizes pw_tie] $island [dict get $junction card] [dict get $junction leak]]
+    close $channel
 }
 
 # Every value of sizes as a sizing file, in the order of the keys
@@ -840,7 +894,8 @@ hot corner. Step 4 sets the ceiling from THD, with 3 sigma of MN3's and MN2's mi
 capacitors at their low corner, and the two steps repeat until it settles. Each candidate is then run\
 at its V_B at every corner. MN3 must stay in weak inversion, with gm/ID at least [format %g $weak_share] of the\
 step 1 value at V_GS - V_th = -0.1 V for its length. MP2's channel current and the junction\
-currents at node in (drain of MN3, drain of MN2 to its p-well, source of MP2) must each be at\
+currents at node in (drain of MN3, drain of MN2 to its p-well, source of MP2 and MN2's p-well to the\
+deep n-well, at [dict get $::sizing::junction leak] times the card of record) must each be at\
 most [format %g $current_share] of MN3's current. For each length of MN2 and MN3 the shortest MP2 that passes\
 the first two checks is kept, and of those the highest V_B is taken.\n\n"
     append text "| MN2, MN3 L (um) | MP2 L (um) | V_B (V) | worst hot f_L (Hz) | least gm/ID share | worst MP2 share | worst junction share |\n"
@@ -889,7 +944,34 @@ chooses C_F, and its count scan shows the shares at each count."
 [format %.4g [dict get $figures fl_pred_hz]] | [format %.3f [dict get $figures fl_pred_ratio]] |\
 [format %.1f [expr {[dict get $figures fh_hz] / 1000}]] | [format %.2f [dict get $figures gain_ac_db]] |\n"
     }
+    append text \n[budget_report $final $sizes]
     append text \n[mismatch_report $result $final $sizes]
+    return $text
+}
+
+# Every current into node in and every conductance at it, at the solved point of each corner
+proc sizing::budget_report {final sizes} {
+    variable junction
+    set text "The current budget of node in at the same points, with MN2's p-well junction tied to\
+[dict get $sizes pw_tie] at [dict get $junction leak] times the card of record. Currents are in A, and the p-well\
+junction's is positive into in. The junctions of MN3's drain, MN2's drain to its own p-well and MP2's\
+source are drawn by the device models, and the p-well junction is added in every deck. Conductances\
+are in S: gm of MN2, whose source is in, gds of MN3, gm + gds of MP2, and the p-well junction's own\
+conductance. At the hot corners the p-well junction\
+[expr {[dict get $sizes pw_tie] eq "out" ? "sees only Vout - Vin in reverse and saturates once that passes a few U_T, so its current counts as well as its conductance" : "sees the whole of VDD - Vin in reverse, so its current flows into in whatever the bias"}].\n\n"
+    append text "| corner | Vout - Vin (mV) | MN3 | MN2 | MP2 channel | MN3 drain | MN2 drain | MP2 source | p-well | p-well share | gm MN2 | gds MN3 | MP2 | p-well |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    dict for {corner figures} $final {
+        set row "| $corner | [format %.1f [expr {1000 * ([dict get $figures vout] - [dict get $figures vin])}]] |"
+        foreach key {i_mn3 i_mn2 i_mp2 j_mn3 j_mn2 j_mp2 j_pw} {
+            append row " [format %.3g [dict get $figures $key]] |"
+        }
+        append row " [format %.3g [expr {abs([dict get $figures j_pw]) / [dict get $figures i_mn3]}]] |"
+        foreach key {g_mn2 g_mn3 g_mp2 g_pw} {
+            append row " [format %.3g [dict get $figures $key]] |"
+        }
+        append text "$row\n"
+    }
     return $text
 }
 

@@ -1,5 +1,9 @@
 package provide fesgate::startup 1.0
 
+if {![namespace exists ::junction]} {
+    source [file join [file dirname [file normalize [info script]]] junction.tcl]
+}
+
 namespace eval startup {
     variable time_constants 200  ;# transient stop time, in time constants of the predicted f_L
     variable points 2000         ;# transient points at least, set through the maximum step
@@ -89,6 +93,16 @@ proc startup::merge {text name net} {
         lappend result [join $words " "]
     }
     return [join $result \n]
+}
+
+# The top cell with MN2's p-well junction from the design's include, which the extraction leaves
+# out because Magic draws no device for it
+proc startup::with_junction {text name} {
+    set junction [junction::read [junction::include_path $name]]
+    if {[dict get $junction pwell] ne "in"} {
+        error "startup: the p-well junction of $name starts at net [dict get $junction pwell], not in"
+    }
+    return [junction::insert $text $name [junction::inside $junction]]
 }
 
 # Capacitance on node in, from the MIM devices and the wiring capacitors of the netlist, split
@@ -233,7 +247,7 @@ proc startup::predict {spec sizes folder header netlist_path seed corner supply}
     set vb [dict get $sizes vb]
 
     set channel [open $netlist_path r]
-    set text [merge [read $channel] $name in]
+    set text [with_junction [merge [read $channel] $name in] $name]
     close $channel
     set exposed [file join $folder exposed.spice]
     set channel [open $exposed w]

@@ -43,7 +43,7 @@ proc sizing::cap_header {title corner cap} {
             append header $line\n
         }
     }
-    return "$header.temp $temperature\n.options gmin=$::sim::gmin\n"
+    return "$header[junction::model_lines].temp $temperature\n.options gmin=$::sim::gmin\n"
 }
 
 # The core with MN2's threshold moved by shift volts, as a source in series with its gate
@@ -76,6 +76,7 @@ proc sizing::thd_deck {header core_text top_text copies tones supply load ac} {
         append text "x$label inp_$label out_$label vb_$label vdd 0 top_$label\ncload_$label out_$label 0 $load\n"
         append text "vb_$label vb_$label 0 [dict get $copy vb]\n"
         append text "vinp_$label inp_$label 0 dc 0 ac 1 sin(0 $::benches::probe_amplitude [lindex $tones 0])\n"
+        append text [junction_element $label [dict get $copy core] x$label.in out_$label vdd]
     }
     append text "vdd vdd 0 $supply\n\n.control\n[benches::harmonic_function]"
     if {$ac} {
@@ -162,8 +163,7 @@ proc sizing::vb_near {vb} {
 
 # THD AT THE HOT CORNERS
 # The levelled THD of the design at the V_B settings near its own, at every hot corner with the
-# MIM capacitors at nom and low, each also with MN3's threshold 3 sigma low and MN2's 3 sigma
-# either way. The ceiling is the worst hot f_L at the highest V_B whose worst case meets the
+# MIM capacitors at nom and low, each also with MN3's threshold and MN2's 3 sigma either way. The ceiling is the worst hot f_L at the highest V_B whose worst case meets the
 # margin, rounded up to 0.1 Hz so that step 3 takes that V_B again.
 proc sizing::thd_cases {spec sizes core_text top_text folder} {
     variable sigmas
@@ -181,10 +181,13 @@ proc sizing::thd_cases {spec sizes core_text top_text folder} {
     foreach vb $vbs {
         set label v[string map {. p} $vb]
         set raised [expr {$vb + $sigmas * $mn3}]
+        set lowered [expr {$vb - $sigmas * $mn3}]
         set copy [dict create label $label core $changes units $units vb $vb]
         lappend copies $copy \
             [dict merge $copy [dict create label ${label}_high vb $raised shift [expr {$sigmas * $mn2}]]] \
-            [dict merge $copy [dict create label ${label}_low vb $raised shift [expr {-$sigmas * $mn2}]]]
+            [dict merge $copy [dict create label ${label}_low vb $raised shift [expr {-$sigmas * $mn2}]]] \
+            [dict merge $copy [dict create label ${label}_up_high vb $lowered shift [expr {$sigmas * $mn2}]]] \
+            [dict merge $copy [dict create label ${label}_up_low vb $lowered shift [expr {-$sigmas * $mn2}]]]
     }
     set jobs {}
     foreach corner $hot {
@@ -205,7 +208,7 @@ proc sizing::thd_cases {spec sizes core_text top_text folder} {
         set hottest 0.0
         foreach corner $hot {
             foreach cap {nom low} {
-                foreach {suffix name} {"" nominal _high high _low low} {
+                foreach {suffix name} {"" nominal _high high _low low _up_high up_high _up_low up_low} {
                     set run [dict get $figures ${corner}_$cap]
                     set values [thd_figures $run $label$suffix $tone $corner]
                     dict set values fl [dict get $run $label${suffix}_fl]
@@ -447,16 +450,18 @@ testbench, THD of the design's sizes at the hot corners and at V_B near its own 
         append text "\n"
     }
     append text "\nEach hot corner is then run with the MIM capacitors at the kit's nominal and low corners, and each\
-of those with MN3's threshold [format %g $sigmas] sigma low ([format %.2f [expr {1000 * $sigmas * [dict get $design sigma_mn3]}]] mV,\
-as a higher gate) and MN2's [format %g $sigmas] sigma high or low\
+of those with MN3's threshold [format %g $sigmas] sigma low or high ([format %.2f [expr {1000 * $sigmas * [dict get $design sigma_mn3]}]] mV,\
+as a gate moved the other way) and MN2's [format %g $sigmas] sigma high or low\
 ([format %.2f [expr {1000 * $sigmas * [dict get $design sigma_mn2]}]] mV, a source in series with its gate). The\
-worst of the [expr {6 * [dict size [dict get $design corners]]}] cases at each V_B:\n\n"
+worst of the [expr {10 * [dict size [dict get $design corners]]}] cases at each V_B:\n\n"
     append text "| V_B (V) | worst case THD (%) | case | worst hot f_L, nominal (Hz) | meets [format %g [expr {$thd_margin * $thd_limit}]] % |\n|---|---|---|---|---|\n"
     foreach vb $vbs {
         set row [dict get $design cases $vb]
         lassign [dict get $row worst] thd case
         lassign $case corner cap name
-        set words "$corner, capacitors $cap, [expr {$name eq "nominal" ? "no mismatch" : "MN3 low and MN2 $name"}]"
+        set mismatch [dict get {nominal "no mismatch" high "MN3 low and MN2 high" low "MN3 low and MN2 low"
+            up_high "MN3 high and MN2 high" up_low "MN3 high and MN2 low"} $name]
+        set words "$corner, capacitors $cap, $mismatch"
         append text "| $vb | [format %.3f $thd] | $words | [format %.1f [dict get $row hot_fl]] |\
 [expr {$thd <= $thd_margin * $thd_limit ? "yes" : "no"}] |\n"
     }

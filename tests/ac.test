@@ -148,8 +148,13 @@ file mkdir $folder
 lassign [sim::corner tt_27] process temperature
 set header [file join $folder header.spice]
 set channel [open $header w]
-puts $channel ".lib \"[sim::kit_lib]\" $process\n.temp $temperature\n.options gmin=$sim::gmin"
+puts $channel ".lib \"[sim::kit_lib]\" $process\n[junction::model_lines].temp $temperature\n.options gmin=$sim::gmin"
 close $channel
+
+# The p-well junction as sizing predicts it from the committed sizes, since the schematic has no layout
+dict set sizing::junction tie [dict get $sizes pw_tie]
+set env(FESGATE_PW2DN) [file join $folder pw2dn.spice]
+sizing::write_junction $env(FESGATE_PW2DN) $sizes
 
 set channel [open $schematic r]
 set capacitance [startup::capacitances [read $channel] pfga_spike]
@@ -208,9 +213,10 @@ puts "ac: tt_27 schematic: f_L [format %.2f [dict get $figures fl_hz]] Hz by .ac
 # In the runs of the starting sizes and of the step 3 sizes the hand f_L lay 15 to 17 % above .ac,
 # as the C_IN / (A C_F) of about 0.15 that it leaves out gives at A = 65 to 69. The hand f_H of
 # ac-5.2 leaves out C_F and the inverter's gate capacitance in the feedback factor and C_F in
-# series as load on out. It lay 13 % above .ac with the inverter 1 um long, and 32 % above with it
-# 8 um long, past the case's 30 %. The prediction and .ac solve the same equation at node in, but
-# for the gate capacitance of MN2 between out and in, which the prediction leaves out, and
+# series as load on out. It lay 13 % above .ac with the inverter 1 um long, 32 % above with it
+# 8 um long and 44 % above with C_F at two units, past the case's 30 %. The prediction and .ac
+# solve the same equation at node in, but for the gate capacitance of MN2 and the capacitance of
+# MN2's p-well junction (22.7 fF at tt_27) between out and in, which the prediction leaves out, and
 # reading f_L 3.0 dB down in place of the pole moves it by 0.24 %.
 test ac-5.1 {f_L by .ac at tt_27 lies within 30 % of g_m(MN2) / (2 pi C_F)} -body {
     expr {[ratio [dict get $figures fl_hz] $fl_hand] < 1.3}

@@ -10,7 +10,7 @@ set cases [file join $root tests cases]
 test sizing-1.1 {the design's sizing file is read whole} -body {
     set sizes [sizing::read [file join $root designs pfga_spike sizing.tcl]]
     list [dict size $sizes] [dict get $sizes mp2_l] [dict get $sizes cin_units]
-} -result {16 20.0 10}
+} -result {17 20.0 20}
 
 test sizing-1.2 {a missing key is named with the file} -body {
     sizing::read [file join $cases sizing_missing_key.tcl]

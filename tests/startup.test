@@ -6,6 +6,7 @@ foreach package {vtc startup} {
     source [file join $root lib $package.tcl]
 }
 set cases [file join $root tests cases vtc]
+set env(FESGATE_PW2DN) [file join $root tests cases junction good.spice]
 
 # The extracted pfga_spike that signoff gave the startup bench at tt_27, with parasitics "c" and "rc"
 set extracted [file join $root tests fixtures pfga_spike_extracted.spice]
@@ -139,11 +140,11 @@ test startup-2.11 {a multiplier that is not a number is an error} -body {
     startup::capacitances ".subckt pfga_spike inp out vb vdd vss\nX0 in inp sky130_fd_pr__cap_mim_m3_1 l=10 w=10 m=one\nX1 in out sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n.ends" pfga_spike
 } -returnCodes error -match glob -result "startup: MIM line * carries a multiplier, which is not read"
 
-# By hand, C_IN = 10 x 206.045 fF and C_F = 206.045 fF
-test startup-2.12 {the schematic netlist gives ten MIM to inp and one to out} -body {
+# By hand, C_IN = 20 x 206.045 fF and C_F = 2 x 206.045 fF
+test startup-2.12 {the schematic netlist gives twenty MIM to inp and two to out} -body {
     set sums [startup::capacitances [contents [file join $root designs pfga_spike pfga_spike.spice]] pfga_spike]
     dict map {key farads} $sums {format %.3f [expr {$farads * 1e15}]}
-} -result {cin 2060.450 cf 206.045 cg 0.000}
+} -result {cin 4120.900 cf 412.090 cg 0.000}
 
 # PREDICTED F_L
 # The formula sits inside startup::predict behind the ngspice runs, so sim::run is replaced here by

@@ -59,7 +59,7 @@ test step2-3.1 {one value of sizing.tcl is rewritten and the rest kept} -body {
     sizing::set_value $path mn1_w 4.0
     set sizes [sizing::read $path]
     list [dict get $sizes mn1_w] [dict get $sizes mp1_w] [dict get $sizes vb]
-} -result {4.0 3.36 0.010}
+} -result {4.0 3.36 0.050}
 
 test step2-3.2 {a key that is not there is an error} -body {
     sizing::set_value [file join $root build test step2 sizing.tcl] mn7_w 4.0

@@ -86,14 +86,25 @@ test step3-3.3 {a run without a lower -3 dB point is an error} -body {
 set sizing::vb_top 0.3
 
 # CHECKS
+# The p-well junction counts by its size, whichever way its current flows
 test step3-4.1 {the three shares of one run} -body {
-    lmap value [sizing::ratios {i_mn3 1e-12 gm_mn3 2.5e-11 i_mp2 2e-13 j_mn3 1e-13 j_mn2 3e-14 j_mp2 2e-14} 20.0] {
+    lmap value [sizing::ratios {i_mn3 1e-12 gm_mn3 2.5e-11 i_mp2 2e-13 j_mn3 1e-13 j_mn2 3e-14 j_mp2 2e-14 j_pw 5e-14} 20.0] {
         format %.3f $value
     }
-} -result {1.250 0.200 0.150}
+} -result {1.250 0.200 0.200}
+
+test step3-4.3 {a p-well current out of node in counts as much as one into it} -body {
+    lmap value [sizing::ratios {i_mn3 1e-12 gm_mn3 2.5e-11 i_mp2 2e-13 j_mn3 1e-13 j_mn2 3e-14 j_mp2 2e-14 j_pw -5e-14} 20.0] {
+        format %.3f $value
+    }
+} -result {1.250 0.200 0.200}
+
+test step3-4.4 {a run without the p-well junction's current fails} -body {
+    sizing::ratios {i_mn3 1e-12 gm_mn3 2.5e-11 i_mp2 2e-13 j_mn3 1e-13 j_mn2 3e-14 j_mp2 2e-14} 20.0
+} -returnCodes error -result {key "j_pw" not known in dictionary}
 
 test step3-4.2 {an MN3 that carries nothing fails every check} -body {
-    sizing::ratios {i_mn3 0 gm_mn3 0 i_mp2 2e-13 j_mn3 1e-13 j_mn2 3e-14 j_mp2 2e-14} 20.0
+    sizing::ratios {i_mn3 0 gm_mn3 0 i_mp2 2e-13 j_mn3 1e-13 j_mn2 3e-14 j_mp2 2e-14 j_pw 5e-14} 20.0
 } -result {0.0 Inf Inf}
 
 test step3-4.3 {a missing figure of a run is an error} -body {
@@ -144,12 +155,16 @@ test step3-6.1 {the step 3 band agrees with the ac testbench's within 2 %} -body
     set folder [file join $root build test step3]
     set core_text [contents [file join $root designs pfga_spike pfga_core.spice]]
     set top_text [contents [file join $root designs pfga_spike pfga_spike.spice]]
-    set deck [sizing::candidates_deck tt_27 $core_text $top_text {now {}} [list [list now [dict get $sizes vb]]] 1.2 1p]
+    dict set sizing::junction tie [dict get $sizes pw_tie]
+    set deck [sizing::candidates_deck tt_27 $core_text $top_text [list now [sizing::device_sizes $sizes]] \
+        [list [list now [dict get $sizes vb]]] 1.2 1p [dict create now [sizing::units_of $sizes]]]
     set figures [sim::run [file join $folder deck] $deck 1 {now_0_fl now_0_fh now_0_peak}]
     set header [file join $folder header.spice]
     sizing::write_header $header tt_27
     sizing::write_schematic [file join $folder pfga_spike.spice] $top_text $core_text {} [sizing::units_of $sizes]
     file mkdir [file join $folder bench]
+    set env(FESGATE_PW2DN) [file join $folder pw2dn.spice]
+    sizing::write_junction $env(FESGATE_PW2DN) $sizes
     set bench [ac::run $spec $sizes [file join $folder bench] $header [file join $folder pfga_spike.spice] 1 tt_27 1.2]
     puts "step3: f_L [dict get $figures now_0_fl] Hz against [dict get $bench fl_hz] Hz,\
         f_H [dict get $figures now_0_fh] Hz against [dict get $bench fh_hz] Hz,\

@@ -17,6 +17,8 @@ proc run_bench {name cell} {
     global root spec sizes
     set header ".lib \"[sim::kit_lib]\" tt\n.temp 27\n.options gmin=$::sim::gmin\n.param vdd=[dict get $spec supply]\n"
     set deck [benches::thd $spec $sizes]
+    # The behavioural cells have no p-well, so the layout's junction include is left out
+    set deck [regsub {(?n)^\.include "\$ROOT/[^\n]*_pw2dn\.spice"\n} $deck ""]
     set title [string range $deck 0 [string first \n $deck]]
     set deck "$title$header$cell\n[string range $deck [string length $title] end]"
     return [sim::run [file join $root build test thd $name] $deck 1 {gain_db vout_pp_mv thd_pct}]
@@ -52,6 +54,8 @@ test thd-1.1 {the window holds whole cycles of the tone, without the repeated en
 
 test thd-1.2 {the deck runs at the spec's tone and the design's V_B} -body {
     set deck [benches::thd $spec $sizes]
+    # The behavioural cells have no p-well, so the layout's junction include is left out
+    set deck [regsub {(?n)^\.include "\$ROOT/[^\n]*_pw2dn\.spice"\n} $deck ""]
     list [regexp {(?n)^vinp inp vss dc 0 sin\(0 1e-3 1000\)$} $deck] \
         [regexp "(?n)^vb vb vss [dict get $sizes vb]\$" $deck] \
         [regexp {harmonic\(wave, time, 3000\)} $deck] [regexp {wrdata thd_wave.txt wave source} $deck]

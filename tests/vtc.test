@@ -379,7 +379,9 @@ print vout_op
 # The op testbench as signoff runs it, with the models and the cell included after its title
 proc rc_bench_deck {header netlist} {
     global spec sizes supply
-    set lines [split [string map [list \{vdd\} $supply] [benches::op $spec $sizes]] \n]
+    # The sweeps here hold no p-well junction, so neither does the bench
+    set deck [regsub {(?n)^\.include "\$ROOT/[^\n]*_pw2dn\.spice"\n} [benches::op $spec $sizes] ""]
+    set lines [split [string map [list \{vdd\} $supply] $deck] \n]
     return [join [linsert $lines 1 ".include \"$header\"" ".include \"$netlist\""] \n]
 }
 

@@ -105,6 +105,96 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1400 -330 0 1 {name=l24 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1400 -270 0 1 {name=l25 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -300 0 0 {name=CIN11
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -330 0 1 {name=l26 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1520 -270 0 1 {name=l27 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -300 0 0 {name=CIN12
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1640 -330 0 1 {name=l28 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1640 -270 0 1 {name=l29 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -300 0 0 {name=CIN13
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1760 -330 0 1 {name=l30 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1760 -270 0 1 {name=l31 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 -300 0 0 {name=CIN14
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1880 -330 0 1 {name=l32 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1880 -270 0 1 {name=l33 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=CIN15
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 -330 0 1 {name=l34 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2000 -270 0 1 {name=l35 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 -300 0 0 {name=CIN16
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -330 0 1 {name=l36 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2120 -270 0 1 {name=l37 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -300 0 0 {name=CIN17
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2240 -330 0 1 {name=l38 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2240 -270 0 1 {name=l39 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 -300 0 0 {name=CIN18
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2360 -330 0 1 {name=l40 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2360 -270 0 1 {name=l41 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 -300 0 0 {name=CIN19
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2480 -330 0 1 {name=l42 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2480 -270 0 1 {name=l43 sig_type=std_logic lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -300 0 0 {name=CIN20
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2600 -330 0 1 {name=l44 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2600 -270 0 1 {name=l45 sig_type=std_logic lab=inp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 300 0 0 {name=CF1
 model=cap_mim_m3_1
 W=10.0
@@ -112,6 +202,15 @@ L=10.0
 MF=1
 spiceprefix=X
 }
-C {lab_pin.sym} 320 270 0 1 {name=l26 sig_type=std_logic lab=in}
-C {lab_pin.sym} 320 330 0 1 {name=l27 sig_type=std_logic lab=out}
+C {lab_pin.sym} 320 270 0 1 {name=l46 sig_type=std_logic lab=in}
+C {lab_pin.sym} 320 330 0 1 {name=l47 sig_type=std_logic lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 300 0 0 {name=CF2
+model=cap_mim_m3_1
+W=10.0
+L=10.0
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 440 270 0 1 {name=l48 sig_type=std_logic lab=in}
+C {lab_pin.sym} 440 330 0 1 {name=l49 sig_type=std_logic lab=out}
 T {Written by fesgate views specs/spike.tcl} -300 -320 0 0 0.3 0.3 {}

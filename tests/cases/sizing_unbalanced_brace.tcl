@@ -14,3 +14,4 @@ cap_l 10.0
 cin_units 10
 cf_units 1
 fl_ceiling 60.0
+pw_tie vdd

@@ -9,9 +9,10 @@ mp2_w 0.42
 mp2_l 20.0
 mn3_w 0.42
 mn3_l 8.0
-vb 0.110
+vb 0.150
 cap_w 10.0
 cap_l 10.0
-cin_units 10
-cf_units 1
-fl_ceiling 53.0
+cin_units 20
+cf_units 2
+fl_ceiling 48.2
+pw_tie out

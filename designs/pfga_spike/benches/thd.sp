@@ -2,10 +2,12 @@
 * Written by fesgate views from the spec and sizing.tcl.
 vss vss 0 0
 vdd vdd vss {vdd}
-vb vb vss 0.010
+vb vb vss 0.050
 vinp inp vss dc 0 sin(0 1e-3 1000)
 xdut inp out vb vdd vss pfga_spike
 cload out vss 1p
+* MN2's p-well junction, which the extraction leaves out, as `fesgate layout` measured it
+.include "$ROOT/build/pfga_spike/pfga_spike_pw2dn.spice"
 
 .control
 define harmonic(wave, t, f) 2 * sqrt(mean(wave * cos(2 * pi * f * t)) ^ 2 + mean(wave * sin(2 * pi * f * t)) ^ 2)

@@ -1,0 +1,267 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach package {junction layout} {
+    source [file join $root lib $package.tcl]
+}
+set cases [file join $root tests cases junction]
+
+proc design_sizes {} {
+    global root
+    set channel [open [file join $root designs pfga_spike sizing.tcl] r]
+    set sizes [regsub -all -line {^#.*$} [read $channel] ""]
+    close $channel
+    return $sizes
+}
+
+proc island_text {island} {
+    return [list [format %.4f [dict get $island area]] [format %.4f [dict get $island perim]]]
+}
+
+# "within" where the measurement is inside fraction of the prediction, else both numbers
+proc agreement {measured predicted fraction} {
+    if {abs($measured - $predicted) <= $fraction * abs($predicted)} {
+        return within
+    }
+    return "measured $measured, predicted [format %.4f $predicted]"
+}
+
+# Layout of sizes in folder, and the include that layout/pwell.py measures on it against the
+# island that junction::island predicts
+proc measured_island {sizes folder} {
+    layout::build $::root $sizes pfga_spike $folder
+    set measured [junction::read [file join $folder pfga_spike_pw2dn.spice]]
+    set predicted [junction::island $sizes]
+    return [list [dict get $measured pwell] [dict get $measured tie] [dict get $measured card] \
+        [agreement [dict get $measured area] [dict get $predicted area] 0.005] \
+        [agreement [dict get $measured perim] [dict get $predicted perim] 0.005]]
+}
+
+# ISLAND PREDICTION
+test junction-1.1 {MN2 at 0.42/8 gives a 10.84 x 3.09 um p-well} -body {
+    island_text [junction::island {mn2_w 0.42 mn2_l 8.0}]
+} -result {33.4956 27.8600}
+
+test junction-1.2 {MN2 at 1.0/2.0 gives a 4.84 x 3.67 um p-well} -body {
+    island_text [junction::island {mn2_w 1.0 mn2_l 2.0}]
+} -result {17.7628 17.0200}
+
+test junction-1.3 {the island needs MN2's width and length} -body {
+    junction::island {mn2_w 0.42}
+} -returnCodes error -result {key "mn2_l" not known in dictionary}
+
+# PREDICTION AGAINST THE MEASURED LAYOUT
+test junction-2.1 {predicted island matches the p-well that layout/pwell.py measures on the design's layout} -body {
+    set sizes [design_sizes]
+    list [dict get $sizes pw_tie] [measured_island $sizes [file join $root build test junction_design]]
+} -result {out {in out pw2dn within within}}
+
+test junction-2.2 {predicted island matches the measured p-well with MN2 short at 0.42/2.0} -body {
+    set sizes [dict merge [design_sizes] {mn2_w 0.42 mn2_l 2.0}]
+    measured_island $sizes [file join $root build test junction_short]
+} -result {in out pw2dn within within}
+
+# READING THE INCLUDE
+test junction-3.1 {the include of a layout is read with its nets, card and island} -body {
+    set junction [junction::read [file join $cases good.spice]]
+    list [dict get $junction pwell] [dict get $junction tie] [dict get $junction card] \
+        [dict get $junction area] [dict get $junction perim] [dict get $junction leak] [dict get $junction line]
+} -result {in out pw2dn 33.496 27.860 1 {xpw2dn xdut.in out pw2dn area=33.496 perim=27.860}}
+
+test junction-3.2 {a leakage factor on the line is read} -body {
+    set junction [junction::read [file join $cases leak.spice]]
+    list [dict get $junction tie] [dict get $junction leak]
+} -result {vdd 3}
+
+test junction-3.3 {a missing include fails} -body {
+    junction::read [file join $cases missing.spice]
+} -returnCodes error -result "junction: cannot read [file join $cases missing.spice]"
+
+test junction-3.4 {two element lines fail} -body {
+    junction::read [file join $cases two_lines.spice]
+} -returnCodes error -result "junction: [file join $cases two_lines.spice] holds 2 element lines, not one"
+
+test junction-3.5 {comments alone fail} -body {
+    junction::read [file join $cases no_line.spice]
+} -returnCodes error -result "junction: [file join $cases no_line.spice] holds 0 element lines, not one"
+
+test junction-3.6 {a garbled area fails with the line} -body {
+    junction::read [file join $cases garbled.spice]
+} -returnCodes error -result "junction: cannot read the line 'xpw2dn xdut.in out pw2dn area=33.4x96 perim=27.860' of [file join $cases garbled.spice]"
+
+test junction-3.7 {a card that is neither pw2dn card fails} -body {
+    junction::read [file join $cases unknown_card.spice]
+} -returnCodes error -result "junction: card 'pwdn' in [file join $cases unknown_card.spice] is not one of pw2dn, pw2dn_pfet_20v0"
+
+test junction-3.8 {a zero area fails} -body {
+    junction::read [file join $cases zero_area.spice]
+} -returnCodes error -result "junction: the island in [file join $cases zero_area.spice] has no area or edge"
+
+# ELEMENT LINES
+set island {area 33.4956 perim 27.86}
+
+test junction-4.1 {leak 1 writes no leak=, either as 1 or 1.0} -body {
+    list [junction::line xpw2dn in out $island] [junction::line xpw2dn in out $island pw2dn 1.0]
+} -result {{xpw2dn in out pw2dn area=33.496 perim=27.860} {xpw2dn in out pw2dn area=33.496 perim=27.860}}
+
+test junction-4.2 {leak 3 on pw2dn is written} -body {
+    junction::line xpw_a pw_a vdd $island pw2dn 3
+} -result {xpw_a pw_a vdd pw2dn area=33.496 perim=27.860 leak=3}
+
+test junction-4.3 {the bound card at leak 1 is written without leak=} -body {
+    junction::line xpw2dn in out $island pw2dn_pfet_20v0 1
+} -result {xpw2dn in out pw2dn_pfet_20v0 area=33.496 perim=27.860}
+
+test junction-4.4 {a leakage factor on the bound card fails} -body {
+    junction::line xpw2dn in out $island pw2dn_pfet_20v0 3
+} -returnCodes error -result {junction: only the card pw2dn takes a leakage factor}
+
+test junction-4.5 {an unknown card fails} -body {
+    junction::line xpw2dn in out $island pwdn
+} -returnCodes error -result {junction: card 'pwdn' is not one of pw2dn, pw2dn_pfet_20v0}
+
+test junction-4.6 {the include's junction is written inside the top cell without xdut} -body {
+    list [junction::inside [junction::read [file join $cases good.spice]]] \
+        [junction::inside [junction::read [file join $cases leak.spice]]]
+} -result {{xpw2dn in out pw2dn area=33.496 perim=27.860} {xpw2dn in vdd pw2dn area=33.496 perim=27.860 leak=3}}
+
+# INSERTION IN A NETLIST
+set core_first {* two cells
+.subckt pfga_core in out vb vdd vss
+XMN2 vdd out in in sky130_fd_pr__nfet_01v8_lvt L=8.0 W=0.42 nf=1
+.ends
+.subckt pfga_spike inp out vb vdd vss
+XCORE in out vb vdd vss pfga_core
+.ends
+}
+set top_first {* two cells
+.subckt pfga_spike inp out vb vdd vss
+XCORE in out vb vdd vss pfga_core
+.ends
+.subckt pfga_core in out vb vdd vss
+XMN2 vdd out in in sky130_fd_pr__nfet_01v8_lvt L=8.0 W=0.42 nf=1
+.ends
+}
+
+test junction-5.1 {the element goes before the .ends of the named cell when it comes first} -body {
+    junction::insert $core_first pfga_core "xpw2dn in out pw2dn area=1.000 perim=4.000"
+} -result {* two cells
+.subckt pfga_core in out vb vdd vss
+XMN2 vdd out in in sky130_fd_pr__nfet_01v8_lvt L=8.0 W=0.42 nf=1
+xpw2dn in out pw2dn area=1.000 perim=4.000
+.ends
+.subckt pfga_spike inp out vb vdd vss
+XCORE in out vb vdd vss pfga_core
+.ends
+}
+
+test junction-5.2 {the element goes before the .ends of the named cell when it comes second} -body {
+    junction::insert $top_first pfga_core "xpw2dn in out pw2dn area=1.000 perim=4.000"
+} -result {* two cells
+.subckt pfga_spike inp out vb vdd vss
+XCORE in out vb vdd vss pfga_core
+.ends
+.subckt pfga_core in out vb vdd vss
+XMN2 vdd out in in sky130_fd_pr__nfet_01v8_lvt L=8.0 W=0.42 nf=1
+xpw2dn in out pw2dn area=1.000 perim=4.000
+.ends
+}
+
+test junction-5.3 {the top cell takes the element in either order} -body {
+    list [regexp {XCORE [^\n]*\nxpw2dn\n\.ends} [junction::insert $core_first pfga_spike xpw2dn]] \
+        [regexp {XCORE [^\n]*\nxpw2dn\n\.ends} [junction::insert $top_first pfga_spike xpw2dn]] \
+        [regexp -all xpw2dn [junction::insert $top_first pfga_spike xpw2dn]]
+} -result {1 1 1}
+
+test junction-5.4 {a name that only begins a cell's name is not that cell} -body {
+    junction::insert $core_first pfga xpw2dn
+} -returnCodes error -result {junction: the netlist has no .subckt pfga}
+
+test junction-5.5 {a netlist without the cell fails} -body {
+    junction::insert $core_first pfga_top xpw2dn
+} -returnCodes error -result {junction: the netlist has no .subckt pfga_top}
+
+test junction-5.6 {a cell with no .ends fails} -body {
+    junction::insert ".subckt pfga_core in out vb vdd vss\nXMN2 vdd out in in nfet\n" pfga_core xpw2dn
+} -returnCodes error -result {junction: .subckt pfga_core has no .ends}
+
+# INCLUDE PATH
+test junction-6.1 {FESGATE_PW2DN names the include} -setup {
+    set saved [array get env FESGATE_PW2DN]
+    set env(FESGATE_PW2DN) /tmp/other_pw2dn.spice
+} -body {
+    junction::include_path pfga_spike
+} -cleanup {
+    unset -nocomplain env(FESGATE_PW2DN)
+    array set env $saved
+} -result /tmp/other_pw2dn.spice
+
+test junction-6.2 {without FESGATE_PW2DN the include is the layout's own under build} -setup {
+    set saved [array get env FESGATE_PW2DN]
+    unset -nocomplain env(FESGATE_PW2DN)
+} -body {
+    junction::include_path pfga_spike
+} -cleanup {
+    array set env $saved
+} -result [file join $root build pfga_spike pfga_spike_pw2dn.spice]
+
+test junction-6.3 {an empty FESGATE_PW2DN is not taken} -setup {
+    set saved [array get env FESGATE_PW2DN]
+    set env(FESGATE_PW2DN) ""
+} -body {
+    junction::include_path amp
+} -cleanup {
+    unset -nocomplain env(FESGATE_PW2DN)
+    array set env $saved
+} -result [file join $root build amp amp_pw2dn.spice]
+
+# MODEL FILES
+test junction-7.1 {both cards are included from models} -body {
+    list [lmap path [junction::models] {file exists $path}] \
+        [regexp -all -line {^\.include "[^"]*/models/pw2dn(_pfet_20v0)?\.spice"$} [junction::model_lines]]
+} -result {{1 1} 2}
+
+# CHECK AGAINST SIZING.TCL
+# MN2 at 0.42/8 um predicts 33.4956 um2 and 27.86 um, so 1 % is 0.335 um2 and 0.279 um
+proc measured {tie area perim {pwell in}} {
+    return [dict create pwell $pwell tie $tie card pw2dn area $area perim $perim leak 1]
+}
+set check_sizes {mn2_w 0.42 mn2_l 8.0 pw_tie out}
+
+test junction-8.1 {a measurement that matches sizing.tcl has no problem} -body {
+    junction::check $check_sizes [measured out 33.496 27.860]
+} -result {}
+
+test junction-8.2 {a deep n-well on another net than sizing.tcl's is a problem} -body {
+    junction::check $check_sizes [measured vdd 33.496 27.860]
+} -result {{the deep n-well is tied to vdd, but sizing.tcl ties it to out}}
+
+test junction-8.3 {an area just past 1 % either way is a problem, just inside is not} -body {
+    lmap area {33.870 33.160 33.800 33.200} {llength [junction::check $check_sizes [measured out $area 27.860]]}
+} -result {1 1 0 0}
+
+test junction-8.4 {an edge just past 1 % either way is a problem, just inside is not} -body {
+    lmap perim {28.145 27.575 28.130 27.590} {llength [junction::check $check_sizes [measured out 33.496 $perim]]}
+} -result {1 1 0 0}
+
+test junction-8.5 {a p-well on another net than in is a problem} -body {
+    junction::check $check_sizes [measured out 33.496 27.860 vss]
+} -result {{the p-well is net vss, not in}}
+
+test junction-8.6 {the layout with the planted fault pw_tie_vdd fails the check} -body {
+    set folder [file join $root build test junction_fault]
+    file delete -force $folder
+    file mkdir $folder
+    set copy [file join $folder project]
+    file mkdir $copy
+    foreach part {bin lib layout models designs specs tests} {
+        file copy [file join $root $part] [file join $copy $part]
+    }
+    exec patch -s -d $copy -p1 -i [file join $root tests faults pw_tie_vdd.patch]
+    set sizes [design_sizes]
+    exec tclsh [file join $copy bin fesgate] layout [file join $copy specs spike.tcl]
+    junction::check $sizes [junction::read [file join $copy build pfga_spike pfga_spike_pw2dn.spice]]
+} -result {{the deep n-well is tied to vdd, but sizing.tcl ties it to out}}
+
+cleanupTests

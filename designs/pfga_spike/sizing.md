@@ -241,21 +241,21 @@ Written by `fesgate size specs/spike.tcl`. Each device kind at every length in s
 
 ## Step 2: width of MN1
 
-Written by `fesgate size specs/spike.tcl`. MN1 is swept with MP1 fixed, on the schematic netlist pfga_core.spice with the sizes and V_B = 0.010 V that step 3 takes. Step 2 runs once before step 3 and once after it, and this is the second run. Each corner takes two ngspice processes, one for the inverter curves of every width and one for the buffer curves at V_B and at V_B = 0. The buffer curve is where the current into a forced node in crosses zero, and the bias point is solved from the two curves. The smallest width whose worst offset over the corners lies within 5 mV of the least one seen is taken.
+Written by `fesgate size specs/spike.tcl`. MN1 is swept with MP1 fixed, on the schematic netlist pfga_core.spice with the sizes and V_B = 0.050 V that step 3 takes. Step 2 runs once before step 3 and once after it, and this is the second run. Each corner takes two ngspice processes, one for the inverter curves of every width and one for the buffer curves at V_B and at V_B = 0. The buffer curve is where the current into a forced node in crosses zero, and the bias point is solved from the two curves. The smallest width whose worst offset over the corners lies within 5 mV of the least one seen is taken.
 
 Vout in mV at the solved bias point:
 
 | W of MN1 (um) | tt_27 | tt_m20 | tt_85 | ff_m20 | ff_85 | ss_m20 | ss_85 | fs_m20 | fs_85 | sf_m20 | sf_85 | worst offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | 619.6 | 588.5 | 659.9 | 612.8 | 692.5 | 563.3 | 630.8 | 691.0 | 799.7 | 504.1 | 573.6 | 199.7 |
-| 0.75 | 597.7 | 572.0 | 630.6 | 594.7 | 660.5 | 547.7 | 603.5 | 667.4 | 760.7 | 492.0 | 550.7 | 160.7 |
-| 1.0 | 582.8 | 561.0 | 610.6 | 581.9 | 637.9 | 537.8 | 585.8 | 651.7 | 734.4 | 483.7 | 535.1 | 134.4 |
-| 1.5 | 561.1 | 545.1 | 581.4 | 563.3 | 604.9 | 523.8 | 559.7 | 629.3 | 696.3 | 471.6 | 511.6 | 128.4 |
-| 2.0 | 546.8 | 534.6 | 562.1 | 550.8 | 583.0 | 514.7 | 542.8 | 614.7 | 671.6 | 463.5 | 496.0 | 136.5 |
-| 3.0 | 527.9 | 520.5 | 536.8 | 534.1 | 554.0 | 502.7 | 520.6 | 595.7 | 639.3 | 452.4 | 475.2 | 147.6 |
-| 4.0 | 513.7 | 509.5 | 518.7 | 521.5 | 533.7 | 493.1 | 504.3 | 581.5 | 617.1 | 443.5 | 459.7 | 156.5 |
-| 6.0 | 493.2 | 493.2 | 492.5 | 502.9 | 504.3 | 478.8 | 480.9 | 561.0 | 585.3 | 429.9 | 437.1 | 170.1 |
-| 8.0 | 479.7 | 482.4 | 475.4 | 490.7 | 485.2 | 469.3 | 465.5 | 547.8 | 564.7 | 420.8 | 422.3 | 179.2 |
+| 0.5 | 659.0 | 628.3 | 673.6 | 652.3 | 711.0 | 603.1 | 636.4 | 715.7 | 783.8 | 543.9 | 602.1 | 183.8 |
+| 0.75 | 637.1 | 611.9 | 644.6 | 634.3 | 679.8 | 587.5 | 609.5 | 693.2 | 744.1 | 531.8 | 579.2 | 144.1 |
+| 1.0 | 622.3 | 600.8 | 624.9 | 621.5 | 657.7 | 577.6 | 592.1 | 678.2 | 717.4 | 523.5 | 563.6 | 117.4 |
+| 1.5 | 600.6 | 584.9 | 596.0 | 602.9 | 625.4 | 563.6 | 566.3 | 656.8 | 678.9 | 511.4 | 540.1 | 88.6 |
+| 2.0 | 586.3 | 574.4 | 577.0 | 590.5 | 604.0 | 554.5 | 549.6 | 642.9 | 654.0 | 503.3 | 524.5 | 96.7 |
+| 3.0 | 567.4 | 560.3 | 551.9 | 573.7 | 575.6 | 542.6 | 527.7 | 624.7 | 621.7 | 492.2 | 503.7 | 107.8 |
+| 4.0 | 553.2 | 549.3 | 534.0 | 561.1 | 555.7 | 532.9 | 511.7 | 611.1 | 599.5 | 483.2 | 488.3 | 116.8 |
+| 6.0 | 532.7 | 533.0 | 508.1 | 542.5 | 526.8 | 518.7 | 488.6 | 591.5 | 567.8 | 469.7 | 465.7 | 134.3 |
+| 8.0 | 519.3 | 522.3 | 491.2 | 530.4 | 508.1 | 509.2 | 473.4 | 578.7 | 547.4 | 460.7 | 450.9 | 149.1 |
 
 V_M in mV, where the inverter curve crosses Vout = Vin:
 
@@ -271,25 +271,25 @@ V_M in mV, where the inverter curve crosses Vout = Vin:
 | 6.0 | 485.1 | 485.1 | 485.5 | 494.5 | 491.0 | 471.0 | 477.8 | 541.7 | 537.2 | 422.8 | 430.9 | |
 | 8.0 | 471.9 | 474.5 | 468.8 | 482.5 | 472.7 | 461.7 | 462.7 | 529.2 | 518.4 | 413.9 | 416.4 | |
 
-Vout falls with the width at every corner. Averaged over the corners, a doubling of the width lowers Vout by 38.4 mV from 1.0 to 2.0 um, 34.9 mV from 2.0 to 4.0 um, 35.7 mV from 4.0 to 8.0 um.
+Vout falls with the width at every corner. Averaged over the corners, a doubling of the width lowers Vout by 38.1 mV from 1.0 to 2.0 um, 34.6 mV from 2.0 to 4.0 um, 35.3 mV from 4.0 to 8.0 um.
 
 The width taken is 1.5 um. The planted fault nmos_half_width halves W/L of MN1 by doubling its length. That moves Vout by the shift below, against the margin left to the 150 mV bias limit at that corner.
 
 | corner | Vout (mV) | shift at 2L (mV) | margin (mV) | caught |
 |---|---|---|---|---|
-| tt_27 | 561.1 | +29.9 | 111.1 | no |
-| tt_m20 | 545.1 | +21.3 | 95.1 | no |
-| tt_85 | 581.4 | +41.5 | 131.4 | no |
-| ff_m20 | 563.3 | +27.5 | 113.3 | no |
-| ff_85 | 604.9 | +50.6 | 145.1 | no |
-| ss_m20 | 523.8 | +16.6 | 73.8 | no |
-| ss_85 | 559.7 | +33.8 | 109.7 | no |
-| fs_m20 | 629.3 | +29.6 | 120.7 | no |
-| fs_85 | 696.3 | +53.7 | 53.7 | yes |
-| sf_m20 | 471.6 | +16.6 | 21.6 | no |
-| sf_85 | 511.6 | +33.5 | 61.6 | no |
+| tt_27 | 600.6 | +29.9 | 149.4 | no |
+| tt_m20 | 584.9 | +21.3 | 134.9 | no |
+| tt_85 | 596.0 | +41.0 | 146.0 | no |
+| ff_m20 | 602.9 | +27.4 | 147.1 | no |
+| ff_85 | 625.4 | +49.4 | 124.6 | no |
+| ss_m20 | 563.6 | +16.6 | 113.6 | no |
+| ss_85 | 566.3 | +33.4 | 116.3 | no |
+| fs_m20 | 656.8 | +28.3 | 93.2 | no |
+| fs_85 | 678.9 | +54.3 | 71.1 | no |
+| sf_m20 | 511.4 | +16.6 | 61.4 | no |
+| sf_85 | 540.1 | +33.5 | 90.1 | no |
 
-The doubled length leaves the bias row at 1 of 11 corners at schematic level.
+The doubled length leaves the bias row at 0 of 11 corners at schematic level.
 
 With V_B = 0 MN3 is off and the buffer alone sets the point, as in Figure 4b of the PFGA paper.
 The point and its offsets from VDD/2 (Section 4) are below, or the solver's reason where it
@@ -299,134 +299,219 @@ refused the curves:
 |---|---|---|---|---|
 | tt_27 | 551.8 | 551.3 | 48.2 | 48.7 |
 | tt_m20 | 536.2 | 535.2 | 63.8 | 64.8 |
-| tt_85 | 572.2 | 571.9 | 27.8 | 28.1 |
+| tt_85 | 572.2 | 572.2 | 27.8 | 27.8 |
 | ff_m20 | 553.9 | 553.5 | 46.1 | 46.5 |
-| ff_85 | 587.0 | 598.6 | 13.0 | 1.4 |
+| ff_85 | 587.1 | 592.9 | 12.9 | 7.1 |
 | ss_m20 | 515.3 | 513.9 | 84.7 | 86.1 |
-| ss_85 | 555.1 | 548.5 | 44.9 | 51.5 |
+| ss_85 | 555.1 | 554.4 | 44.9 | 45.6 |
 | fs_m20 | 605.4 | 625.5 | 5.4 | 25.5 |
-| fs_85 | 637.8 | 694.8 | 37.8 | 94.8 |
+| fs_85 | 638.0 | 669.5 | 38.0 | 69.5 |
 | sf_m20 | 463.9 | 461.7 | 136.1 | 138.3 |
-| sf_85 | 504.2 | 501.4 | 95.8 | 98.6 |
+| sf_85 | 504.2 | 503.1 | 95.8 | 96.9 |
 
 ## Step 3: MN3, MN2, MP2 and V_B
 
-Written by `fesgate size specs/spike.tcl`. Each candidate takes MN2 and MN3 at one length and width 0.42 um, so that Vout - Vin keeps close to V_B, with MP2 at one of its lengths. At the hot corners (tt_85, ff_85, ss_85, fs_85, sf_85) V_B is stepped from 0 to 0.2 V by 10 mV with an .op and an .ac of the schematic top cell at each step, and the highest V_B is kept at which f_L meets the ceiling of 53 Hz at every hot corner. Step 4 sets the ceiling from THD, with 3 sigma of MN3's and MN2's mismatch and the capacitors at their low corner, and the two steps repeat until it settles. Each candidate is then run at its V_B at every corner. MN3 must stay in weak inversion, with gm/ID at least 0.8 of the step 1 value at V_GS - V_th = -0.1 V for its length. MP2's channel current and the junction currents at node in (drain of MN3, drain of MN2 to its p-well, source of MP2) must each be at most 0.1 of MN3's current. For each length of MN2 and MN3 the shortest MP2 that passes the first two checks is kept, and of those the highest V_B is taken.
+Written by `fesgate size specs/spike.tcl`. Each candidate takes MN2 and MN3 at one length and width 0.42 um, so that Vout - Vin keeps close to V_B, with MP2 at one of its lengths. At the hot corners (tt_85, ff_85, ss_85, fs_85, sf_85) V_B is stepped from 0 to 0.2 V by 10 mV with an .op and an .ac of the schematic top cell at each step, and the highest V_B is kept at which f_L meets the ceiling of 48.2 Hz at every hot corner. Step 4 sets the ceiling from THD, with 3 sigma of MN3's and MN2's mismatch and the capacitors at their low corner, and the two steps repeat until it settles. Each candidate is then run at its V_B at every corner. MN3 must stay in weak inversion, with gm/ID at least 0.8 of the step 1 value at V_GS - V_th = -0.1 V for its length. MP2's channel current and the junction currents at node in (drain of MN3, drain of MN2 to its p-well, source of MP2 and MN2's p-well to the deep n-well, at 3 times the card of record) must each be at most 0.1 of MN3's current. For each length of MN2 and MN3 the shortest MP2 that passes the first two checks is kept, and of those the highest V_B is taken.
 
 | MN2, MN3 L (um) | MP2 L (um) | V_B (V) | worst hot f_L (Hz) | least gm/ID share | worst MP2 share | worst junction share |
 |---|---|---|---|---|---|---|
-| 0.5 | 2.0 | none | 579.3 at V_B = 0 | | | |
-| 0.5 | 4.0 | none | 403.0 at V_B = 0 | | | |
-| 0.5 | 8.0 | none | 343.2 at V_B = 0 | | | |
-| 0.5 | 20.0 | none | 343.1 at V_B = 0 | | | |
-| 1.0 | 2.0 | none | 454.2 at V_B = 0 | | | |
-| 1.0 | 4.0 | none | 302.2 at V_B = 0 | | | |
-| 1.0 | 8.0 | none | 233.4 at V_B = 0 | | | |
-| 1.0 | 20.0 | none | 204.2 at V_B = 0 | | | |
-| 2.0 | 2.0 | none | 320.6 at V_B = 0 | | | |
-| 2.0 | 4.0 | none | 205.2 at V_B = 0 | | | |
-| 2.0 | 8.0 | none | 149.8 at V_B = 0 | | | |
-| 2.0 | 20.0 | none | 111.5 at V_B = 0 | | | |
-| 4.0 | 2.0 | none | 235.6 at V_B = 0 | | | |
-| 4.0 | 4.0 | none | 147.3 at V_B = 0 | | | |
-| 4.0 | 8.0 | none | 103.1 at V_B = 0 | | | |
-| 4.0 | 20.0 | none | 71.5 at V_B = 0 | | | |
-| 8.0 | 2.0 | none | 175.5 at V_B = 0 | | | |
-| 8.0 | 4.0 | none | 108.9 at V_B = 0 | | | |
-| 8.0 | 8.0 | none | 73.8 at V_B = 0 | | | |
-| 8.0 | 20.0 | 0.010 | 52.9 (ff_85) | 1.12 (ff_85) | 2.51 (fs_85) | 1.63 (fs_85) | taken
+| 0.5 | 2.0 | none | 290.9 at V_B = 0 | | | |
+| 0.5 | 4.0 | none | 205.7 at V_B = 0 | | | |
+| 0.5 | 8.0 | none | 181.3 at V_B = 0 | | | |
+| 0.5 | 20.0 | none | 181.3 at V_B = 0 | | | |
+| 1.0 | 2.0 | none | 228.0 at V_B = 0 | | | |
+| 1.0 | 4.0 | none | 154.7 at V_B = 0 | | | |
+| 1.0 | 8.0 | none | 122.5 at V_B = 0 | | | |
+| 1.0 | 20.0 | none | 113.6 at V_B = 0 | | | |
+| 2.0 | 2.0 | none | 161.3 at V_B = 0 | | | |
+| 2.0 | 4.0 | none | 106.8 at V_B = 0 | | | |
+| 2.0 | 8.0 | none | 81.3 at V_B = 0 | | | |
+| 2.0 | 20.0 | none | 65.5 at V_B = 0 | | | |
+| 4.0 | 2.0 | none | 119.2 at V_B = 0 | | | |
+| 4.0 | 4.0 | none | 78.1 at V_B = 0 | | | |
+| 4.0 | 8.0 | none | 59.7 at V_B = 0 | | | |
+| 4.0 | 20.0 | 0.000 | 47.8 (ff_85) | 1.13 (ff_85) | 3.48 (fs_85) | 3.3 (fs_85) |
+| 8.0 | 2.0 | none | 90.8 at V_B = 0 | | | |
+| 8.0 | 4.0 | none | 61.6 at V_B = 0 | | | |
+| 8.0 | 8.0 | 0.020 | 48.1 (ff_85) | 1.12 (ff_85) | 5.98 (fs_85) | 5.23 (fs_85) |
+| 8.0 | 20.0 | 0.050 | 48.1 (sf_85) | 1.12 (ff_85) | 1.37 (fs_85) | 2.13 (fs_85) | taken
 
-The candidate taken has MN2 and MN3 at 0.42/8.0 um, MP2 at 0.42/20.0 um and V_B = 0.010 V. The check on MP2's channel current misses: it is 2.51 of MN3's current at fs_85 against 0.1. The check on the junction current at node in misses: it is 1.63 of MN3's current at fs_85 against 0.1. No MP2 in the kit's lvt range, up to 20.0 um long, passes the MP2 check with the present C_F. A larger C_F lets MN3 carry more current for the same f_L, which helps both checks. Step 4 chooses C_F, and its count scan shows the shares at each count.
+The candidate taken has MN2 and MN3 at 0.42/8.0 um, MP2 at 0.42/20.0 um and V_B = 0.050 V. The check on MP2's channel current misses: it is 1.37 of MN3's current at fs_85 against 0.1. The check on the junction current at node in misses: it is 2.13 of MN3's current at fs_85 against 0.1. No MP2 in the kit's lvt range, up to 20.0 um long, passes the MP2 check with the present C_F. A larger C_F lets MN3 carry more current for the same f_L, which helps both checks. Step 4 chooses C_F, and its count scan shows the shares at each count.
 
 Step 2 then ran again at this V_B. With the sizes in sizing.tcl, at every corner:
 
 | corner | Vout (mV) | I_MN3 (A) | gm/ID of MN3 (1/V) | step 1 gm/ID (1/V) | MP2 share | junction share | f_L .ac (Hz) | f_L predicted (Hz) | ratio | f_H (kHz) | gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 561.1 | 5.08e-14 | 30.5 | 26.3 | 0.00566 | 0.0283 | 1.115 | 1.148 | 1.030 | 96.4 | 19.25 |
-| tt_m20 | 545.1 | 1.82e-15 | 36.2 | 30.0 | 0.000548 | 0.00184 | 0.04697 | 0.04838 | 1.030 | 70.3 | 19.25 |
-| tt_85 | 581.4 | 9.35e-13 | 25.4 | 22.5 | 0.0443 | 0.682 | 17.46 | 17.98 | 1.030 | 118.5 | 19.20 |
-| ff_m20 | 563.3 | 5.12e-15 | 36.1 | 30.0 | 0.00754 | 0.000649 | 0.134 | 0.138 | 1.030 | 109.0 | 19.25 |
-| ff_85 | 604.9 | 2.01e-12 | 25.4 | 22.6 | 0.254 | 0.317 | 52.68 | 54.46 | 1.034 | 146.8 | 19.11 |
-| ss_m20 | 523.9 | 6.3e-16 | 36.2 | 30.0 | 3.78e-05 | 0.00534 | 0.01619 | 0.01667 | 1.030 | 36.8 | 19.23 |
-| ss_85 | 559.7 | 4.25e-13 | 25.5 | 22.5 | 0.0063 | 1.5 | 6.931 | 7.144 | 1.031 | 90.3 | 19.25 |
-| fs_m20 | 629.3 | 5.33e-16 | 36.2 | 30.0 | 0.65 | 0.00615 | 0.03123 | 0.03214 | 1.029 | 106.9 | 19.23 |
-| fs_85 | 696.3 | 3.92e-13 | 25.5 | 22.5 | 2.51 | 1.63 | 39.29 | 40.8 | 1.038 | 144.1 | 18.90 |
-| sf_m20 | 471.6 | 6.19e-15 | 36.1 | 30.0 | 3.22e-07 | 0.000552 | 0.1591 | 0.1639 | 1.030 | 36.4 | 19.22 |
-| sf_85 | 511.6 | 2.22e-12 | 25.3 | 22.5 | 0.000252 | 0.287 | 39.25 | 40.49 | 1.032 | 93.3 | 19.24 |
+| tt_27 | 600.6 | 1.72e-13 | 30.4 | 26.3 | 0.000517 | 0.0148 | 1.795 | 1.909 | 1.064 | 88.2 | 18.96 |
+| tt_m20 | 584.9 | 7.72e-15 | 36.1 | 30.0 | 3.16e-05 | 0.000473 | 0.09657 | 0.1026 | 1.062 | 64.0 | 18.98 |
+| tt_85 | 596.0 | 2.58e-12 | 25.3 | 22.5 | 0.0112 | 0.717 | 23.82 | 25.42 | 1.067 | 108.8 | 18.88 |
+| ff_m20 | 602.9 | 2.17e-14 | 36.1 | 30.0 | 0.000439 | 0.000167 | 0.2745 | 0.2883 | 1.050 | 99.0 | 19.06 |
+| ff_85 | 625.4 | 5.53e-12 | 25.2 | 22.6 | 0.056 | 0.409 | 46.35 | 48.94 | 1.056 | 134.2 | 18.89 |
+| ss_m20 | 563.6 | 2.67e-15 | 36.1 | 30.0 | 2.18e-06 | 0.00137 | 0.03303 | 0.03544 | 1.073 | 33.5 | 18.87 |
+| ss_85 | 566.3 | 1.18e-12 | 25.4 | 22.5 | 0.00193 | 1.12 | 21.1 | 22.8 | 1.081 | 83.4 | 18.83 |
+| fs_m20 | 656.7 | 2.26e-15 | 36.2 | 30.0 | 0.0583 | 0.00159 | 0.03101 | 0.03335 | 1.075 | 98.7 | 18.84 |
+| fs_85 | 678.9 | 1.09e-12 | 25.4 | 22.5 | 1.37 | 2.13 | 25.57 | 27.79 | 1.087 | 132.8 | 18.54 |
+| sf_m20 | 511.4 | 2.62e-14 | 36.1 | 30.0 | 1.84e-08 | 0.000142 | 0.3317 | 0.3475 | 1.048 | 32.7 | 19.07 |
+| sf_85 | 540.1 | 6.1e-12 | 25.2 | 22.5 | 4.49e-05 | 0.361 | 47.98 | 50.51 | 1.053 | 84.5 | 19.07 |
 
-From the kit's mismatch parameters, the threshold of MN3 at 0.42/8.0 um has a sigma of 2.98 mV, so 3 sigma is 8.9 mV. At ff_85, the worst hot corner, MN3 runs at gm/ID = 25.4 1/V, and a threshold 3 sigma low raises its current and f_L 1.25 times, from 52.7 Hz to 66.1 Hz. MN2 has the same size, and 3 sigma of its threshold moves Vout by 8.9 mV without changing f_L. Step 4 holds THD at 3 sigma of both.
+The current budget of node in at the same points, with MN2's p-well junction tied to out at 3 times the card of record. Currents are in A, and the p-well junction's is positive into in. The junctions of MN3's drain, MN2's drain to its own p-well and MP2's source are drawn by the device models, and the p-well junction is added in every deck. Conductances are in S: gm of MN2, whose source is in, gds of MN3, gm + gds of MP2, and the p-well junction's own conductance. At the hot corners the p-well junction sees only Vout - Vin in reverse and saturates once that passes a few U_T, so its current counts as well as its conductance.
+
+| corner | Vout - Vin (mV) | MN3 | MN2 | MP2 channel | MN3 drain | MN2 drain | MP2 source | p-well | p-well share | gm MN2 | gds MN3 | MP2 | p-well |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 49.0 | 1.72e-13 | 1.71e-13 | 8.87e-17 | 6.68e-16 | 6.69e-16 | 1.02e-16 | 1.1e-15 | 0.00642 | 5.19e-12 | 4.42e-14 | 2.63e-15 | 8.26e-15 |
+| tt_m20 | 48.9 | 7.72e-15 | 7.71e-15 | 2.44e-19 | 1.23e-18 | 1.35e-18 | 7.64e-19 | 3.1e-19 | 4.01e-05 | 2.79e-13 | 2.3e-15 | 8.58e-18 | 2.58e-18 |
+| tt_85 | 23.9 | 2.58e-12 | 1.35e-12 | 2.88e-14 | 2.94e-13 | 2.94e-13 | 4.94e-14 | 1.21e-12 | 0.47 | 3.42e-11 | 5.67e-13 | 7.1e-13 | 3.47e-11 |
+| ff_m20 | 49.3 | 2.17e-14 | 2.17e-14 | 9.53e-18 | 1.24e-18 | 1.34e-18 | 7.47e-19 | 3.11e-19 | 1.43e-05 | 7.85e-13 | 6.44e-15 | 3.35e-16 | 2.56e-18 |
+| ff_85 | 38.6 | 5.53e-12 | 4.16e-12 | 3.1e-13 | 2.94e-13 | 2.94e-13 | 4.94e-14 | 1.62e-12 | 0.294 | 1.05e-10 | 1.21e-12 | 7.52e-12 | 2.23e-11 |
+| ss_m20 | 48.5 | 2.67e-15 | 2.66e-15 | 5.82e-21 | 1.2e-18 | 1.37e-18 | 7.85e-19 | 3.09e-19 | 0.000115 | 9.63e-14 | 8.03e-16 | 2.05e-19 | 2.61e-18 |
+| ss_85 | 11.3 | 1.18e-12 | 4.48e-13 | 2.27e-15 | 2.94e-13 | 2.94e-13 | 4.94e-14 | 6.81e-13 | 0.579 | 1.14e-11 | 2.6e-13 | 5.64e-14 | 5.06e-11 |
+| fs_m20 | 51.5 | 2.26e-15 | 2.38e-15 | 1.32e-16 | 1.29e-18 | 1.28e-18 | 6.95e-19 | 3.16e-19 | 0.00014 | 8.62e-14 | 6.6e-16 | 4.6e-15 | 2.42e-18 |
+| fs_85 | 41.0 | 1.09e-12 | 8.5e-13 | 1.49e-12 | 2.94e-13 | 2.94e-13 | 4.94e-14 | 1.68e-12 | 1.54 | 2.16e-11 | 2.35e-13 | 3.51e-11 | 2.07e-11 |
+| sf_m20 | 47.8 | 2.62e-14 | 2.62e-14 | 4.82e-22 | 1.15e-18 | 1.43e-18 | 8.37e-19 | 3.07e-19 | 1.17e-05 | 9.48e-13 | 8.02e-15 | 1.71e-20 | 2.66e-18 |
+| sf_85 | 36.1 | 6.1e-12 | 4.49e-12 | 2.74e-16 | 2.94e-13 | 2.94e-13 | 4.94e-14 | 1.57e-12 | 0.257 | 1.13e-10 | 1.37e-12 | 6.83e-15 | 2.4e-11 |
+
+From the kit's mismatch parameters, the threshold of MN3 at 0.42/8.0 um has a sigma of 2.98 mV, so 3 sigma is 8.9 mV. At sf_85, the worst hot corner, MN3 runs at gm/ID = 25.2 1/V, and a threshold 3 sigma low raises its current and f_L 1.25 times, from 48.0 Hz to 60.1 Hz. MN2 has the same size, and 3 sigma of its threshold moves Vout by 8.9 mV without changing f_L. Step 4 holds THD at 3 sigma of both.
 
 ## Step 4: C_IN and the f_L ceiling
 
-Written by `fesgate size specs/spike.tcl`. THD is Equation 1 of the PFGA paper (Section 6) up to the third harmonic, from the fundamental and harmonics of a transient at 1000 Hz over 10 whole cycles after 20 cycles of settling, as in the thd testbench. The sweep below is the study of Table 3 of the paper, at sf_85, the hot corner of the worst case below. C_IN and C_F are ideal capacitors at the ratio of 10, the devices and V_B are those of sizing.tcl, and the source amplitude is fixed at 5.594 mV, the one that gives about 102.5 mVpp out in the design.
+Written by `fesgate size specs/spike.tcl`. THD is Equation 1 of the PFGA paper (Section 6) up to the third harmonic, from the fundamental and harmonics of a transient at 1000 Hz over 10 whole cycles after 20 cycles of settling, as in the thd testbench. The sweep below is the study of Table 3 of the paper, at sf_85, the hot corner of the worst case below. C_IN and C_F are ideal capacitors at the ratio of 10, the devices and V_B are those of sizing.tcl, and the source amplitude is fixed at 5.713 mV, the one that gives about 102.5 mVpp out in the design.
 
 | C_IN (pF) | C_F (fF) | f_L (Hz) | fundamental (mVpp) | second (uV) | third (uV) | THD (%) |
 |---|---|---|---|---|---|---|
-| 0.01 | 1 | 951.3 | 8.89 | 54.84 | 0.92 | 1.234 |
-| 0.02 | 2 | 856.3 | 16.76 | 176.94 | 5.35 | 2.112 |
-| 0.05 | 5 | 656.2 | 35.36 | 602.92 | 34.85 | 3.416 |
-| 0.1 | 10 | 473.2 | 54.91 | 1018.48 | 84.31 | 3.723 |
-| 0.2 | 20 | 303 | 74.05 | 1132.31 | 119.80 | 3.075 |
-| 0.5 | 50 | 146.1 | 91.47 | 784.34 | 99.52 | 1.729 |
-| 1 | 100 | 77.99 | 98.58 | 475.10 | 64.45 | 0.973 |
-| 2 | 200 | 40.45 | 102.38 | 263.18 | 36.69 | 0.519 |
-| 5 | 500 | 16.59 | 104.68 | 132.02 | 19.20 | 0.255 |
-| 10 | 1000 | 8.365 | 105.42 | 96.15 | 23.02 | 0.188 |
-| 20 | 2000 | 4.199 | 105.81 | 69.93 | 22.91 | 0.139 |
+| 0.01 | 1 | 831.1 | 3.33 | 4.16 | 0.04 | 0.250 |
+| 0.02 | 2 | 796.5 | 6.51 | 15.34 | 0.25 | 0.471 |
+| 0.05 | 5 | 719.3 | 15.19 | 75.34 | 2.86 | 0.993 |
+| 0.1 | 10 | 612.1 | 27.17 | 205.36 | 14.14 | 1.515 |
+| 0.2 | 20 | 474.7 | 44.44 | 415.05 | 48.47 | 1.881 |
+| 0.5 | 50 | 283.5 | 70.33 | 575.91 | 116.58 | 1.671 |
+| 1 | 100 | 169.3 | 86.15 | 484.75 | 129.97 | 1.165 |
+| 2 | 200 | 93.8 | 96.46 | 320.80 | 102.24 | 0.698 |
+| 5 | 500 | 39.93 | 103.55 | 152.66 | 54.55 | 0.313 |
+| 10 | 1000 | 20.49 | 106.04 | 84.81 | 30.14 | 0.170 |
+| 20 | 2000 | 10.38 | 107.26 | 57.52 | 18.18 | 0.112 |
 
-THD rises to 3.72 % at C_IN = 0.1 pF, where f_L is 473 Hz, and falls beyond it, as f_L moves below the tone and the feedback's low-pass removes the buffer's current from node in.
+THD rises to 1.88 % at C_IN = 0.2 pF, where f_L is 475 Hz, and falls beyond it, as f_L moves below the tone and the feedback's low-pass removes the buffer's current from node in.
 
-With the design's own capacitors (10 and 1 MIM units of 10.0 x 10.0 um) at the same corner and amplitude, f_L is 39.3 Hz and THD against the tone is:
+With the design's own capacitors (20 and 2 MIM units of 10.0 x 10.0 um) at the same corner and amplitude, f_L is 48.1 Hz and THD against the tone is:
 
 | tone (Hz) | fundamental (mVpp) | THD (%) |
 |---|---|---|
-| 10 | 25.91 | 7.230 |
-| 20 | 48.66 | 10.067 |
-| 50 | 83.25 | 8.042 |
-| 100 | 96.58 | 4.722 |
-| 200 | 100.98 | 2.471 |
-| 300 | 101.86 | 1.662 |
-| 500 | 102.31 | 1.002 |
-| 1000 | 102.50 | 0.505 |
+| 10 | 20.98 | 3.669 |
+| 20 | 39.32 | 5.425 |
+| 50 | 72.26 | 5.070 |
+| 100 | 90.75 | 3.284 |
+| 200 | 99.07 | 1.801 |
+| 300 | 101.00 | 1.224 |
+| 500 | 102.05 | 0.743 |
+| 1000 | 102.50 | 0.373 |
 
 The THD peak lies at 20 Hz, below the band's lower edge of 300 Hz.
 
 At the test level, with the source set for about 102.5 mVpp out as in the thd testbench, THD of the design's sizes at the hot corners and at V_B near its own is, as THD (%) at f_L (Hz):
 
-| corner | V_B = 0.000 V | V_B = 0.010 V | V_B = 0.020 V | V_B = 0.030 V |
-|---|---|---|---|---|
-| tt_85 | 0.199 at 14.2 | 0.240 at 17.6 | 0.292 at 22.1 | 0.364 at 28.2 |
-| ff_85 | 0.397 at 47.8 | 0.492 at 52.9 | 0.617 at 60.3 | 0.779 at 71.0 |
-| ss_85 | 0.148 at 5.2 | 0.169 at 7.0 | 0.190 at 9.2 | 0.215 at 12.0 |
-| fs_85 | 0.542 at 39.1 | 0.553 at 39.3 | 0.569 at 39.7 | 0.590 at 40.5 |
-| sf_85 | 0.397 at 30.4 | 0.505 at 39.3 | 0.649 at 50.8 | 0.836 at 65.7 |
+| corner | V_B = 0.030 V | V_B = 0.040 V | V_B = 0.050 V | V_B = 0.060 V | V_B = 0.070 V |
+|---|---|---|---|---|---|
+| tt_85 | 0.194 at 26.8 | 0.142 at 25.0 | 0.089 at 23.9 | 0.094 at 24.2 | 0.187 at 27.4 |
+| ff_85 | 0.163 at 40.2 | 0.224 at 42.0 | 0.344 at 46.6 | 0.515 at 55.2 | 0.739 at 68.7 |
+| ss_85 | 0.282 at 24.5 | 0.255 at 23.1 | 0.221 at 21.2 | 0.177 at 19.1 | 0.121 at 16.9 |
+| fs_85 | 0.413 at 27.6 | 0.412 at 26.7 | 0.413 at 25.6 | 0.419 at 24.5 | 0.433 at 23.6 |
+| sf_85 | 0.136 at 39.3 | 0.223 at 42.0 | 0.373 at 48.1 | 0.574 at 59.1 | 0.829 at 75.5 |
 
-Each hot corner is then run with the MIM capacitors at the kit's nominal and low corners, and each of those with MN3's threshold 3 sigma low (8.93 mV, as a higher gate) and MN2's 3 sigma high or low (8.93 mV, a source in series with its gate). The worst of the 30 cases at each V_B:
+Each hot corner is then run with the MIM capacitors at the kit's nominal and low corners, and each of those with MN3's threshold 3 sigma low or high (8.93 mV, as a gate moved the other way) and MN2's 3 sigma high or low (8.93 mV, a source in series with its gate). The worst of the 50 cases at each V_B:
 
 | V_B (V) | worst case THD (%) | case | worst hot f_L, nominal (Hz) | meets 0.8 % |
 |---|---|---|---|---|
-| 0.000 | 0.595 | fs_85, capacitors low, MN3 low and MN2 high | 47.8 | yes |
-| 0.010 | 0.719 | sf_85, capacitors low, MN3 low and MN2 high | 52.9 | yes |
-| 0.020 | 0.927 | sf_85, capacitors low, MN3 low and MN2 high | 60.3 | no |
-| 0.030 | 1.193 | sf_85, capacitors low, MN3 low and MN2 high | 71.0 | no |
+| 0.030 | 0.433 | fs_85, capacitors low, MN3 high and MN2 high | 40.2 | yes |
+| 0.040 | 0.430 | fs_85, capacitors low, MN3 high and MN2 high | 42.0 | yes |
+| 0.050 | 0.632 | sf_85, capacitors low, MN3 low and MN2 high | 48.1 | yes |
+| 0.060 | 0.914 | sf_85, capacitors low, MN3 low and MN2 high | 59.1 | no |
+| 0.070 | 1.269 | sf_85, capacitors low, MN3 low and MN2 high | 75.5 | no |
 
-The highest V_B whose worst case meets 0.8 of the THD limit is 0.010 V, and its worst hot f_L gives the ceiling of 53 Hz.
+The highest V_B whose worst case meets 0.8 of the THD limit is 0.050 V, and its worst hot f_L gives the ceiling of 48.2 Hz.
 
 Each pass runs step 3 at the ceiling and C_F it is given, then step 4 on the sizes taken. Step 4 takes the f_L ceiling from the THD search above, and it then runs every count of C_F units at the highest V_B that meets that ceiling at every hot corner and takes the smallest count at which MN3 stays in weak inversion, the junction currents at node in are at most 0.1 of MN3's at every corner below 85 C, and f_H stays above 7000 Hz at every corner. The loop ends when step 4 gives back the ceiling and the count that step 3 used, or after 3 passes.
 
 | pass | ceiling used (Hz) | C_F units used | MN2, MN3 L (um) | MP2 L (um) | V_B (V) | worst case THD (%) | ceiling found (Hz) | C_F units found | V_B found (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 53 | 1 | 8.0 | 20.0 | 0.010 | 0.719 | 53 | 1 | 0.010 |
+| 1 | 48.2 | 2 | 8.0 | 20.0 | 0.050 | 0.632 | 48.2 | 2 | 0.050 |
 
-The loop settled. The count scan of the last pass, at its ceiling of 53 Hz:
+The loop settled. The count scan of the last pass, at its ceiling of 48.2 Hz:
 
 | C_F units | C_IN (pF) | V_B (V) | worst hot f_L (Hz) | worst MP2 share | worst junction share | worst junction share below the hot corners | least f_H (kHz) | passes |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 2.06 | 0.010 | 52.9 (ff_85) | 2.51 (fs_85) | 1.63 (fs_85) | 0.0283 (tt_27) | 36.2 (sf_m20) | yes, taken |
-| 2 | 4.12 | 0.040 | 43.7 (ff_85) | 0.974 (fs_85) | 0.757 (fs_85) | 0.0114 (tt_27) | 31.9 (sf_m20) | yes |
-| 3 | 6.18 | 0.060 | 48 (sf_85) | 0.475 (fs_85) | 0.456 (fs_85) | 0.00618 (tt_27) | 28.2 (sf_m20) | yes |
-| 4 | 8.24 | 0.070 | 46.4 (sf_85) | 0.321 (fs_85) | 0.354 (fs_85) | 0.00456 (tt_27) | 25.4 (sf_m20) | yes |
-| 6 | 12.36 | 0.090 | 50.9 (sf_85) | 0.137 (fs_85) | 0.213 (fs_85) | 0.00249 (tt_27) | 21.0 (sf_m20) | yes |
-| 8 | 16.48 | 0.100 | 49 (sf_85) | 0.0869 (fs_85) | 0.165 (fs_85) | 0.00184 (tt_27) | 17.0 (sf_m20) | yes |
-| 12 | 24.73 | 0.110 | 41.9 (sf_85) | 0.0544 (fs_85) | 0.128 (fs_85) | 0.00136 (tt_27) | 13.8 (sf_m20) | yes |
-| 16 | 32.97 | 0.130 | 51.1 (sf_85) | 0.0208 (fs_85) | 0.0776 (fs_85) | 0.00074 (tt_27) | 11.2 (sf_m20) | yes |
+| 1 | 2.06 | none | 79.2 at V_B = 0 | | | | | no |
+| 2 | 4.12 | 0.050 | 48.1 (sf_85) | 1.37 (fs_85) | 2.13 (fs_85) | 0.0148 (tt_27) | 32.6 (sf_m20) | yes, taken |
+| 3 | 6.18 | 0.060 | 39.9 (sf_85) | 0.966 (fs_85) | 1.71 (fs_85) | 0.0112 (tt_27) | 28.5 (sf_m20) | yes |
+| 4 | 8.24 | 0.070 | 38.7 (sf_85) | 0.657 (fs_85) | 1.38 (fs_85) | 0.00843 (tt_27) | 25.6 (sf_m20) | yes |
+| 6 | 12.36 | 0.090 | 44.7 (sf_85) | 0.264 (fs_85) | 0.9 (fs_85) | 0.00469 (tt_27) | 21.1 (sf_m20) | yes |
+| 8 | 16.48 | 0.100 | 44.1 (sf_85) | 0.155 (fs_85) | 0.723 (fs_85) | 0.00348 (tt_27) | 17.9 (sf_m20) | yes |
+| 12 | 24.73 | 0.110 | 38.4 (sf_85) | 0.0881 (fs_85) | 0.576 (fs_85) | 0.00258 (tt_27) | 13.8 (sf_m20) | yes |
+| 16 | 32.97 | 0.120 | 37.5 (sf_85) | 0.0496 (fs_85) | 0.455 (fs_85) | 0.00191 (tt_27) | 11.0 (sf_m20) | yes |
+
+## The p-well junction at node in
+
+Written by `fesgate size specs/spike.tcl`. MN2's isolated p-well is node in, and its junction to the deep n-well leaks into it. The card of record is the kit's generic isolated p-well card with rs = 0 (models/pw2dn.spice), and the sizing holds every row with its js and jsw at 3 times. The 20 V pfet's drain card (models/pw2dn_pfet_20v0.spice), with 150 times the js and an eg of 0.65 eV, is the pessimistic bound. The island is predicted from MN2's size with the geometry that layout/core.tcl draws, as a tap ring of (L + 1.6) by (W + 1.43) um and a p-well 0.62 um past it on every side.
+
+Each option below takes the highest V_B at which f_L meets the ceiling of 48.2 Hz at every hot corner with the junction at 3 times the card of record, and is then run at that V_B at every corner with each card. Bias is the worst |Vout - VDD/2|, f_L the worst at the hot corners, f_H the least and gain the range of the .ac peak, all over every corner at nominal capacitors. THD is the worst at the hot corners with the capacitors low, with no mismatch and with MN3's and MN2's thresholds 3 sigma in both directions. The margin is the least distance to a limit as a fraction of that limit, or of the gain window for the gain. MIM area counts the drawn plates.
+
+| option | tie | MN2 W/L (um) | C_F units | MIM area (um2) | V_B (V) | card | bias (mV) | THD (%) | f_L (Hz) | f_H (kHz) | gain (dB) | p-well current at tt_85 (A) | margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | g1 | 94.7 | 0.904 | 48.4 | 31.0 | 19.08 to 19.40 | 7.89e-13 | 0.096 |
+| vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | g3 | 288.8 | 0.697 | 34.9 | 31.0 | 19.16 to 19.40 | 2.37e-12 | -0.925 |
+| vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | b20v0 | 349.5 | 4.974 | 46.9 | 31.9 | 18.91 to 19.40 | 6.38e-12 | -3.974 |
+| vdd_same_u3 | vdd | 0.42/8.0 | 3 | 3400 | 0.070 | g1 | 106.7 | 1.042 | 57.0 | 28.1 | 19.09 to 19.45 | 7.89e-13 | -0.042 |
+| vdd_same_u3 | vdd | 0.42/8.0 | 3 | 3400 | 0.070 | g3 | 248.2 | 0.905 | 47.3 | 28.1 | 19.18 to 19.45 | 2.37e-12 | -0.655 |
+| vdd_same_u3 | vdd | 0.42/8.0 | 3 | 3400 | 0.070 | b20v0 | 342.7 | 1.150 | 28.1 | 28.1 | 19.05 to 19.45 | 6.38e-12 | -1.284 |
+| vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | g1 | 106.7 | 0.785 | 42.8 | 25.4 | 19.12 to 19.48 | 7.89e-13 | 0.215 |
+| vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | g3 | 248.2 | 0.682 | 35.6 | 25.4 | 19.21 to 19.48 | 2.37e-12 | -0.655 |
+| vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | b20v0 | 342.7 | 1.101 | 21.1 | 25.4 | 19.10 to 19.48 | 6.38e-12 | -1.284 |
+| vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | g1 | 127.3 | 0.764 | 50.5 | 31.7 | 19.23 to 19.50 | 3.93e-13 | 0.151 |
+| vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | g3 | 233.5 | 0.657 | 45.6 | 31.7 | 19.25 to 19.50 | 1.18e-12 | -0.557 |
+| vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | b20v0 | 314.0 | 0.691 | 36.5 | 31.7 | 19.25 to 19.49 | 3.13e-12 | -1.094 |
+| vdd_l2p0_u3 | vdd | 0.42/2.0 | 3 | 3400 | 0.060 | g1 | 107.7 | 0.869 | 48.3 | 28.0 | 19.25 to 19.52 | 3.93e-13 | 0.131 |
+| vdd_l2p0_u3 | vdd | 0.42/2.0 | 3 | 3400 | 0.060 | g3 | 107.7 | 0.797 | 44.2 | 28.0 | 19.27 to 19.52 | 1.18e-12 | 0.203 |
+| vdd_l2p0_u3 | vdd | 0.42/2.0 | 3 | 3400 | 0.060 | b20v0 | 301.1 | 0.618 | 34.3 | 28.0 | 19.31 to 19.52 | 3.13e-12 | -1.008 |
+| vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | g1 | 97.8 | 0.845 | 45.8 | 25.3 | 19.25 to 19.53 | 3.93e-13 | 0.155 |
+| vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | g3 | 97.8 | 0.791 | 42.0 | 25.3 | 19.27 to 19.53 | 1.18e-12 | 0.209 |
+| vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | b20v0 | 288.5 | 0.658 | 33.5 | 25.3 | 19.32 to 19.53 | 3.13e-12 | -0.923 |
+| out_same_u2 | out | 0.42/8.0 | 2 | 2266 | 0.050 | g1 | 97.0 | 0.854 | 50.5 | 32.6 | 18.50 to 19.07 | 5.48e-13 | 0.146 |
+| out_same_u2 | out | 0.42/8.0 | 2 | 2266 | 0.050 | g3 | 88.6 | 0.632 | 48.1 | 32.6 | 18.54 to 19.07 | 1.21e-12 | 0.317 | taken
+| out_same_u2 | out | 0.42/8.0 | 2 | 2266 | 0.050 | b20v0 | 89.2 | 0.953 | 62.1 | 32.0 | 18.77 to 19.04 | 1.63e-12 | 0.047 |
+| out_same_u3 | out | 0.42/8.0 | 3 | 3400 | 0.060 | g1 | 102.0 | 0.770 | 44.2 | 28.5 | 18.72 to 19.23 | 6.18e-13 | 0.230 |
+| out_same_u3 | out | 0.42/8.0 | 3 | 3400 | 0.060 | g3 | 83.1 | 0.623 | 39.9 | 28.5 | 18.78 to 19.23 | 1.53e-12 | 0.282 |
+| out_same_u3 | out | 0.42/8.0 | 3 | 3400 | 0.060 | b20v0 | 79.1 | 0.622 | 41.4 | 28.6 | 18.96 to 19.21 | 2.25e-12 | 0.288 |
+| out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | g1 | 108.2 | 0.764 | 43.1 | 25.6 | 18.83 to 19.31 | 6.68e-13 | 0.236 |
+| out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | g3 | 88.6 | 0.656 | 38.7 | 25.6 | 18.89 to 19.31 | 1.8e-12 | 0.264 |
+| out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | b20v0 | 72.1 | 0.505 | 33.8 | 25.6 | 19.05 to 19.29 | 3e-12 | 0.269 |
+| out_l2p0_u2 | out | 0.42/2.0 | 2 | 2266 | none | | | | 58.8 at V_B = 0 | | | | |
+| out_l2p0_u3 | out | 0.42/2.0 | 3 | 3400 | 0.050 | g1 | 117.5 | 0.649 | 43.0 | 28.2 | 19.05 to 19.40 | 6.09e-14 | 0.217 |
+| out_l2p0_u3 | out | 0.42/2.0 | 3 | 3400 | 0.050 | g3 | 117.5 | 0.561 | 46.6 | 28.2 | 19.06 to 19.40 | 1.44e-13 | 0.217 |
+| out_l2p0_u3 | out | 0.42/2.0 | 3 | 3400 | 0.050 | b20v0 | 117.7 | 0.415 | 59.6 | 28.3 | 19.15 to 19.38 | 2.45e-13 | 0.216 |
+| out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | g1 | 107.7 | 0.640 | 38.1 | 25.4 | 19.10 to 19.44 | 1.4e-13 | 0.235 |
+| out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | g3 | 107.7 | 0.576 | 40.0 | 25.4 | 19.12 to 19.44 | 3.55e-13 | 0.235 |
+| out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | b20v0 | 107.8 | 0.421 | 47.2 | 25.4 | 19.19 to 19.42 | 6.55e-13 | 0.240 |
+
+The cards are g1 (the card of record), g3 (3 times its js and jsw) and b20v0 (the pfet_20v0 card). The p-well current is positive into node in.
+
+The option taken is out_same_u2: the deep n-well tied to out, MN2 at 0.42/8.0 um and 2 units of C_F, with a margin of 0.317 at 3 times the card of record.
+
+Its rows against the leakage of the card of record, at the same V_B:
+
+| js and jsw (x) | bias (mV) | THD (%) | f_L (Hz) | f_H (kHz) | gain (dB) |
+|---|---|---|---|---|---|
+| 1 | 97.0 (fs_85) | 0.854 (sf_85, MN3 high, MN2 high) | 50.5 (sf_85) | 32.6 | 18.50 to 19.07 |
+| 2 | 88.6 (sf_m20) | 0.744 (sf_85, MN3 high, MN2 high) | 48.8 (sf_85) | 32.6 | 18.52 to 19.07 |
+| 3 | 88.6 (sf_m20) | 0.632 (sf_85, MN3 high, MN2 high) | 48.1 (sf_85) | 32.6 | 18.54 to 19.07 |
+| 5 | 88.6 (sf_m20) | 0.539 (ss_85, MN3 low, MN2 low) | 50.4 (sf_85) | 32.6 | 18.56 to 19.07 |
+| 10 | 88.6 (sf_m20) | 1.175 (ss_85, MN3 low, MN2 low) | 76.1 (ss_85) | 32.6 | 18.58 to 19.07 |
+| 20 | 88.6 (sf_m20) | 2.440 (ss_85, MN3 low, MN2 low) | 155.9 (ss_85) | 32.6 | 18.59 to 19.07 |
+| 50 | 92.2 (sf_85) | 6.075 (ss_85, MN3 low, MN2 low) | 395.1 (ss_85) | 32.6 | 18.59 to 19.07 |
+| 100 | 94.1 (sf_85) | 11.194 (ss_85, MN3 low, MN2 high) | 791.3 (tt_85) | 32.6 | 18.59 to 19.07 |
+
+| row | first fails at (x) |
+|---|---|
+| bias | beyond 100 |
+| thd | 10 |
+| f_low | 50 |
+| f_high | beyond 100 |
+| gain | beyond 100 |
