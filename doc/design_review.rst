@@ -296,7 +296,7 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
    * - make
      - high
      - ``make`` on a fresh clone ran signoff before the sizing that the rebuilt check reads, and
-       ended SIGNOFF FAIL. The signoff target now runs the sizing, views, layout and guard-ring
-       check first.
-     - ``make`` on a fresh clone without ../shared, run before the closing note of the junction
-       change.
+       ended SIGNOFF FAIL. The signoff target now runs the sizing, views, layout, guard-ring check
+       and junction check first.
+     - ``make`` on a fresh clone with no lock of the specification beside it, run before the
+       closing note of the junction change.
