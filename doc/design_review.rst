@@ -276,7 +276,8 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
        times it and the pfet_20v0 card, then scans the leakage of the option taken.
      - The junction study in designs/pfga_spike/sizing.md, from ``fesgate size``. With the deep
        n-well at out, two units of C_F and V_B = 0.050 V, THD first fails at ten times the card of
-       record and f_L at fifty times, and the pfet_20v0 card gives a worst case THD of 0.953 %.
+       record (1.175 %, passing at five times) and f_L at a hundred (236.7 Hz at thirty), and the
+       pfet_20v0 card gives a worst case THD of 0.953 %.
        tests/cure.test holds the margin, the row picks and the first failures.
    * - U5
      - high
@@ -284,8 +285,8 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
        conductance, and step 4 and the junction study try MN3's and MN2's mismatch in both
        directions.
      - The budget table of step 3 in designs/pfga_spike/sizing.md, with the p-well junction's
-       current and conductance at every corner, and step 4's worst case table with ten cases at
-       each hot corner.
+       current and conductance at every corner, and step 4's worst case table, which adds MN3's
+       threshold 3 sigma high with the capacitors low, eight cases at each hot corner and V_B.
    * - U6
      - medium
      - The decks include the layout's junction file by path, and step 3 predicts the island

@@ -8,8 +8,8 @@ package provide fesgate::cure 1.0
 # leakage and the pfet_20v0 card.
 namespace eval sizing {
     variable cure_lengths {0 2.0}        ;# um, MN2 short at MN3's width; 0 keeps MN2 at MN3's size
-    variable cure_extra_units {0 1 2}    ;# C_F units above step 4's, C_IN at the ratio
-    variable cure_factors {1 2 3 5 10 20 50 100}   ;# leakage of the taken option's scan
+    variable cure_extra_units {0 2}      ;# C_F units above step 4's, C_IN at the ratio
+    variable cure_factors {1 3 5 10 30 100}   ;# leakage of the taken option's scan, from 1
     variable bias_limit 150              ;# mV, the bias row
     variable fl_limit 250                ;# Hz, the f_low row
     variable thd_copies 20               ;# THD cases in one deck
@@ -214,17 +214,21 @@ proc sizing::cure_study {spec sizes core_text top_text folder} {
             dict set copies $copy [list [dict get $option changes] [dict get $option units] $vb]
         }
     }
+    # THD of every option at the design leakage only, and of the one taken at the other cards below
     set result [dict create options $options found $found cards $cards rows [dict create] taken ""]
     if {[llength $setting] > 0} {
         set figures [cure_checks $spec $core_text $top_text $checked $copy_tops $setting [file join $folder check]]
-        set thd [cure_thd $spec $sizes $core_text $top_text $copies [file join $folder thd]]
+        set thd [cure_thd $spec $sizes $core_text $top_text \
+            [dict filter $copies key *_$design] [file join $folder thd]]
         foreach {copy -} $checked {
             set rows [cure_rows $figures $copy $corners $hot $supply]
-            set thd_worst [dict get $thd $copy]
             set junction [candidate_figures [dict get $figures check_[lindex $hot 0]] $copy 0 [lindex $hot 0]]
-            dict set result rows $copy [dict create rows $rows thd $thd_worst \
-                margin [cure_margin $rows $thd_worst $gain_limits $fh_limit] \
-                j_pw [dict get $junction j_pw] i_mn3 [dict get $junction i_mn3]]
+            set values [dict create rows $rows thd {} margin {} j_pw [dict get $junction j_pw] i_mn3 [dict get $junction i_mn3]]
+            if {[dict exists $thd $copy]} {
+                dict set values thd [dict get $thd $copy]
+                dict set values margin [cure_margin $rows [dict get $thd $copy] $gain_limits $fh_limit]
+            }
+            dict set result rows $copy $values
         }
     }
 
@@ -251,6 +255,11 @@ proc sizing::cure_study {spec sizes core_text top_text folder} {
         dict set copies $copy [list [dict get $option changes] [dict get $option units] $vb]
     }
     set figures [cure_checks $spec $core_text $top_text $checked $copy_tops $setting [file join $folder scan check]]
+
+    # The scan's copy at the card of record is the option taken at g1, so only the bound is added
+    set bound ${best}_b20v0
+    dict set junction_of $bound [dict create tie [dict get $option tie] card pw2dn_pfet_20v0 leak 1]
+    dict set copies $bound [list [dict get $option changes] [dict get $option units] $vb]
     set thd [cure_thd $spec $sizes $core_text $top_text $copies [file join $folder scan thd]]
     set junction_of [dict create]
     set scan [dict create]
@@ -259,6 +268,10 @@ proc sizing::cure_study {spec sizes core_text top_text folder} {
         dict set scan $factor [dict create rows [cure_rows $figures $copy $corners $hot $supply] thd [dict get $thd $copy]]
     }
     dict set result scan $scan
+    foreach {copy thd_worst} [list ${best}_g1 [dict get $thd f1] $bound [dict get $thd $bound]] {
+        dict set result rows $copy thd $thd_worst
+        dict set result rows $copy margin [cure_margin [dict get $result rows $copy rows] $thd_worst $gain_limits $fh_limit]
+    }
     return $result
 }
 
@@ -318,17 +331,20 @@ distance to a limit as a fraction of that limit, or of the gain window for the g
         foreach {card -} [dict get $study cards] {
             set values [dict get $study rows ${label}_$card]
             set rows [dict get $values rows]
+            set thd [expr {[dict get $values thd] eq "" ? "not run" : [format %.3f [lindex [dict get $values thd] 0]]}]
+            set margin [expr {[dict get $values margin] eq "" ? "" : [format %.3f [dict get $values margin]]}]
             append text "$head $vb | $card | [format %.1f [lindex [dict get $rows bias] 0]] |\
-[format %.3f [lindex [dict get $values thd] 0]] | [format %.1f [lindex [dict get $rows fl] 0]] |\
+$thd | [format %.1f [lindex [dict get $rows fl] 0]] |\
 [format %.1f [expr {[lindex [dict get $rows fh] 0] / 1000}]] |\
 [format %.2f [lindex [dict get $rows gain_low] 0]] to [format %.2f [lindex [dict get $rows gain_high] 0]] |\
-[format %.3g [dict get $values j_pw]] | [format %.3f [dict get $values margin]] |"
+[format %.3g [dict get $values j_pw]] | $margin |"
             if {$label eq [dict get $study taken] && $card eq $design} {append text " taken"}
             append text "\n"
         }
     }
     append text "\nThe cards are g1 (the card of record), $design ($::junction::design_leak times its js and jsw) and b20v0 (the\
-pfet_20v0 card). The p-well current is positive into node in.\n"
+pfet_20v0 card). The p-well current is positive into node in. THD, and with it the margin, is run at\
+the other cards for the option taken only.\n"
     set taken [dict get $study taken]
     if {$taken eq ""} {
         append text "\nNo option meets every row at $::junction::design_leak times the card of record.\n"

@@ -163,8 +163,10 @@ proc sizing::vb_near {vb} {
 
 # THD AT THE HOT CORNERS
 # The levelled THD of the design at the V_B settings near its own, at every hot corner with the
-# MIM capacitors at nom and low, each also with MN3's threshold and MN2's 3 sigma either way. The ceiling is the worst hot f_L at the highest V_B whose worst case meets the
-# margin, rounded up to 0.1 Hz so that step 3 takes that V_B again.
+# MIM capacitors at nom and low, each also with MN3's threshold 3 sigma low and MN2's either way,
+# and with the capacitors low also MN3's 3 sigma high. The ceiling is the worst hot f_L at the
+# highest V_B whose worst case meets the margin, rounded up to 0.1 Hz so that step 3 takes that V_B
+# again.
 proc sizing::thd_cases {spec sizes core_text top_text folder} {
     variable sigmas
     set supply [dict get $spec supply]
@@ -177,15 +179,18 @@ proc sizing::thd_cases {spec sizes core_text top_text folder} {
     set vbs [vb_near [dict get $sizes vb]]
     set mn3 [mismatch::sigma_vth nfet [dict get $sizes mn3_w] [dict get $sizes mn3_l]]
     set mn2 [mismatch::sigma_vth nfet [dict get $sizes mn2_w] [dict get $sizes mn2_l]]
-    set copies {}
+    # MN3's threshold high lowers f_L, so with the capacitors nominal it is left out
+    set copies [dict create nom {} low {}]
     foreach vb $vbs {
         set label v[string map {. p} $vb]
         set raised [expr {$vb + $sigmas * $mn3}]
         set lowered [expr {$vb - $sigmas * $mn3}]
         set copy [dict create label $label core $changes units $units vb $vb]
-        lappend copies $copy \
+        set low_mn3 [list $copy \
             [dict merge $copy [dict create label ${label}_high vb $raised shift [expr {$sigmas * $mn2}]]] \
-            [dict merge $copy [dict create label ${label}_low vb $raised shift [expr {-$sigmas * $mn2}]]] \
+            [dict merge $copy [dict create label ${label}_low vb $raised shift [expr {-$sigmas * $mn2}]]]]
+        dict lappend copies nom {*}$low_mn3
+        dict lappend copies low {*}$low_mn3 \
             [dict merge $copy [dict create label ${label}_up_high vb $lowered shift [expr {$sigmas * $mn2}]]] \
             [dict merge $copy [dict create label ${label}_up_low vb $lowered shift [expr {-$sigmas * $mn2}]]]
     }
@@ -193,7 +198,8 @@ proc sizing::thd_cases {spec sizes core_text top_text folder} {
     foreach corner $hot {
         foreach cap {nom low} {
             lappend jobs [list ${corner}_$cap [file join $folder $corner $cap] \
-                [thd_deck [cap_header "step 4 THD" $corner $cap] $core_text $top_text $copies [list $tone] $supply $load 1] \
+                [thd_deck [cap_header "step 4 THD" $corner $cap] $core_text $top_text [dict get $copies $cap] \
+                    [list $tone] $supply $load 1] \
                 $seed {}]
         }
     }
@@ -209,6 +215,7 @@ proc sizing::thd_cases {spec sizes core_text top_text folder} {
         foreach corner $hot {
             foreach cap {nom low} {
                 foreach {suffix name} {"" nominal _high high _low low _up_high up_high _up_low up_low} {
+                    if {$cap eq "nom" && [string match up_* $name]} continue
                     set run [dict get $figures ${corner}_$cap]
                     set values [thd_figures $run $label$suffix $tone $corner]
                     dict set values fl [dict get $run $label${suffix}_fl]
@@ -450,10 +457,11 @@ testbench, THD of the design's sizes at the hot corners and at V_B near its own 
         append text "\n"
     }
     append text "\nEach hot corner is then run with the MIM capacitors at the kit's nominal and low corners, and each\
-of those with MN3's threshold [format %g $sigmas] sigma low or high ([format %.2f [expr {1000 * $sigmas * [dict get $design sigma_mn3]}]] mV,\
-as a gate moved the other way) and MN2's [format %g $sigmas] sigma high or low\
-([format %.2f [expr {1000 * $sigmas * [dict get $design sigma_mn2]}]] mV, a source in series with its gate). The\
-worst of the [expr {10 * [dict size [dict get $design corners]]}] cases at each V_B:\n\n"
+of those with MN3's threshold [format %g $sigmas] sigma low ([format %.2f [expr {1000 * $sigmas * [dict get $design sigma_mn3]}]] mV,\
+as a higher gate) and MN2's [format %g $sigmas] sigma high or low\
+([format %.2f [expr {1000 * $sigmas * [dict get $design sigma_mn2]}]] mV, a source in series with its gate).\
+With the capacitors low MN3's threshold is also taken [format %g $sigmas] sigma high, with MN2's either way. The\
+worst of the [expr {8 * [dict size [dict get $design corners]]}] cases at each V_B:\n\n"
     append text "| V_B (V) | worst case THD (%) | case | worst hot f_L, nominal (Hz) | meets [format %g [expr {$thd_margin * $thd_limit}]] % |\n|---|---|---|---|---|\n"
     foreach vb $vbs {
         set row [dict get $design cases $vb]

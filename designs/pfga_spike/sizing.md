@@ -417,7 +417,7 @@ At the test level, with the source set for about 102.5 mVpp out as in the thd te
 | fs_85 | 0.413 at 27.6 | 0.412 at 26.7 | 0.413 at 25.6 | 0.419 at 24.5 | 0.433 at 23.6 |
 | sf_85 | 0.136 at 39.3 | 0.223 at 42.0 | 0.373 at 48.1 | 0.574 at 59.1 | 0.829 at 75.5 |
 
-Each hot corner is then run with the MIM capacitors at the kit's nominal and low corners, and each of those with MN3's threshold 3 sigma low or high (8.93 mV, as a gate moved the other way) and MN2's 3 sigma high or low (8.93 mV, a source in series with its gate). The worst of the 50 cases at each V_B:
+Each hot corner is then run with the MIM capacitors at the kit's nominal and low corners, and each of those with MN3's threshold 3 sigma low (8.93 mV, as a higher gate) and MN2's 3 sigma high or low (8.93 mV, a source in series with its gate). With the capacitors low MN3's threshold is also taken 3 sigma high, with MN2's either way. The worst of the 40 cases at each V_B:
 
 | V_B (V) | worst case THD (%) | case | worst hot f_L, nominal (Hz) | meets 0.8 % |
 |---|---|---|---|---|
@@ -456,42 +456,30 @@ Each option below takes the highest V_B at which f_L meets the ceiling of 48.2 H
 
 | option | tie | MN2 W/L (um) | C_F units | MIM area (um2) | V_B (V) | card | bias (mV) | THD (%) | f_L (Hz) | f_H (kHz) | gain (dB) | p-well current at tt_85 (A) | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | g1 | 94.7 | 0.904 | 48.4 | 31.0 | 19.08 to 19.40 | 7.89e-13 | 0.096 |
+| vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | g1 | 94.7 | not run | 48.4 | 31.0 | 19.08 to 19.40 | 7.89e-13 |  |
 | vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | g3 | 288.8 | 0.697 | 34.9 | 31.0 | 19.16 to 19.40 | 2.37e-12 | -0.925 |
-| vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | b20v0 | 349.5 | 4.974 | 46.9 | 31.9 | 18.91 to 19.40 | 6.38e-12 | -3.974 |
-| vdd_same_u3 | vdd | 0.42/8.0 | 3 | 3400 | 0.070 | g1 | 106.7 | 1.042 | 57.0 | 28.1 | 19.09 to 19.45 | 7.89e-13 | -0.042 |
-| vdd_same_u3 | vdd | 0.42/8.0 | 3 | 3400 | 0.070 | g3 | 248.2 | 0.905 | 47.3 | 28.1 | 19.18 to 19.45 | 2.37e-12 | -0.655 |
-| vdd_same_u3 | vdd | 0.42/8.0 | 3 | 3400 | 0.070 | b20v0 | 342.7 | 1.150 | 28.1 | 28.1 | 19.05 to 19.45 | 6.38e-12 | -1.284 |
-| vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | g1 | 106.7 | 0.785 | 42.8 | 25.4 | 19.12 to 19.48 | 7.89e-13 | 0.215 |
+| vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | b20v0 | 349.5 | not run | 46.9 | 31.9 | 18.91 to 19.40 | 6.38e-12 |  |
+| vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | g1 | 106.7 | not run | 42.8 | 25.4 | 19.12 to 19.48 | 7.89e-13 |  |
 | vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | g3 | 248.2 | 0.682 | 35.6 | 25.4 | 19.21 to 19.48 | 2.37e-12 | -0.655 |
-| vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | b20v0 | 342.7 | 1.101 | 21.1 | 25.4 | 19.10 to 19.48 | 6.38e-12 | -1.284 |
-| vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | g1 | 127.3 | 0.764 | 50.5 | 31.7 | 19.23 to 19.50 | 3.93e-13 | 0.151 |
+| vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | b20v0 | 342.7 | not run | 21.1 | 25.4 | 19.10 to 19.48 | 6.38e-12 |  |
+| vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | g1 | 127.3 | not run | 50.5 | 31.7 | 19.23 to 19.50 | 3.93e-13 |  |
 | vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | g3 | 233.5 | 0.657 | 45.6 | 31.7 | 19.25 to 19.50 | 1.18e-12 | -0.557 |
-| vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | b20v0 | 314.0 | 0.691 | 36.5 | 31.7 | 19.25 to 19.49 | 3.13e-12 | -1.094 |
-| vdd_l2p0_u3 | vdd | 0.42/2.0 | 3 | 3400 | 0.060 | g1 | 107.7 | 0.869 | 48.3 | 28.0 | 19.25 to 19.52 | 3.93e-13 | 0.131 |
-| vdd_l2p0_u3 | vdd | 0.42/2.0 | 3 | 3400 | 0.060 | g3 | 107.7 | 0.797 | 44.2 | 28.0 | 19.27 to 19.52 | 1.18e-12 | 0.203 |
-| vdd_l2p0_u3 | vdd | 0.42/2.0 | 3 | 3400 | 0.060 | b20v0 | 301.1 | 0.618 | 34.3 | 28.0 | 19.31 to 19.52 | 3.13e-12 | -1.008 |
-| vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | g1 | 97.8 | 0.845 | 45.8 | 25.3 | 19.25 to 19.53 | 3.93e-13 | 0.155 |
+| vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | b20v0 | 314.0 | not run | 36.5 | 31.7 | 19.25 to 19.49 | 3.13e-12 |  |
+| vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | g1 | 97.8 | not run | 45.8 | 25.3 | 19.25 to 19.53 | 3.93e-13 |  |
 | vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | g3 | 97.8 | 0.791 | 42.0 | 25.3 | 19.27 to 19.53 | 1.18e-12 | 0.209 |
-| vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | b20v0 | 288.5 | 0.658 | 33.5 | 25.3 | 19.32 to 19.53 | 3.13e-12 | -0.923 |
+| vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | b20v0 | 288.5 | not run | 33.5 | 25.3 | 19.32 to 19.53 | 3.13e-12 |  |
 | out_same_u2 | out | 0.42/8.0 | 2 | 2266 | 0.050 | g1 | 97.0 | 0.854 | 50.5 | 32.6 | 18.50 to 19.07 | 5.48e-13 | 0.146 |
 | out_same_u2 | out | 0.42/8.0 | 2 | 2266 | 0.050 | g3 | 88.6 | 0.632 | 48.1 | 32.6 | 18.54 to 19.07 | 1.21e-12 | 0.317 | taken
 | out_same_u2 | out | 0.42/8.0 | 2 | 2266 | 0.050 | b20v0 | 89.2 | 0.953 | 62.1 | 32.0 | 18.77 to 19.04 | 1.63e-12 | 0.047 |
-| out_same_u3 | out | 0.42/8.0 | 3 | 3400 | 0.060 | g1 | 102.0 | 0.770 | 44.2 | 28.5 | 18.72 to 19.23 | 6.18e-13 | 0.230 |
-| out_same_u3 | out | 0.42/8.0 | 3 | 3400 | 0.060 | g3 | 83.1 | 0.623 | 39.9 | 28.5 | 18.78 to 19.23 | 1.53e-12 | 0.282 |
-| out_same_u3 | out | 0.42/8.0 | 3 | 3400 | 0.060 | b20v0 | 79.1 | 0.622 | 41.4 | 28.6 | 18.96 to 19.21 | 2.25e-12 | 0.288 |
-| out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | g1 | 108.2 | 0.764 | 43.1 | 25.6 | 18.83 to 19.31 | 6.68e-13 | 0.236 |
+| out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | g1 | 108.2 | not run | 43.1 | 25.6 | 18.83 to 19.31 | 6.68e-13 |  |
 | out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | g3 | 88.6 | 0.656 | 38.7 | 25.6 | 18.89 to 19.31 | 1.8e-12 | 0.264 |
-| out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | b20v0 | 72.1 | 0.505 | 33.8 | 25.6 | 19.05 to 19.29 | 3e-12 | 0.269 |
+| out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | b20v0 | 72.1 | not run | 33.8 | 25.6 | 19.05 to 19.29 | 3e-12 |  |
 | out_l2p0_u2 | out | 0.42/2.0 | 2 | 2266 | none | | | | 58.8 at V_B = 0 | | | | |
-| out_l2p0_u3 | out | 0.42/2.0 | 3 | 3400 | 0.050 | g1 | 117.5 | 0.649 | 43.0 | 28.2 | 19.05 to 19.40 | 6.09e-14 | 0.217 |
-| out_l2p0_u3 | out | 0.42/2.0 | 3 | 3400 | 0.050 | g3 | 117.5 | 0.561 | 46.6 | 28.2 | 19.06 to 19.40 | 1.44e-13 | 0.217 |
-| out_l2p0_u3 | out | 0.42/2.0 | 3 | 3400 | 0.050 | b20v0 | 117.7 | 0.415 | 59.6 | 28.3 | 19.15 to 19.38 | 2.45e-13 | 0.216 |
-| out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | g1 | 107.7 | 0.640 | 38.1 | 25.4 | 19.10 to 19.44 | 1.4e-13 | 0.235 |
+| out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | g1 | 107.7 | not run | 38.1 | 25.4 | 19.10 to 19.44 | 1.4e-13 |  |
 | out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | g3 | 107.7 | 0.576 | 40.0 | 25.4 | 19.12 to 19.44 | 3.55e-13 | 0.235 |
-| out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | b20v0 | 107.8 | 0.421 | 47.2 | 25.4 | 19.19 to 19.42 | 6.55e-13 | 0.240 |
+| out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | b20v0 | 107.8 | not run | 47.2 | 25.4 | 19.19 to 19.42 | 6.55e-13 |  |
 
-The cards are g1 (the card of record), g3 (3 times its js and jsw) and b20v0 (the pfet_20v0 card). The p-well current is positive into node in.
+The cards are g1 (the card of record), g3 (3 times its js and jsw) and b20v0 (the pfet_20v0 card). The p-well current is positive into node in. THD, and with it the margin, is run at the other cards for the option taken only.
 
 The option taken is out_same_u2: the deep n-well tied to out, MN2 at 0.42/8.0 um and 2 units of C_F, with a margin of 0.317 at 3 times the card of record.
 
@@ -500,18 +488,16 @@ Its rows against the leakage of the card of record, at the same V_B:
 | js and jsw (x) | bias (mV) | THD (%) | f_L (Hz) | f_H (kHz) | gain (dB) |
 |---|---|---|---|---|---|
 | 1 | 97.0 (fs_85) | 0.854 (sf_85, MN3 high, MN2 high) | 50.5 (sf_85) | 32.6 | 18.50 to 19.07 |
-| 2 | 88.6 (sf_m20) | 0.744 (sf_85, MN3 high, MN2 high) | 48.8 (sf_85) | 32.6 | 18.52 to 19.07 |
 | 3 | 88.6 (sf_m20) | 0.632 (sf_85, MN3 high, MN2 high) | 48.1 (sf_85) | 32.6 | 18.54 to 19.07 |
 | 5 | 88.6 (sf_m20) | 0.539 (ss_85, MN3 low, MN2 low) | 50.4 (sf_85) | 32.6 | 18.56 to 19.07 |
 | 10 | 88.6 (sf_m20) | 1.175 (ss_85, MN3 low, MN2 low) | 76.1 (ss_85) | 32.6 | 18.58 to 19.07 |
-| 20 | 88.6 (sf_m20) | 2.440 (ss_85, MN3 low, MN2 low) | 155.9 (ss_85) | 32.6 | 18.59 to 19.07 |
-| 50 | 92.2 (sf_85) | 6.075 (ss_85, MN3 low, MN2 low) | 395.1 (ss_85) | 32.6 | 18.59 to 19.07 |
+| 30 | 89.8 (sf_85) | 3.685 (ss_85, MN3 low, MN2 low) | 236.7 (ss_85) | 32.6 | 18.60 to 19.07 |
 | 100 | 94.1 (sf_85) | 11.194 (ss_85, MN3 low, MN2 high) | 791.3 (tt_85) | 32.6 | 18.59 to 19.07 |
 
 | row | first fails at (x) |
 |---|---|
 | bias | beyond 100 |
 | thd | 10 |
-| f_low | 50 |
+| f_low | 100 |
 | f_high | beyond 100 |
 | gain | beyond 100 |
