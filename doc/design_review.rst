@@ -230,10 +230,24 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
        W1.
    * - T4
      - medium
-     - The noise sweep runs after steps 2 to 4 converge, gates only on the rows the inverter
-       sets, and steps 2 to 4 then run once more.
-     - Not built yet. The noise row stands in signoff/pending. The inverter's length was raised
-       from 1 to 8 um ahead of the sweep, for THD at fs_85 (see R4).
+     - The noise sweep runs after steps 2 to 4 converge and sets MP1 and the inverter's length,
+       with MN1 at a fixed share of MP1's W/L, so that the sweep does not follow the width that
+       step 2 last took. It gates each point on the gain and f_H at every corner, the supply
+       current within 0.8 of its row, THD at fs_85 within step 4's 0.8 %, and the area of the
+       point's drawn layout, and takes the lowest noise at tt_27. Where that is another MP1 or
+       length, steps 2 to 4 run once more and step 2 sets MN1's width.
+     - The section "The inverter for noise" of designs/pfga_spike/sizing.md, from
+       ``fesgate size``: of 24 points, MP1 at 16.8/8.0 um was taken with 3.78 uVrms at tt_27 in
+       the sweep. From the sizes of the junction change the sweep took it, steps 2 to 4 ran once
+       more and step 2 set MN1 at 6.0/8.0 um. A second ``fesgate size`` from those sizes took the
+       same point and changed nothing. tests/noise.test holds each gate at and just past its
+       limit (noise-6.2, 6.3), the choice in both orders (noise-6.5), NEF against a hand
+       calculation and the noise testbench's own lines in ngspice (noise-2.1, 2.3), the
+       inverter's thermal floor by hand against the simulated thermal part (noise-3.1, 0.92 of
+       the hand figure) and the p-well junction's shot noise at 300 Hz at fs_85 (noise-4.1,
+       within 2 %, and 4.2). In the signoff run of the noise change with parasitics "rc", the
+       noise row was 3.59 uVrms at tt_27 and at most 4.95 uVrms at ff_85 against 10, and every
+       binding row held at the eleven corners and five crossings.
    * - U1
      - high
      - Every deck that simulates node in adds the junction of MN2's isolated p-well to the deep

@@ -7,7 +7,7 @@ namespace eval benches {}
 proc benches::write {spec sizes folder} {
     set benches [file join $folder benches]
     file mkdir $benches
-    foreach bench {op thd} {
+    foreach bench {op thd noise} {
         set channel [open [file join $benches $bench.sp] w]
         puts -nonewline $channel [$bench $spec $sizes]
         close $channel
@@ -43,6 +43,50 @@ let idd_ua = -i(vdd) * 1e6
 print vout_mv
 print vout_offset_mv
 print idd_ua
+.endc
+.end
+}]
+}
+
+# NOISE
+# The .noise runs at the bias point that the op testbench finds, with ground moved to the level of
+# node in. NEF takes the supply current of that point and the corner's temperature.
+namespace eval benches {
+    variable noise_points 20        ;# a decade
+}
+
+proc benches::noise {spec sizes} {
+    variable noise_points
+    set name [dict get $spec name]
+    lassign [dict get $spec band] low high
+    set map [list @NAME@ $name @VB@ [dict get $sizes vb] @LOAD@ [dict get $spec load] @LOW@ $low @HIGH@ $high \
+        @POINTS@ $noise_points @WIDTH@ [expr {$high - $low}]]
+    return [string map $map {* @NAME@ input-referred noise from @LOW@ to @HIGH@ Hz
+* Written by fesgate views from the spec and sizing.tcl.
+vss vss 0 0
+vdd vdd vss {vdd}
+vb vb vss @VB@
+vinp inp vss dc 0 ac 1
+xdut inp out vb vdd vss @NAME@
+cload out vss @LOAD@
+* MN2's p-well junction, which the extraction leaves out, as `fesgate layout` measured it. Its shot
+* noise is part of the diode's noise.
+.include "$ROOT/build/@NAME@/@NAME@_pw2dn.spice"
+
+.control
+op
+let shift = -v(xdut.in)
+alter vss dc = shift
+op
+let idd_ua = -i(vdd) * 1e6
+set idd = "$&idd_ua"
+print idd_ua
+noise v(out, vss) vinp dec @POINTS@ @LOW@ @HIGH@
+let vin_rms_uv = inoise_total * 1e6
+let kt = 1.380649e-23 * ($temp + 273.15)
+let nef = inoise_total * sqrt(2 * $idd * 1e-6 / (pi * (kt / 1.602176634e-19) * 4 * kt * @WIDTH@))
+print vin_rms_uv
+print nef
 .endc
 .end
 }]

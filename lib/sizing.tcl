@@ -99,7 +99,7 @@ proc sizing::write_section {path heading body} {
 
 # STEP 2: NMOS WIDTH
 namespace eval sizing {
-    variable widths {0.5 0.75 1.0 1.5 2.0 3.0 4.0 6.0 8.0}   ;# um, MN1
+    variable widths {0.5 0.75 1.0 1.5 2.0 3.0 4.0 6.0 8.0 12.0 16.0}   ;# um, MN1
 }
 
 # The schematic netlist of pfga_core with MN1 at another width, as a subcircuit of its own name.

@@ -214,7 +214,8 @@ puts "ac: tt_27 schematic: f_L [format %.2f [dict get $figures fl_hz]] Hz by .ac
 # as the C_IN / (A C_F) of about 0.15 that it leaves out gives at A = 65 to 69. The hand f_H of
 # ac-5.2 leaves out C_F and the inverter's gate capacitance in the feedback factor and C_F in
 # series as load on out. It lay 13 % above .ac with the inverter 1 um long, 32 % above with it
-# 8 um long and 44 % above with C_F at two units, past the case's 30 %. The prediction and .ac
+# 8 um long, 44 % above with C_F at two units and 64 % above with the inverter sized for noise
+# (821 fF of gate), past the case's 30 %. The prediction and .ac
 # solve the same equation at node in, but for the gate capacitance of MN2 and the capacitance of
 # MN2's p-well junction (22.7 fF at tt_27) between out and in, which the prediction leaves out, and
 # reading f_L 3.0 dB down in place of the pole moves it by 0.24 %.

@@ -56,10 +56,11 @@ test step2-3.1 {one value of sizing.tcl is rewritten and the rest kept} -body {
     set path [file join $root build test step2 sizing.tcl]
     file mkdir [file dirname $path]
     file copy -force [file join $root designs pfga_spike sizing.tcl] $path
-    sizing::set_value $path mn1_w 4.0
+    set committed [sizing::read $path]
+    sizing::set_value $path mn1_w 2.5
     set sizes [sizing::read $path]
-    list [dict get $sizes mn1_w] [dict get $sizes mp1_w] [dict get $sizes vb]
-} -result {4.0 3.36 0.050}
+    list [dict get $sizes mn1_w] [expr {[dict remove $sizes mn1_w] eq [dict remove $committed mn1_w]}]
+} -result {2.5 1}
 
 test step2-3.2 {a key that is not there is an error} -body {
     sizing::set_value [file join $root build test step2 sizing.tcl] mn7_w 4.0

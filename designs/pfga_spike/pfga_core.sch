@@ -10,7 +10,7 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=vb}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1
-W=1.5
+W=6.0
 L=8.0
 nf=1
 mult=1
@@ -22,7 +22,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP1
-W=3.36
+W=16.8
 L=8.0
 nf=1
 mult=1

@@ -1,7 +1,7 @@
-# Step 2 of fesgate size sets mn1_w, step 3 sets mn2_l, mn3_l, mp2_l and vb, step 4 sets cin_units, cf_units and fl_ceiling, and the junction study sets pw_tie and may move MN2, the units and vb. The other values are starting sizes from sizing.md.
-mn1_w 1.5
+# Step 2 of fesgate size sets mn1_w, step 3 sets mn2_l, mn3_l, mp2_l and vb, step 4 sets cin_units, cf_units and fl_ceiling, the junction study sets pw_tie and may move MN2, the units and vb, and the noise sweep sets mp1_w, mp1_l and mn1_l. cap_w and cap_l are starting sizes from sizing.md.
+mn1_w 6.0
 mn1_l 8.0
-mp1_w 3.36
+mp1_w 16.8
 mp1_l 8.0
 mn2_w 0.42
 mn2_l 8.0

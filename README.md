@@ -17,19 +17,20 @@ prints.
 
 | command | what it does |
 |---|---|
-| `bin/fesgate size specs/spike.tcl` | sizing steps 1 to 4: gm/ID tables per corner, the width of MN1 from the bias solved at every corner, the study of MN2's p-well junction that takes the deep n-well's tie, MN2 and the C_F units, the lengths of MN2, MN3 and MP2 and V_B from the f_L ceiling, then C_IN and a new ceiling from THD, with steps 3 and 4 repeated until they settle and step 2 again at the V_B taken, written to build/NAME/size/sizing.tcl and sizing.md |
+| `bin/fesgate size specs/spike.tcl` | sizing steps 1 to 4: gm/ID tables per corner, the width of MN1 from the bias solved at every corner, the study of MN2's p-well junction that takes the deep n-well's tie, MN2 and the C_F units, the lengths of MN2, MN3 and MP2 and V_B from the f_L ceiling, then C_IN and a new ceiling from THD, with steps 3 and 4 repeated until they settle and step 2 again at the V_B taken, then the sweep of the inverter's length and W/L for noise, with steps 2 to 4 once more where it takes another inverter, written to build/NAME/size/sizing.tcl and sizing.md |
 | `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/ |
 | `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/, the top cell's LEF (Magic's `lef write`), which signoff's lef check judges, and build/NAME/NAME_pw2dn.spice, MN2's p-well junction measured on the GDS by layout/pwell.py (KLayout Python under $PYTHON_EXE) |
 | `make check-ring` | the layout, then checks/guard_ring.py on build/NAME/NAME.gds (KLayout Python under $PYTHON_EXE): one closed loop of p+ tap with li1 and met1 on it, tied to vss, with every shape of net in inside its hole |
 | `make check-junction` | the layout, then `bin/fesgate junction specs/spike.tcl`, which holds the p-well net, the tie and the island of build/NAME/NAME_pw2dn.spice to sizing.tcl (the island within 1 % of the one predicted from MN2's size) |
 | `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the RC-extracted netlist, with the pieces of node in joined |
 | `bin/ac specs/spike.tcl [SIZING]` | the ac testbench, which signoff runs at each corner on the RC-extracted netlist: f_L, f_H and the midband gain from .ac of the top cell, and f_L predicted from the conductances at the solved bias point |
+| designs/NAME/benches/noise.sp | the noise testbench: .noise of the top cell referred to the input source and integrated over the band, with MN2's p-well junction and its shot noise from the layout's include, and NEF from the supply current at the same bias point |
 | `checks/thd_fft.py --tone 1000` | the thd testbench's post script: a numpy FFT of the waveform the testbench wrote, with the difference from its own THD |
 | `bin/fesgate model`, `datasheet`, `crosscheck` | not built yet |
 
 MN2's body is its source, so its isolated p-well is part of node in, and the junction of that
 p-well to the deep n-well leaks into in. Magic extracts no device for it. Every deck that simulates
-node in therefore adds it. The op and thd testbenches include build/NAME/NAME_pw2dn.spice, and
+node in therefore adds it. The op, thd and noise testbenches include build/NAME/NAME_pw2dn.spice, and
 bin/ac and bin/startup put the same line into the top cell, so a bench cannot disagree with the
 layout about the island or the net its deep n-well is tied to. The sizing decks add the island
 that layout/core.tcl will draw, predicted from MN2's size, at three times the card's leakage. The
@@ -56,7 +57,9 @@ one per corner for the checks and, for the sizes taken, the ac testbench's own c
 (bin/ac with the sizes as its second argument) at every corner, as many at once as there are
 workers. Step 4 is two processes per hot corner for THD at V_B near the one taken, with the
 capacitors nominal and low and the mismatch cases in each, two at the worst hot corner for the C_IN
-and tone sweeps, and, for each count of C_F units, the V_B search and checks of step 3. The junction
+and tone sweeps, and, for each count of C_F units, the V_B search and checks of step 3. The noise
+sweep is one process per corner for the .op, .ac and .noise of every point, and THD at fs_85 in decks of
+four points, and it draws each point's layout in Magic for its area. The junction
 study runs the V_B search and checks of step 3 on every option, and THD at every hot corner in decks
 of at most 20 cases. ngspice writes its notes to standard error, which is kept apart from the
 figures (ngspice.err beside each deck). `make bench` prints the process count and wall time of step 1 with one
