@@ -173,21 +173,28 @@ proc sizing::noise_sweep {spec sizes core_text top_text folder {thd_corner fs_85
             area [lef_area [file join $place [dict get $spec name].lef]] \
             thd [dict get [thd_figures $thd $label $tone $thd_corner] thd]]
         foreach corner $corners {
-            set run [dict get $figures $corner]
-            foreach figure {idd noise density_low density_high peak fh} {
-                if {![dict exists $run ${label}_$figure]} {
-                    error "sizing: figure ${label}_$figure is missing from the noise sweep at $corner"
-                }
-                dict set values $corner $figure [dict get $run ${label}_$figure]
-            }
-            if {!([dict get $values $corner noise] > 0)} {
-                error "sizing: the noise of $label at $corner is not a positive number"
-            }
+            dict set values $corner [noise_figures [dict get $figures $corner] $label $corner]
         }
         dict set values misses [noise_misses $spec $values]
         dict set result $label $values
     }
     return $result
+}
+
+# The figures of one point in the run of one corner. A missing figure, or noise that is not a
+# positive number, is an error.
+proc sizing::noise_figures {run label corner} {
+    set values [dict create]
+    foreach figure {idd noise density_low density_high peak fh} {
+        if {![dict exists $run ${label}_$figure]} {
+            error "sizing: figure ${label}_$figure is missing from the noise sweep at $corner"
+        }
+        dict set values $figure [dict get $run ${label}_$figure]
+    }
+    if {![string is double -strict [dict get $values noise]] || !([dict get $values noise] > 0)} {
+        error "sizing: the noise of $label at $corner is not a positive number"
+    }
+    return $values
 }
 
 # The rows a point misses, each as {row value corner}
@@ -258,8 +265,9 @@ and MP1. Once steps 2 to 4 have settled, MP1 is swept over the lengths [join $no
 W/L of [join $noise_ratios {, }], with MN1 at the same length and [format %g $noise_share] of MP1's W/L and the rest of\
 the design as it stands. The sweep sets MP1 and the\
 length of both devices, and step 2 sets the width of MN1 for the bias. Each point is run on the schematic at every corner with an .op, an .ac and a\
-.noise referred to the input source from $low to $high Hz, with MN2's p-well junction in, and the point's\
-levelled THD at $thd_corner. Each point is drawn by the layout generator for its area. NEF is\
+.noise referred to the input source from $low to $high Hz, with MN2's p-well junction at\
+[dict get $::sizing::junction leak] times the card of record as in every sizing deck, and the point's levelled THD at\
+$thd_corner. Each point is drawn by the layout generator for its area. NEF is\
 V_rms sqrt(2 I_DD / (pi U_T 4kT BW)) at $corner with BW = [expr {$high - $low}] Hz. A point must keep the gain\
 ([join [dict get $spec gain] { to }] dB, as the .ac peak) and f_H (at least $high Hz) at every corner, the supply current\
 at every corner within [format %g $supply_margin] of the supply row's [format %g [expr {1e6 * $supply_limit}]] uA,\

@@ -75,8 +75,9 @@ test noise-2.4 {a current, noise or band that is not a positive number, or a tem
 # The committed schematic at one corner with the p-well junction of sizing.tcl at leak times the card
 # of record (none at 0). The .op prints the inverter's current, gm and gate capacitance and the
 # junction's current, and the .noise the input-referred density at 300 Hz and, by generator, the
-# thermal part of MN1 and MP1 and the diode's own shot noise.
-proc hand_deck {corner leak} {
+# thermal part of MN1 and MP1 and the diode's own shot noise, or with integrated set the noise
+# integrated over the band alone.
+proc hand_deck {corner leak {integrated 0}} {
     global root sizes
     lassign [sim::corner $corner] process temperature
     set text "* noise hand check at $corner\n.lib \"[sim::kit_lib]\" $process\n[junction::model_lines].temp $temperature\n"
@@ -93,6 +94,10 @@ proc hand_deck {corner leak} {
     }
     if {$leak > 0} {
         append text "let value = -@d.xpw.dpw2dn\[id\]\necho \"i_pw = \$&value\"\n"
+    }
+    if {$integrated} {
+        append text "noise v(out) vinp dec 20 300 7000\nlet value = inoise_total\necho \"total = \$&value\"\n.endc\n.end\n"
+        return $text
     }
     append text "noise v(out) vinp dec 10 300 7000 1\nsetplot previous\nlet referred = inoise_spectrum / onoise_spectrum\n"
     append text "let value = inoise_spectrum\[0\]\necho \"density_low = \$&value\"\n"
@@ -218,6 +223,14 @@ test noise-6.5 {the lowest noise at the corner is taken among the points that mi
         [sizing::noise_choose [dict create c $failing] tt_27]
 } -result {a a {}}
 
+test noise-6.6 {the figures of a point are read from its run, and a missing figure or no noise fails} -body {
+    set run [dict create a_idd 1e-6 a_noise 4e-6 a_density_low 1e-7 a_density_high 4e-8 a_peak 19.0 a_fh 5e4]
+    list [dict get [sizing::noise_figures $run a tt_27] noise] \
+        [catch {sizing::noise_figures [dict remove $run a_fh] a tt_27} message] $message \
+        [catch {sizing::noise_figures [dict replace $run a_noise 0] a tt_27}] \
+        [catch {sizing::noise_figures [dict replace $run a_noise nan] a tt_27}]
+} -result {4e-6 1 {sizing: figure a_fh is missing from the noise sweep at tt_27} 1 1}
+
 # POINTS AND DECKS
 test noise-7.1 {every point holds MN1 at the share of MP1's W/L and one length, and one point has the design's MP1} -body {
     set points [sizing::noise_candidates $sizes]
@@ -243,6 +256,24 @@ test noise-7.2 {each copy of the sweep deck has its own supply, source and .nois
     list [regexp -all {(?n)^vdd_[ab] vdd_[ab] 0 1\.2$} $text] [regexp -all {(?n)^noise v\(out_[ab]\) vinp_[ab] dec 20 300 7000 1$} $text] \
         [regexp {(?n)^xa inp_a out_a vb vdd_a 0 top_a$} $text] [regexp {XMP1 [^\n]* L=8.0 W=6.72 } $text]
 } -result {2 2 1 1}
+
+# The sweep's own deck at the design's sizes against a plain .noise of the committed schematic
+test noise-7.3 {the sweep's noise of the design at tt_27 agrees with a .noise of the committed schematic} -body {
+    set channel [open [file join $root designs pfga_spike pfga_core.spice] r]
+    set core [read $channel]
+    close $channel
+    set channel [open [file join $root designs pfga_spike pfga_spike.spice] r]
+    set top [read $channel]
+    close $channel
+    dict set sizing::junction tie [dict get $sizes pw_tie]
+    dict set sizing::junction leak 1
+    set deck [sizing::noise_deck tt_27 $core $top [list design [sizing::device_sizes $sizes]] [sizing::units_of $sizes] \
+        [dict get $sizes vb] [dict get $spec band] [dict get $spec supply] [dict get $spec load]]
+    set sweep [sim::run [file join $folder sweep] $deck [dict get $spec seed] {design_noise design_idd}]
+    set direct [sim::run [file join $folder direct] [hand_deck tt_27 1 1] [dict get $spec seed] {total id_p}]
+    list [within [dict get $sweep design_noise] [dict get $direct total] 0.01] \
+        [within [dict get $sweep design_idd] [dict get $direct id_p] 0.01]
+} -result {1 1}
 
 # The rows' limits that the sweep copies, against the limits file of the specification
 test noise-8.1 {the supply, THD and area limits of the sweep are those of signoff/pfga_spike.limits.toml} -body {

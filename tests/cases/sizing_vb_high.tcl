@@ -1,7 +1,7 @@
 # The design's sizes with V_B 100 mV higher, for the closed-loop test of the bias solver
-mn1_w 1.5
+mn1_w 6.0
 mn1_l 8.0
-mp1_w 3.36
+mp1_w 16.8
 mp1_l 8.0
 mn2_w 0.42
 mn2_l 8.0

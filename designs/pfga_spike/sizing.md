@@ -112,6 +112,35 @@ the buses of in and out lay side by side above and below the device row, and the
 gave 23.0 fF in all and 13.0 fF in pfga_core alone. A bus of vb or vdd now lies between them, which
 took 8.7 fF out of pfga_core and raised the midband gain by about 0.3 dB.
 
+## Noise
+
+The noise testbench runs .noise of the top cell, referred to the input source and integrated from
+300 Hz to 7 kHz, at the bias point of the op testbench, with MN2's p-well junction from the layout's
+include. The junction is a diode, so its shot noise is part of the run. On the layout of the
+junction change (MN1 1.5/8.0 um, MP1 3.36/8.0 um) the testbench gave 6.69 uVrms at tt_27 and at
+most 8.27 uVrms at fs_85_cap_low, with an NEF of 1.87 at tt_27. The density there still fell with
+frequency across the band, as flicker noise does.
+
+A wider inverter lowers the flicker noise at the gate and, with more current, its thermal floor,
+but its gate capacitance divides the signal at node in by C_IN / (C_IN + C_F + C_G). The noise
+sweep (section "The inverter for noise") took MP1 at 16.8/8.0 um, and the signoff run of the noise
+change gave 3.59 uVrms at tt_27 and 4.95 uVrms at worst (ff_85), with an NEF of 2.15 at tt_27.
+
+The current into node in adds shot noise sqrt(2 q I) / (2 pi f C_IN) at the input, which falls
+as 1/f. tests/noise.test holds the p-well junction's own term at 300 Hz at fs_85 to this within
+2 %. With the deep n-well tied to out the junction saturates at its reverse current, so the card
+counts more than the tie. doc/runs/noise_junction_cards.tcl gives on the schematic:
+
+| corner | card of record, tied to out | card of record, tied to vdd | pfet_20v0 card, tied to out | pfet_20v0 card, tied to vdd |
+|---|---|---|---|---|
+| tt_27 | 3.58 uVrms | 3.58 uVrms | 3.59 uVrms | 3.59 uVrms |
+| ff_85 | 5.00 uVrms | 5.01 uVrms | 5.25 uVrms | 5.65 uVrms |
+| fs_85 | 4.70 uVrms | 4.71 uVrms | 5.05 uVrms | 5.59 uVrms |
+| sf_85 | 4.62 uVrms | 4.63 uVrms | 4.85 uVrms | 5.28 uVrms |
+
+At 85 C the card of record puts 0.58 to 0.66 pA into in tied to out, and the pfet_20v0 card 2.9
+to 3.2 pA, or 6.4 pA tied to vdd.
+
 ## Figures after extraction
 
 The signoff run of the noise change on the extracted layout, with parasitics "rc" and MN2's p-well
@@ -518,7 +547,7 @@ Its rows against the leakage of the card of record, at the same V_B:
 
 ## The inverter for noise
 
-Written by `fesgate size specs/spike.tcl`. The inverter is self-biased at its switching point, so its current follows from the sizes of MN1 and MP1. Once steps 2 to 4 have settled, MP1 is swept over the lengths 4.0, 8.0, 12.0, 16.0 um and W/L of 0.42, 0.84, 1.26, 1.68, 2.1, 2.52, with MN1 at the same length and 0.3 of MP1's W/L and the rest of the design as it stands. The sweep sets MP1 and the length of both devices, and step 2 sets the width of MN1 for the bias. Each point is run on the schematic at every corner with an .op, an .ac and a .noise referred to the input source from 300 to 7000 Hz, with MN2's p-well junction in, and the point's levelled THD at fs_85. Each point is drawn by the layout generator for its area. NEF is V_rms sqrt(2 I_DD / (pi U_T 4kT BW)) at tt_27 with BW = 6700 Hz. A point must keep the gain (16 to 20.5 dB, as the .ac peak) and f_H (at least 7000 Hz) at every corner, the supply current at every corner within 0.8 of the supply row's 5 uA, because step 2 then sets the width of MN1, THD at fs_85 within 0.8 of the 1 % limit as in step 4, and the layout within the area row's 40000 um2. Of the points that meet all of these, the one with the lowest noise at tt_27 is taken.
+Written by `fesgate size specs/spike.tcl`. The inverter is self-biased at its switching point, so its current follows from the sizes of MN1 and MP1. Once steps 2 to 4 have settled, MP1 is swept over the lengths 4.0, 8.0, 12.0, 16.0 um and W/L of 0.42, 0.84, 1.26, 1.68, 2.1, 2.52, with MN1 at the same length and 0.3 of MP1's W/L and the rest of the design as it stands. The sweep sets MP1 and the length of both devices, and step 2 sets the width of MN1 for the bias. Each point is run on the schematic at every corner with an .op, an .ac and a .noise referred to the input source from 300 to 7000 Hz, with MN2's p-well junction at 3 times the card of record as in every sizing deck, and the point's levelled THD at fs_85. Each point is drawn by the layout generator for its area. NEF is V_rms sqrt(2 I_DD / (pi U_T 4kT BW)) at tt_27 with BW = 6700 Hz. A point must keep the gain (16 to 20.5 dB, as the .ac peak) and f_H (at least 7000 Hz) at every corner, the supply current at every corner within 0.8 of the supply row's 5 uA, because step 2 then sets the width of MN1, THD at fs_85 within 0.8 of the 1 % limit as in step 4, and the layout within the area row's 40000 um2. Of the points that meet all of these, the one with the lowest noise at tt_27 is taken.
 
 | L (um) | MP1 W/L | MN1 W (um) | MP1 W (um) | gate area (um2) | worst supply (uA) | noise at tt_27 (uVrms) | worst noise (uVrms) | NEF at tt_27 | gain (dB) | least f_H (kHz) | THD at fs_85 (%) | layout (um2) | misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
