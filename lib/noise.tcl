@@ -262,12 +262,12 @@ proc sizing::noise_report {spec sizes points taken corner again} {
     set thd_corner [dict get [lindex [dict values $points] 0] thd_corner]
     set text "The inverter is self-biased at its switching point, so its current follows from the sizes of MN1\
 and MP1. Once steps 2 to 4 have settled, MP1 is swept over the lengths [join $noise_lengths {, }] um and\
-W/L of [join $noise_ratios {, }], with MN1 at the same length and [format %g $noise_share] of MP1's W/L and the rest of\
-the design as it stands. The sweep sets MP1 and the\
-length of both devices, and step 2 sets the width of MN1 for the bias. Each point is run on the schematic at every corner with an .op, an .ac and a\
-.noise referred to the input source from $low to $high Hz, with MN2's p-well junction at\
-[dict get $::sizing::junction leak] times the card of record as in every sizing deck, and the point's levelled THD at\
-$thd_corner. Each point is drawn by the layout generator for its area. NEF is\
+W/L of [join $noise_ratios {, }], with MN1 at the same length and [format %g $noise_share] of MP1's W/L and\
+the rest of the design as it stands. The sweep sets MP1 and the length of both devices, and step 2 sets\
+the width of MN1 for the bias. Each point is run on the schematic at every corner with an .op, an .ac\
+and a .noise referred to the input source from $low to $high Hz, with MN2's p-well junction at\
+[dict get $::sizing::junction leak] times the card of record as in every sizing deck, and the point's\
+levelled THD at $thd_corner. Each point is drawn by the layout generator for its area. NEF is\
 V_rms sqrt(2 I_DD / (pi U_T 4kT BW)) at $corner with BW = [expr {$high - $low}] Hz. A point must keep the gain\
 ([join [dict get $spec gain] { to }] dB, as the .ac peak) and f_H (at least $high Hz) at every corner, the supply current\
 at every corner within [format %g $supply_margin] of the supply row's [format %g [expr {1e6 * $supply_limit}]] uA,\
