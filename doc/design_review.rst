@@ -193,9 +193,10 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
        commands now write under build/ only. signoff's rebuilt check holds sizing.tcl,
        sizing.md, the schematics, symbols, netlists and testbenches in designs/pfga_spike to the
        files just built, and ``make update`` copies them over.
-     - The planted fault stale_sizing commits mn1_w = 4.0, which step 2 does not choose, and
-       reruns ``make size``. In the signoff run of the guard-ring change it was caught by the rebuilt
-       check with "designs/pfga_spike/sizing.tcl: differs from build/pfga_spike/size/sizing.tcl".
+     - The planted fault stale_sizing commits a width of MN1 that step 2 does not choose (1.5 um
+       since the noise change) and reruns ``make size``. In the signoff run of the guard-ring
+       change and in CI on the noise change it was caught by the rebuilt check, which names
+       designs/pfga_spike/sizing.tcl.
        Test sizing-2.3 shows that ``fesgate views`` leaves the design folder as it was.
 
    * - T1
