@@ -43,7 +43,7 @@ test noise-2.1 {NEF against a hand calculation} -body {
     within [sizing::nef 6.6938e-6 0.35089e-6 27 6700] 1.8666 0.001
 } -result 1
 
-test noise-2.2 {NEF grows with the root of the current and the noise, and falls in inverse proportion to the absolute temperature} -body {
+test noise-2.2 {NEF grows in proportion to the noise and to the root of the current, and falls as 1/T} -body {
     set base [sizing::nef 5e-6 1e-6 27 6700]
     list [within [expr {[sizing::nef 5e-6 4e-6 27 6700] / $base}] 2.0 1e-9] \
         [within [expr {[sizing::nef 5e-6 1e-6 327.15 6700] / $base}] 0.5 1e-9] \
