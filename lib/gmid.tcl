@@ -31,7 +31,7 @@ proc gmid::deck {corner devices supply} {
     variable quantities
     lassign [sim::corner $corner] process temperature
     set half [expr {$supply / 2.0}]
-    set text "* gm/ID sweep at $corner\n.lib \"[sim::kit_lib]\" $process\n.temp $temperature\n"
+    set text "* gm/ID sweep at $corner\n[sim::model_lines $process].temp $temperature\n"
     append text "vdd vdd 0 $supply\nvgate gate 0 0\nbpgate pgate 0 v=$supply-v(gate)\n"
     set saves {}
     foreach device $devices {

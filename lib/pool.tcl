@@ -26,8 +26,27 @@ proc pool::workers {} {
 
 # Runs every job, each {key folder deck seed expected}, with at most count ngspice processes at
 # once, and returns a dict from key to figures. All failures are raised together at the end.
+# Where runs are kept (sim::store), a job whose run equals an earlier job's waits for a second
+# round and reads that run back, so that the same deck never runs twice.
 proc pool::run {jobs {count ""}} {
-    return [drive $jobs $count pool::start]
+    set first {}
+    set again {}
+    set digests {}
+    foreach job $jobs {
+        lassign $job key folder deck seed
+        set digest [sim::digest $folder $deck $seed]
+        if {$digest ne "" && $digest in $digests} {
+            lappend again $job
+        } else {
+            lappend first $job
+            lappend digests $digest
+        }
+    }
+    set figures [drive $first $count pool::start]
+    if {[llength $again] > 0} {
+        set figures [dict merge $figures [drive $again $count pool::start]]
+    }
+    return $figures
 }
 
 # Starts every job with starter, at most count at once, and waits for them all. starter sets
@@ -91,6 +110,12 @@ proc pool::start {job} {
         dict set results $key [list 1 "pool: job $key: $path"]
         return
     }
+    set digest [sim::digest $folder $deck $seed]
+    if {[sim::restore $digest $folder text]} {
+        dict set results $key [list [catch {sim::finish $path $text 0 {} $expected} value] $value]
+        return
+    }
+    sim::counted run
     set here [pwd]
     cd $folder
     set failed [catch {open "|[sim::command] 2>ngspice.err" r} pipe]
@@ -102,10 +127,10 @@ proc pool::start {job} {
     fconfigure $pipe -blocking 0
     incr running
     set output($pipe) ""
-    fileevent $pipe readable [list pool::read $pipe $key $path $expected]
+    fileevent $pipe readable [list pool::read $pipe $key $path $expected $digest]
 }
 
-proc pool::read {pipe key path expected} {
+proc pool::read {pipe key path expected digest} {
     variable running
     variable results
     variable output
@@ -116,7 +141,12 @@ proc pool::read {pipe key path expected} {
     set failed [catch {close $pipe} message options]
     set text $output($pipe)
     unset output($pipe)
-    dict set results $key [list [catch {sim::finish $path $text $failed $options $expected} value] $value]
+    set status [catch {
+        set figures [sim::finish $path $text $failed $options $expected]
+        sim::keep $digest [file dirname $path] $text
+        set figures
+    } value]
+    dict set results $key [list $status $value]
     incr running -1
 }
 
@@ -134,6 +164,7 @@ proc pool::launch {job} {
     variable results
     variable output
     lassign $job key folder command
+    sim::counted command
     file mkdir $folder
     set errors [file join $folder command.err]
     if {[catch {open "|[list {*}$command 2> $errors]" r} pipe]} {

@@ -1,6 +1,7 @@
 package provide fesgate::sim 1.0
 
 namespace eval sim {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable gmin 1e-18     ;# S, as in signoff/pfga_spike.toml; a test holds the two equal
     variable figure_line {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$}
     variable error_line {(?i)(^|\s)error\y|\yfatal\y|\ymeas(ure)?\y.*\yfail|\yfail.*\ymeas(ure)?\y|could not find|singular matrix|timestep too small|no such (vector|file)|is not a valid .* line}
@@ -12,6 +13,48 @@ proc sim::kit_lib {} {
         error "sim: PDK_ROOT is not set"
     }
     return [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+}
+
+# MODEL LINES
+# The .param and .include lines of one section of the kit's library, read from it at each call,
+# with the MIM capacitors at cap (nom, low or high). A .lib line makes ngspice parse every section
+# of the library, about 4 s a run, where these lines load in a fraction of a second.
+proc sim::model_lines {section {cap nom}} {
+    if {$cap ni {nom low high}} {
+        error "sim: capacitor corner '$cap' is not nom, low or high"
+    }
+    set path [kit_lib]
+    if {[catch {open $path r} channel]} {
+        error "sim: cannot read the kit's library $path"
+    }
+    set text [::read $channel]
+    close $channel
+    if {![regexp -line -indices "^\\.lib\\s+$section\\s*\$" $text start]} {
+        error "sim: $path has no section $section"
+    }
+    if {![regexp -line -indices -start [lindex $start 1] "^\\.endl\\s+$section\\s*\$" $text end]} {
+        error "sim: section $section of $path is never closed"
+    }
+    set body [string range $text [expr {[lindex $start 1] + 1}] [expr {[lindex $end 0] - 1}]]
+    if {$cap ne "nom"} {
+        if {[string first parameters_cap_nom.spice $body] < 0} {
+            error "sim: section $section of $path does not include parameters_cap_nom.spice"
+        }
+        set body [string map [list parameters_cap_nom.spice parameters_cap_$cap.spice] $body]
+    }
+    set folder [file dirname $path]
+    set lines ""
+    foreach line [split $body \n] {
+        if {[regexp {^\s*(\*|$)} $line]} continue
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line -> file]} {
+            append lines ".include \"[file join $folder $file]\"\n"
+        } elseif {[regexp -nocase {^\.param\s} $line]} {
+            append lines $line\n
+        } else {
+            error "sim: section $section of $path holds '[string trim $line]', which is neither .param nor .include"
+        }
+    }
+    return $lines
 }
 
 # Corner name to its model section and temperature, tt_m20 to {tt -20}
@@ -33,12 +76,16 @@ proc sim::prepare {folder deck seed} {
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=$seed\nset numdgt=10"
+    puts -nonewline $channel [init_text $seed]
     close $channel
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel $deck
     close $channel
     return [file join $folder deck.sp]
+}
+
+proc sim::init_text {seed} {
+    return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=$seed\nset numdgt=10\n"
 }
 
 proc sim::command {} {
@@ -98,12 +145,205 @@ proc sim::finish {path text failed options expected} {
     return [parse $path $text $code $expected]
 }
 
-# One run in the foreground
+# One run in the foreground, or its kept copy
 proc sim::run {folder deck seed expected} {
     set path [prepare $folder $deck $seed]
+    set digest [digest $folder $deck $seed]
+    if {[restore $digest $folder text]} {
+        return [finish $path $text 0 {} $expected]
+    }
+    counted run
     set here [pwd]
     cd $folder
     set failed [catch {exec {*}[command] 2>ngspice.err} text options]
     cd $here
-    return [finish $path $text $failed $options $expected]
+    set figures [finish $path $text $failed $options $expected]
+    keep $digest $folder $text
+    return $figures
+}
+
+# KEPT RUNS
+# Where store names a folder, a run whose deck, included files, seed and ngspice are unchanged is
+# read back from there instead of run again. The deck and every file that it includes, at any
+# depth, go into the digest. The project's own root is written as @ROOT@ in both, so that a copy
+# of the project with its build/ (a planted fault) finds the runs of the original.
+namespace eval sim {
+    variable store ""                   ;# folder of kept runs, empty for none
+    variable ngspice_version ""         ;# what ngspice -v prints, read once
+    variable kit_files [dict create]    ;# path outside the root to {mtime size digest includes}
+    variable counts [dict create run 0 kept 0 command 0]
+    if {[info exists ::env(FESGATE_RUNS)]} {
+        set store $::env(FESGATE_RUNS)
+    }
+}
+
+proc sim::counted {what} {
+    variable counts
+    dict incr counts $what
+}
+
+proc sim::version {} {
+    variable ngspice_version
+    if {$ngspice_version eq ""} {
+        if {[catch {exec ngspice -v 2>@1} text] || ![regexp {ngspice-[0-9]} $text]} {
+            error "sim: cannot read the version of ngspice: $text"
+        }
+        set ngspice_version [string trim $text]
+    }
+    return $ngspice_version
+}
+
+proc sim::sha256 {text} {
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+# The files that the lines of text include, as {path folder} with path absolute. A .lib line with
+# a path and a section includes the file; one with a section alone opens that section.
+proc sim::includes {text folder} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.(include|inc|lib)\s+("[^"]*"|'[^']*'|[^\s"']+)(\s+\S+)?} $line -> kind name section]} {
+            continue
+        }
+        if {[string equal -nocase $kind lib] && $section eq ""} continue
+        set name [string trim $name {"'}]
+        lappend found [file normalize [file join $folder $name]]
+    }
+    return $found
+}
+
+# The text that stands for one file in the digest: inside the root its whole text with the root
+# written as @ROOT@, and outside it (the kit) its digest, read once a process
+proc sim::file_entry {path} {
+    variable root
+    variable kit_files
+    if {![file isfile $path]} {
+        return [list "missing $path" {}]
+    }
+    if {[string first $root/ $path] == 0} {
+        set channel [open $path r]
+        set text [string map [list $root @ROOT@] [::read $channel]]
+        close $channel
+        return [list "file @ROOT@/[string range $path [string length $root/] end]\n$text" \
+            [includes $text [file dirname $path]]]
+    }
+    file stat $path status
+    if {[dict exists $kit_files $path] &&
+            [lrange [dict get $kit_files $path] 0 1] eq [list $status(mtime) $status(size)]} {
+        lassign [dict get $kit_files $path] - - digest found
+    } else {
+        set digest [lindex [exec sha256sum $path] 0]
+        set channel [open $path r]
+        set found [includes [::read $channel] [file dirname $path]]
+        close $channel
+        dict set kit_files $path [list $status(mtime) $status(size) $digest $found]
+    }
+    return [list "file $path $digest" $found]
+}
+
+# The digest of a run, or "" where no store is set
+proc sim::digest {folder deck seed} {
+    variable store
+    variable root
+    if {$store eq ""} {
+        return ""
+    }
+    set key "[version]\n[init_text $seed]deck\n[string map [list $root @ROOT@] $deck]\n"
+    set queue [includes $deck [file normalize $folder]]
+    set seen {}
+    while {[llength $queue] > 0} {
+        set path [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        if {$path in $seen} continue
+        lappend seen $path
+        lassign [file_entry $path] entry found
+        append key $entry\n
+        lappend queue {*}$found
+    }
+    return [sha256 $key]
+}
+
+# Copies a kept run's outputs into folder and sets the variable named text to its standard output.
+# A run whose list of outputs is missing, or whose outputs differ from that list in size or digest,
+# is not read, and the caller runs it again.
+proc sim::restore {digest folder textname} {
+    variable store
+    upvar 1 $textname text
+    if {$digest eq ""} {
+        return 0
+    }
+    set kept [file join $store $digest]
+    set listing [file join $kept outputs]
+    if {![file isfile $listing]} {
+        return 0
+    }
+    set channel [open $listing r]
+    set lines [split [string trimright [::read $channel] \n] \n]
+    close $channel
+    set names {}
+    foreach line $lines {
+        if {![regexp {^(stdout|files/[^/\s]+) ([0-9]+) ([0-9a-f]{64})$} $line -> name size sum]} {
+            return 0
+        }
+        set path [file join $kept $name]
+        if {![file isfile $path] || [file size $path] != $size} {
+            return 0
+        }
+        lappend names $name $sum
+    }
+    if {[llength $names] == 0 || ![dict exists $names stdout]} {
+        return 0
+    }
+    set sums [exec sha256sum {*}[lmap {name sum} $names {file join $kept $name}]]
+    foreach {name sum} $names line [split [string trim $sums] \n] {
+        if {[lindex $line 0] ne $sum} {
+            return 0
+        }
+    }
+    foreach {name sum} $names {
+        if {$name ne "stdout"} {
+            file copy -force [file join $kept $name] [file join $folder [file tail $name]]
+        }
+    }
+    set channel [open [file join $kept stdout] r]
+    set text [::read $channel]
+    close $channel
+    counted kept
+    return 1
+}
+
+# Keeps the outputs of a good run: its standard output and every file that the run left beside
+# the deck. The list of outputs is written last, and the folder is renamed into place, so that a
+# run cut short leaves nothing that restore would read.
+proc sim::keep {digest folder text} {
+    variable store
+    if {$digest eq "" || [file exists [file join $store $digest]]} {
+        return
+    }
+    set partial [file join $store $digest.[pid].partial]
+    file delete -force $partial
+    file mkdir $partial
+    set channel [open [file join $partial stdout] w]
+    puts -nonewline $channel $text
+    close $channel
+    set names stdout
+    file mkdir [file join $partial files]
+    foreach path [concat [glob -nocomplain -directory $folder -types f *] \
+            [glob -nocomplain -directory $folder -types {f hidden} *]] {
+        set name [file tail $path]
+        if {$name in {deck.sp .spiceinit ngspice.out}} continue
+        file copy -force $path [file join $partial files $name]
+        lappend names files/$name
+    }
+    set lines {}
+    foreach name $names {
+        set path [file join $partial $name]
+        lappend lines "$name [file size $path] [lindex [exec sha256sum $path] 0]"
+    }
+    set channel [open [file join $partial outputs] w]
+    puts $channel [join $lines \n]
+    close $channel
+    if {[catch {file rename $partial [file join $store $digest]}]} {
+        file delete -force $partial
+    }
 }

@@ -121,7 +121,7 @@ proc sizing::width_label {width long} {
 # Header of a step 2 deck at one corner
 proc sizing::deck_header {title corner} {
     lassign [sim::corner $corner] process temperature
-    return "* $title at $corner\n.lib \"[sim::kit_lib]\" $process\n[junction::model_lines].temp $temperature\n.options gmin=$::sim::gmin\n"
+    return "* $title at $corner\n[sim::model_lines $process][junction::model_lines].temp $temperature\n.options gmin=$::sim::gmin\n"
 }
 
 # Inverter curves of every width at one corner, each width as its own core on a shared forced in,
@@ -806,7 +806,7 @@ proc sizing::write_header {path corner} {
     lassign [sim::corner $corner] process temperature
     file mkdir [file dirname $path]
     set channel [open $path w]
-    puts $channel ".lib \"[sim::kit_lib]\" $process\n[junction::model_lines].temp $temperature\n.options gmin=$::sim::gmin"
+    puts $channel "[sim::model_lines $process][junction::model_lines].temp $temperature\n.options gmin=$::sim::gmin"
     close $channel
 }
 
@@ -838,7 +838,7 @@ proc sizing::step3_final {spec spec_path sizes core_text top_text rows folder} {
         set header [file join $folder $corner header.spice]
         write_header $header $corner
         set bench [file join $folder $corner]
-        lappend commands [list $corner $bench [list env FESGATE_PW2DN=$include SIGNOFF_DIR=$bench SIGNOFF_HEADER=$header \
+        lappend commands [list $corner $bench [list env FESGATE_RUNS=$::sim::store FESGATE_PW2DN=$include SIGNOFF_DIR=$bench SIGNOFF_HEADER=$header \
             SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner SIGNOFF_VDD=$supply SIGNOFF_SEED=$seed \
             [info nameofexecutable] [file join $::sizing::root bin ac] $spec_path $sizing]]
     }

@@ -11,39 +11,15 @@ namespace eval sizing {
     variable passes 3                           ;# of steps 3 and 4 together
 }
 
-# A corner's header with the MIM capacitors at the kit's corner cap (nom, low or high). The kit's
-# section of the process is written out with its capacitor parameters swapped, since the kit
-# offers cap low and high only together with the resistor corners.
+# A corner's header with the MIM capacitors at the kit's corner cap (nom, low or high). The kit
+# offers cap low and high only together with the resistor corners, so the process section is
+# taken with its capacitor parameters swapped.
 proc sizing::cap_header {title corner cap} {
     if {$cap eq "nom"} {
         return [deck_header $title $corner]
     }
-    if {$cap ni {low high}} {
-        error "sizing: capacitor corner '$cap' is not nom, low or high"
-    }
     lassign [sim::corner $corner] process temperature
-    set path [sim::kit_lib]
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    if {![regexp -line -indices "^\\.lib $process\\s*\$" $text start] ||
-            ![regexp -line -indices -start [lindex $start 1] "^\\.endl $process\\s*\$" $text end]} {
-        error "sizing: $path has no section $process"
-    }
-    set section [string range $text [expr {[lindex $start 1] + 1}] [expr {[lindex $end 0] - 1}]]
-    if {[string first parameters_cap_nom.spice $section] < 0} {
-        error "sizing: section $process of $path does not include parameters_cap_nom.spice"
-    }
-    set folder [file dirname $path]
-    set header "* $title at $corner with the capacitors $cap\n"
-    foreach line [split [string map [list parameters_cap_nom.spice parameters_cap_$cap.spice] $section] \n] {
-        if {[regexp {^\.include\s+(\S+)} $line -> file]} {
-            append header ".include \"[file join $folder $file]\"\n"
-        } elseif {[regexp {^\.param\s} $line]} {
-            append header $line\n
-        }
-    }
-    return "$header[junction::model_lines].temp $temperature\n.options gmin=$::sim::gmin\n"
+    return "* $title at $corner with the capacitors $cap\n[sim::model_lines $process $cap][junction::model_lines].temp $temperature\n.options gmin=$::sim::gmin\n"
 }
 
 # The core with MN2's threshold moved by shift volts, as a source in series with its gate

@@ -20,18 +20,18 @@ XCF1 in out sky130_fd_pr__cap_mim_m3_1 W=10.0 L=10.0 MF=1 m=1
 }
 
 # CAPACITOR CORNERS
-test step4-1.1 {the capacitors low and high swap the kit's capacitor parameters, and nom keeps the section} -body {
+test step4-1.1 {the capacitors low and high swap the kit's capacitor parameters, and nom keeps them} -body {
     set low [sizing::cap_header title sf_85 low]
     set high [sizing::cap_header title ss_m20 high]
     list [regexp {parameters_cap_low\.spice} $low] [regexp {parameters_cap_nom} $low] \
         [regexp {parameters_fet_sf\.spice} $low] [regexp {\.temp 85\n} $low] \
         [regexp {parameters_cap_high\.spice} $high] [regexp {\.temp -20\n} $high] \
-        [regexp {^\* title at tt_27\n\.lib } [sizing::cap_header title tt_27 nom]]
+        [regexp {parameters_cap_nom\.spice} [sizing::cap_header title tt_27 nom]]
 } -result {1 0 1 1 1 1 1}
 
 test step4-1.2 {a capacitor corner that is not nom, low or high is refused} -body {
     sizing::cap_header title tt_27 typical
-} -returnCodes error -result "sizing: capacitor corner 'typical' is not nom, low or high"
+} -returnCodes error -result "sim: capacitor corner 'typical' is not nom, low or high"
 
 # MISMATCH AND CAPACITOR UNITS IN THE NETLIST
 test step4-2.1 {a higher threshold of MN2 is a lower gate, from a source in series} -body {
