@@ -11,8 +11,11 @@ all: signoff
 views:
 	$(FESGATE) views $(SPEC)
 
+# The three long parts print their wall time, which CI shows against its budget
+TIMED = echo '$(1)'; start=$$(date +%s); status=0; $(1) || status=$$?; echo "make: $(2) took $$(( $$(date +%s) - start )) s"; exit $$status
+
 size:
-	$(FESGATE) size $(SPEC)
+	@$(call TIMED,$(FESGATE) size $(SPEC),fesgate size)
 
 layout:
 	$(FESGATE) layout $(SPEC)
@@ -33,10 +36,10 @@ update: size
 
 # The rebuilt check holds the committed sizing to a fresh one, so the run needs the sizing first
 signoff: size views layout check-ring check-junction
-	signoff run signoff/$(NAME).toml
+	@$(call TIMED,signoff run signoff/$(NAME).toml,signoff run)
 
 unit:
-	tclsh tests/all.tcl
+	@$(call TIMED,tclsh tests/all.tcl,the unit tests)
 
 test: unit signoff
 
