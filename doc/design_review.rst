@@ -7,7 +7,8 @@ fesgate plan". S1 to S3 come from "Cases from a second review of the plan", whic
 reading alone. W1 and W2 come from the review of the first block and its bias solver. T1 to T4
 come from the second round of "Design review of the fesgate plan", on steps 3 and 4, the noise
 sizing, the buffer curve and RC extraction. U1 to U6 come from its third round, on node in's
-whole current budget. Where a part is not built yet, the row says which part will carry the test,
+whole current budget. V3 and V4 come from its fourth round, on the landed design against its
+faults and budgets. Where a part is not built yet, the row says which part will carry the test,
 and the case stands in signoff/pending.
 
 The runs named in S2, S3, W1, R4 and U2 are decks in doc/runs, run with ``ngspice -b`` from that folder,
@@ -309,6 +310,30 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
      - tests/junction.test holds the prediction to the KLayout measurement within 0.5 % at
        MN2's size and at 0.42/2 um (33.496 um2 and 27.860 um measured at 0.42/8 um), and the
        rebuilt check holds the committed benches to the ones built.
+   * - V3
+     - high
+     - The unit test files run over the cores (tests/all.tcl, FESGATE_JOBS or nproc), each
+       ngspice run of ``fesgate size`` is kept under build/runs, keyed by a digest of its deck, of
+       every file that the deck includes and of the ngspice version, and read back when that
+       digest recurs, so the stale_sizing fault's ``make size`` in its copy reruns only the decks
+       that its patch changes; a deck that the sizing runs twice at one corner runs once. The size
+       command prints each step's wall time and ngspice count to its log, and ``make`` prints the
+       time of the unit tests, of ``fesgate size`` and of ``signoff run``.
+     - tests/sim.test sim-6.1 to 6.12 (a reused run byte-equal to a fresh one; a changed deck,
+       included file, nested included file and ngspice version each run again; a missing,
+       truncated or altered output is run again and never read; a failed run is not kept; two
+       equal jobs run once). The times of ``taskset -c 0,1 bash .ci/run`` on a clean clone stand
+       in the README's test section with the commit they were measured on.
+   * - V4
+     - medium
+     - ``sim::model_lines`` in lib/sim.tcl returns a corner's .param and .include lines, read from
+       the kit's combined library each time a deck is written, and every deck that lib/ writes
+       uses it; no .lib line of the kit's library is left in lib/.
+     - tests/sim.test sim-5.1 and 5.2 (the .op of the core through the .lib line and through the
+       lines equal to 10 digits at tt_27, and at sf_m20 with the capacitors high), sim-5.3 (no
+       .lib line), sim-5.4 to 5.8 (a section that the library lacks, one never closed, a foreign
+       line, a missing library, a wrong capacitor corner and a section without the nominal
+       capacitor file each fail, naming the file and the section).
    * - make
      - high
      - ``make`` on a fresh clone ran signoff before the sizing that the rebuilt check reads, and
