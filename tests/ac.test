@@ -148,7 +148,7 @@ file mkdir $folder
 lassign [sim::corner tt_27] process temperature
 set header [file join $folder header.spice]
 set channel [open $header w]
-puts $channel ".lib \"[sim::kit_lib]\" $process\n[junction::model_lines].temp $temperature\n.options gmin=$sim::gmin"
+puts $channel "[sim::model_lines $process][junction::model_lines].temp $temperature\n.options gmin=$sim::gmin"
 close $channel
 
 # The p-well junction as sizing predicts it from the committed sizes, since the schematic has no layout

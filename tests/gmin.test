@@ -18,7 +18,7 @@ proc deck {corner base step} {
     global netlist sizes spec
     lassign [sim::corner $corner] process temperature
     return "* gmin step at $corner
-.lib \"[sim::kit_lib]\" $process
+[string trimright [sim::model_lines $process] \n]
 .include \"$netlist\"
 .temp $temperature
 .options gmin=$base

@@ -184,7 +184,7 @@ proc device_vector {role kind label slot quantity} {
 # devices is a list of {kind length}
 proc monte_carlo_deck {width devices slots reloads seed} {
     global supply
-    set text "* V_th mismatch Monte Carlo at tt_27\n.lib \"[sim::kit_lib]\" tt_mm\n.temp 27\n"
+    set text "* V_th mismatch Monte Carlo at tt_27\n[sim::model_lines tt_mm].temp 27\n"
     append text "vdd vdd 0 $supply\nvndrain ndrain 0 0.6\nvngate ngate 0 0.2\n"
     append text "vpdrain pdrain 0 [expr {$supply - 0.6}]\nvpgate pgate 0 [expr {$supply - 0.2}]\n"
     set saves {}

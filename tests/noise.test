@@ -80,7 +80,7 @@ test noise-2.4 {a current, noise or band that is not a positive number, or a tem
 proc hand_deck {corner leak {integrated 0}} {
     global root sizes
     lassign [sim::corner $corner] process temperature
-    set text "* noise hand check at $corner\n.lib \"[sim::kit_lib]\" $process\n[junction::model_lines].temp $temperature\n"
+    set text "* noise hand check at $corner\n[sim::model_lines $process][junction::model_lines].temp $temperature\n"
     append text ".options gmin=$::sim::gmin\n.include \"[file join $root designs pfga_spike pfga_spike.spice]\"\n"
     append text "xdut inp out vb vdd 0 pfga_spike\ncload out 0 1p\nvdd vdd 0 1.2\nvb vb 0 [dict get $sizes vb]\nvinp inp 0 dc 0 ac 1\n"
     if {$leak > 0} {

@@ -9,9 +9,8 @@ proc gate_jobs {name} {
     global root
     set jobs {}
     foreach gate {0.3 0.45 0.6 0.75} {
-        set deck [string map [list @KIT@ [sim::kit_lib] @GATE@ $gate] {lvt nfet drain current
-.lib "@KIT@" tt
-vd d 0 0.6
+        set deck [string map [list @MODELS@ [sim::model_lines tt] @GATE@ $gate] {lvt nfet drain current
+@MODELS@vd d 0 0.6
 vg g 0 @GATE@
 xm1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 

@@ -39,7 +39,7 @@ proc deck {corner} {
     set pfet_card [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_pr spice \
         sky130_fd_pr__pfet_20v0__parasitic__diode_pw2dn.model.spice]
     return "* p-well junction cards at $corner
-.lib \"[sim::kit_lib]\" $process
+[string trimright [sim::model_lines $process] \n]
 .include \"[file join $root models pw2dn.spice]\"
 .include \"[file join $root models pw2dn_pfet_20v0.spice]\"
 [junction_mults]

@@ -15,7 +15,7 @@ proc within {value expected fraction} {
 # The thd deck over a cell of the caller's, at tt_27, in a run folder of its own
 proc run_bench {name cell} {
     global root spec sizes
-    set header ".lib \"[sim::kit_lib]\" tt\n.temp 27\n.options gmin=$::sim::gmin\n.param vdd=[dict get $spec supply]\n"
+    set header "[sim::model_lines tt].temp 27\n.options gmin=$::sim::gmin\n.param vdd=[dict get $spec supply]\n"
     set deck [benches::thd $spec $sizes]
     # The behavioural cells have no p-well, so the layout's junction include is left out
     set deck [regsub {(?n)^\.include "\$ROOT/[^\n]*_pw2dn\.spice"\n} $deck ""]

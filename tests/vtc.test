@@ -261,7 +261,7 @@ foreach corner [dict get $spec corners] {
     lassign [sim::corner $corner] process temperature
     set header [file join $folder header_$corner.spice]
     set channel [open $header w]
-    puts $channel ".lib \"[sim::kit_lib]\" $process\n.temp $temperature\n.options gmin=$sim::gmin"
+    puts $channel "[sim::model_lines $process].temp $temperature\n.options gmin=$sim::gmin"
     close $channel
     set sweep [startup::sweep_deck $header $exposed pfga_spike [dict values $biases] $supply]
     lappend jobs [list sweep_$corner [file join $folder $corner sweep] $sweep [dict get $spec seed] points]
