@@ -218,13 +218,13 @@ proc sim::file_entry {path} {
     variable root
     variable kit_files
     if {![file isfile $path]} {
-        return [list "missing $path" {}]
+        return [list "missing [string map [list $root @ROOT@] $path]" {}]
     }
     if {[string first $root/ $path] == 0} {
         set channel [open $path r]
-        set text [string map [list $root @ROOT@] [::read $channel]]
+        set text [::read $channel]
         close $channel
-        return [list "file @ROOT@/[string range $path [string length $root/] end]\n$text" \
+        return [list "file @ROOT@/[string range $path [string length $root/] end]\n[string map [list $root @ROOT@] $text]" \
             [includes $text [file dirname $path]]]
     }
     file stat $path status

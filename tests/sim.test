@@ -355,4 +355,34 @@ test sim-6.12 {without a store nothing is kept} -body {
     list [dict get $sim::counts run] [file exists $store]
 } -result {2 0}
 
+# The sizing's bench headers include models/pw2dn.spice by its whole path, so a file of the
+# project includes another file of the project by a path that names the root
+test sim-6.13 {a file of the project included by its whole path from another is part of the digest} -body {
+    fresh_store
+    set inner [file join [file dirname $included] inner_whole.spice]
+    write_text $inner "r2 mid 0 3k\n"
+    write_text $included "r1 top mid 1k\n.include \"$inner\"\n"
+    set first [kept_run first [divider $included]]
+    write_text $inner "r2 mid 0 1k\n"
+    list $first [kept_run changed [divider $included]]
+} -result {{1 0 0.75} {1 0 0.5}}
+
+test sim-6.14 {a copy finds the runs of the original where its files include each other by whole paths} -body {
+    fresh_store
+    set copy [file join $root build test sim_copy_whole project]
+    set inner [file join [file dirname $included] inner_whole.spice]
+    write_text $inner "r2 mid 0 3k\n"
+    write_text $included "r1 top mid 1k\n.include \"$inner\"\n"
+    foreach path [list $included $inner] {
+        set relative [string range $path [string length $root/] end]
+        write_text [file join $copy $relative] [string map [list $root $copy] [read_text $path]]
+    }
+    kept_run original [divider $included]
+    set saved $sim::root
+    set sim::root $copy
+    set result [kept_run copy [divider [file join $copy [string range $included [string length $root/] end]]]]
+    set sim::root $saved
+    set result
+} -result {0 1 0.75}
+
 cleanupTests
