@@ -202,6 +202,26 @@ proc vtc::value_at {curve x} {
     return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
 }
 
+# The values of a curve at rising points xs, as value_at gives each, in one walk along the curve
+proc vtc::values_on {curve xs} {
+    set last [expr {[llength $curve] - 1}]
+    set low 0
+    set values {}
+    foreach x $xs {
+        while {$low < $last - 1 && [lindex $curve [expr {$low + 1}] 0] <= $x} {
+            incr low
+        }
+        lassign [lindex $curve $low] x0 y0
+        lassign [lindex $curve [expr {$low + 1}]] x1 y1
+        if {$x == $x1} {
+            lappend values $y1
+        } else {
+            lappend values [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+        }
+    }
+    return $values
+}
+
 # SOLVER
 # inverter: {Vin Vout} with Vin forced. buffer: {Vout Vin} with Vout forced, which must be
 # monotonic so that it can be read as Vout over Vin. Returns a dict with the crossing taken
@@ -241,10 +261,13 @@ proc vtc::solve {inverter buffer supply corner} {
     if {$last - $first < 2} {
         error "vtc: the two curves at $corner share no range of Vin"
     }
-    set grid {}
+    set points {}
     for {set k $first} {$k <= $last} {incr k} {
-        set v [expr {$k * $step}]
-        lappend grid [list $v [expr {[value_at $inverter $v] - [value_at $inverse $v]}]]
+        lappend points [expr {$k * $step}]
+    }
+    set grid {}
+    foreach v $points a [values_on $inverter $points] b [values_on $inverse $points] {
+        lappend grid [list $v [expr {$a - $b}]]
     }
 
     set crossings {}

@@ -29,6 +29,22 @@ proc within {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
 
+# VALUES ON A GRID
+# An uneven curve read at points before its first x, on its points, between them and past its
+# last x, one by one and in one walk
+set uneven {{0.10 1.19} {0.13 1.17} {0.21 1.02} {0.22 0.97} {0.40 0.31} {0.41 0.30} {0.70 0.05}}
+
+test vtc-0.1 {the walk gives each value of value_at exactly, inside and outside the curve} -body {
+    set xs {0.05 0.10 0.115 0.13 0.2 0.21 0.215 0.22 0.3 0.40 0.405 0.41 0.6 0.70 0.75}
+    set walked [vtc::values_on $uneven $xs]
+    set single [lmap x $xs {vtc::value_at $uneven $x}]
+    list [llength $walked] [expr {$walked eq $single}]
+} -result {15 1}
+
+test vtc-0.2 {the walk reads a point of the curve as its own value, and halfway between two as their mean} -body {
+    lmap value [vtc::values_on $uneven {0.13 0.215 0.405}] {format %.9f $value}
+} -result {1.170000000 0.995000000 0.305000000}
+
 # CROSSINGS
 # The curves Vout = 1.2 - Vin - 2 Vin^2 and Vout = Vin + 0.12 meet where 2 Vin^2 + 2 Vin - 1.08 = 0
 test vtc-1.1 {a crossing known by hand is found within 0.01 mV} -body {
