@@ -197,68 +197,79 @@ proc sim::sha256 {text} {
     return [lindex [exec sha256sum << $text] 0]
 }
 
-# The files that the lines of text include, as {path folder} with path absolute. A .lib line with
-# a path and a section includes the file; one with a section alone opens that section.
-proc sim::includes {text folder} {
-    set found {}
+# The text with the path of every file that it includes written as @FILEn@, n being the file's
+# place in queue, where a file first met is added. A .lib line with a path and a section includes
+# the file; one with a section alone opens that section. The root is written as @ROOT@.
+proc sim::keyed_text {text folder indicesname queuename} {
+    variable root
+    upvar 1 $indicesname indices $queuename queue
+    set lines {}
     foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*\.(include|inc|lib)\s+("[^"]*"|'[^']*'|[^\s"']+)(\s+\S+)?} $line -> kind name section]} {
-            continue
+        if {[regexp -nocase {^(\s*\.(include|inc|lib)\s+)("[^"]*"|'[^']*'|[^\s"']+)(.*)$} $line -> head kind name tail]
+                && !([string equal -nocase $kind lib] && [string trim $tail] eq "")} {
+            set path [file normalize [file join $folder [string trim $name {"'}]]]
+            if {![dict exists $indices $path]} {
+                dict set indices $path [llength $queue]
+                lappend queue $path
+            }
+            set line "$head@FILE[dict get $indices $path]@$tail"
         }
-        if {[string equal -nocase $kind lib] && $section eq ""} continue
-        set name [string trim $name {"'}]
-        lappend found [file normalize [file join $folder $name]]
+        lappend lines $line
     }
-    return $found
+    return [string map [list $root @ROOT@] [join $lines \n]]
 }
 
-# The text that stands for one file in the digest: inside the root its whole text with the root
-# written as @ROOT@, and outside it (the kit) its digest, read once a process
-proc sim::file_entry {path} {
+# The text that stands for one file in the digest: inside the root its lines other than comments as
+# keyed_text writes them, and outside it (the kit) its digest, read once a process, with the places of the files that
+# it includes. Paths are left out, so that two runs whose files hold the same text share a key.
+proc sim::file_entry {path indicesname queuename} {
     variable root
     variable kit_files
+    upvar 1 $indicesname indices $queuename queue
     if {![file isfile $path]} {
-        return [list "missing [string map [list $root @ROOT@] $path]" {}]
+        return missing
     }
     if {[string first $root/ $path] == 0} {
         set channel [open $path r]
         set text [::read $channel]
         close $channel
-        return [list "file @ROOT@/[string range $path [string length $root/] end]\n[string map [list $root @ROOT@] $text]" \
-            [includes $text [file dirname $path]]]
+        # Comment lines of an included file do nothing, and signoff names the bench in the netlist's first
+        set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*\*}] \n]
+        return "text\n[keyed_text $text [file dirname $path] indices queue]"
     }
     file stat $path status
-    if {[dict exists $kit_files $path] &&
-            [lrange [dict get $kit_files $path] 0 1] eq [list $status(mtime) $status(size)]} {
-        lassign [dict get $kit_files $path] - - digest found
-    } else {
-        set digest [lindex [exec sha256sum $path] 0]
+    if {![dict exists $kit_files $path] ||
+            [lrange [dict get $kit_files $path] 0 1] ne [list $status(mtime) $status(size)]} {
         set channel [open $path r]
-        set found [includes [::read $channel] [file dirname $path]]
+        set found {}
+        set ignored {}
+        keyed_text [::read $channel] [file dirname $path] ignored found
         close $channel
-        dict set kit_files $path [list $status(mtime) $status(size) $digest $found]
+        dict set kit_files $path [list $status(mtime) $status(size) [lindex [exec sha256sum $path] 0] $found]
     }
-    return [list "file $path $digest" $found]
+    lassign [dict get $kit_files $path] - - digest found
+    set places {}
+    foreach included $found {
+        if {![dict exists $indices $included]} {
+            dict set indices $included [llength $queue]
+            lappend queue $included
+        }
+        lappend places [dict get $indices $included]
+    }
+    return "kit $digest $places"
 }
 
 # The digest of a run, or "" where no store is set
 proc sim::digest {folder deck seed} {
     variable store
-    variable root
     if {$store eq ""} {
         return ""
     }
-    set key "[version]\n[init_text $seed]deck\n[string map [list $root @ROOT@] $deck]\n"
-    set queue [includes $deck [file normalize $folder]]
-    set seen {}
-    while {[llength $queue] > 0} {
-        set path [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        if {$path in $seen} continue
-        lappend seen $path
-        lassign [file_entry $path] entry found
-        append key $entry\n
-        lappend queue {*}$found
+    set indices [dict create]
+    set queue {}
+    set key "[version]\n[init_text $seed]deck\n[keyed_text $deck [file normalize $folder] indices queue]\n"
+    for {set k 0} {$k < [llength $queue]} {incr k} {
+        append key "file $k [file_entry [lindex $queue $k] indices queue]\n"
     }
     return [sha256 $key]
 }

@@ -385,4 +385,33 @@ test sim-6.14 {a copy finds the runs of the original where its files include eac
     set result
 } -result {0 1 0.75}
 
+test sim-6.15 {runs in two folders whose included files lie apart but hold the same text share one run} -body {
+    fresh_store
+    set other [file join [file dirname $included] elsewhere divider.spice]
+    write_text $other [read_text $included]
+    list [kept_run here [divider $included]] [kept_run there [divider $other]]
+} -result {{1 0 0.75} {0 1 0.75}}
+
+# With .param, the last line of a name stands, so a file included again after another changes the
+# run although the deck's lines and the set of files are the same
+test sim-6.16 {decks that include the same files in another order are run apart} -body {
+    fresh_store
+    set low [file join [file dirname $included] low.spice]
+    set high [file join [file dirname $included] high.spice]
+    write_text $low ".param rv=1k\n"
+    write_text $high ".param rv=3k\n"
+    set body "r1 top mid 1k\nr2 mid 0 {rv}\nv1 top 0 1.0\n.control\nop\nlet vmid = v(mid)\necho \"vmid = \$&vmid\"\n.endc\n.end\n"
+    list [kept_run order_a "* order\n.include \"$low\"\n.include \"$high\"\n.include \"$low\"\n$body"] \
+        [kept_run order_b "* order\n.include \"$low\"\n.include \"$high\"\n.include \"$high\"\n$body"]
+} -result {{1 0 0.5} {1 0 0.75}}
+
+test sim-6.17 {included files that differ in a comment line alone share one run, and a changed element line does not} -body {
+    fresh_store
+    set other [file join [file dirname $included] commented divider.spice]
+    write_text $other "* The cells of another bench\n[read_text $included]"
+    set changed [file join [file dirname $included] changed divider.spice]
+    write_text $changed "r1 top mid 1k\nr2 mid 0 1k\n"
+    list [kept_run plain [divider $included]] [kept_run commented [divider $other]] [kept_run changed [divider $changed]]
+} -result {{1 0 0.75} {0 1 0.75} {1 0 0.5}}
+
 cleanupTests
