@@ -30,6 +30,7 @@ proc sizing::cure_options {spec sizes} {
         foreach length $cure_lengths {
             foreach extra $cure_extra_units {
                 set changes [device_sizes $sizes]
+                dict set changes pw_tie $tie
                 if {$length > 0} {
                     dict set changes mn2 [list [dict get $sizes mn3_w] $length]
                 }
@@ -192,7 +193,7 @@ proc sizing::cure_study {spec sizes core_text top_text folder} {
     dict for {label option} $options {
         lappend changes $label [dict get $option changes]
         dict set tops $label [dict get $option units]
-        dict set junction_of $label [dict create tie [dict get $option tie] card pw2dn leak $::junction::design_leak]
+        dict set junction_of $label [dict create card pw2dn leak $::junction::design_leak]
     }
     set found [vb_search $spec $core_text $top_text $changes $tops [dict get $sizes fl_ceiling] [file join $folder search]]
 
@@ -210,7 +211,7 @@ proc sizing::cure_study {spec sizes core_text top_text folder} {
             lappend checked $copy [dict get $option changes]
             lappend setting $copy $vb
             dict set copy_tops $copy [dict get $option units]
-            dict set junction_of $copy [dict create tie [dict get $option tie] card $model leak $leak]
+            dict set junction_of $copy [dict create card $model leak $leak]
             dict set copies $copy [list [dict get $option changes] [dict get $option units] $vb]
         }
     }
@@ -251,14 +252,14 @@ proc sizing::cure_study {spec sizes core_text top_text folder} {
         lappend checked $copy [dict get $option changes]
         lappend setting $copy $vb
         dict set copy_tops $copy [dict get $option units]
-        dict set junction_of $copy [dict create tie [dict get $option tie] card pw2dn leak $factor]
+        dict set junction_of $copy [dict create card pw2dn leak $factor]
         dict set copies $copy [list [dict get $option changes] [dict get $option units] $vb]
     }
     set figures [cure_checks $spec $core_text $top_text $checked $copy_tops $setting [file join $folder scan check]]
 
     # The scan's copy at the card of record is the option taken at g1, so only the bound is added
     set bound ${best}_b20v0
-    dict set junction_of $bound [dict create tie [dict get $option tie] card pw2dn_pfet_20v0 leak 1]
+    dict set junction_of $bound [dict create card pw2dn_pfet_20v0 leak 1]
     dict set copies $bound [list [dict get $option changes] [dict get $option units] $vb]
     set thd [cure_thd $spec $sizes $core_text $top_text $copies [file join $folder scan thd]]
     set junction_of [dict create]

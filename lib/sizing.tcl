@@ -334,10 +334,10 @@ namespace eval sizing {
     variable ac_points 10                       ;# a decade
 }
 
-# MN2's p-well junction in every copy of a deck: tie, card and leakage of the run, or a copy's own
-# in junction_of (label to a dict of any of those keys)
+# MN2's p-well junction in every copy of a deck: card and leakage of the run, or a copy's own in
+# junction_of (label to a dict of either key). The tie is the copy's pw_tie.
 namespace eval sizing {
-    variable junction [dict create tie vdd card pw2dn leak $::junction::design_leak]
+    variable junction [dict create card pw2dn leak $::junction::design_leak]
     variable junction_of [dict create]
 }
 
@@ -349,17 +349,25 @@ proc sizing::junction_element {label changes pwell out vdd} {
     if {[dict exists $junction_of $label]} {
         set settings [dict merge $settings [dict get $junction_of $label]]
     }
+    if {![dict exists $changes pw_tie]} {
+        error "sizing: copy $label has no tie of the deep n-well"
+    }
     lassign [dict get $changes mn2] w l
     set island [junction::island [dict create mn2_w $w mn2_l $l]]
-    set tie [expr {[dict get $settings tie] eq "out" ? $out : $vdd}]
+    set tie [dict get $changes pw_tie]
+    if {$tie ni $::junction::ties} {
+        error "sizing: copy $label ties the deep n-well to '$tie', not to [join $::junction::ties { or }]"
+    }
+    set tie [expr {$tie eq "out" ? $out : $vdd}]
     return "[junction::line xpw_$label $pwell $tie $island [dict get $settings card] [dict get $settings leak]]\n"
 }
 
 # The pfga_core netlist with some devices at another size, as a subcircuit of its own name.
-# changes maps a device (mn2) to {W L}.
+# changes maps a device (mn2) to {W L}, and pw_tie to the deep n-well's tie.
 proc sizing::core_with {core_text name changes} {
     set text [regsub {(?n)^\.subckt\s+pfga_core\s} $core_text ".subckt $name "]
     dict for {device size} $changes {
+        if {$device eq "pw_tie"} continue
         lassign $size w l
         set pattern "(?n)^(X[string toupper $device]\\s\[^\\n\]*\\s)L=\[0-9.\]+ W=\[0-9.\]+(\\s)"
         if {![regexp $pattern $text]} {
@@ -387,6 +395,7 @@ proc sizing::device_sizes {sizes} {
     foreach device $devices {
         dict set changes $device [list [dict get $sizes ${device}_w] [dict get $sizes ${device}_l]]
     }
+    dict set changes pw_tie [dict get $sizes pw_tie]
     return $changes
 }
 
@@ -531,7 +540,8 @@ proc sizing::candidates {sizes} {
         foreach mp2 $mp2_lengths {
             set mn2 [expr {[mn2_apart $sizes] ? [dict get $sizes mn2_l] : $buffer}]
             set changes [dict create mn2 [list [dict get $sizes mn2_w] $mn2] \
-                mn3 [list [dict get $sizes mn3_w] $buffer] mp2 [list [dict get $sizes mp2_w] $mp2]]
+                mn3 [list [dict get $sizes mn3_w] $buffer] mp2 [list [dict get $sizes mp2_w] $mp2] \
+                pw_tie [dict get $sizes pw_tie]]
             lappend result [list [candidate_label $buffer $mp2] $changes $buffer $mp2]
         }
     }

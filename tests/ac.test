@@ -152,7 +152,6 @@ puts $channel "[sim::model_lines $process][junction::model_lines].temp $temperat
 close $channel
 
 # The p-well junction as sizing predicts it from the committed sizes, since the schematic has no layout
-dict set sizing::junction tie [dict get $sizes pw_tie]
 set env(FESGATE_PW2DN) [file join $folder pw2dn.spice]
 sizing::write_junction $env(FESGATE_PW2DN) $sizes
 

@@ -199,4 +199,37 @@ test cure-4.5 {every margin negative takes no option} -body {
     sizing::cure_choose {vdd_same_u1 out_same_u1} [dict create vdd_same_u1_g3 {margin -0.01} out_same_u1_g3 {margin -0.2}] g3
 } -result {}
 
+# THE TIE OF A COPY
+set tie_sizes {mn1_w 6.0 mn1_l 8.0 mp1_w 16.8 mp1_l 8.0 mn2_w 0.42 mn2_l 8.0 mp2_w 0.42 mp2_l 20.0 mn3_w 0.42 mn3_l 8.0 pw_tie out}
+
+test cure-5.1 {a copy's junction takes its tie from the copy's pw_tie, out or vdd} -body {
+    set changes [sizing::device_sizes $tie_sizes]
+    list [sizing::junction_element a $changes xa.in out_a vdd] \
+        [sizing::junction_element b [dict replace $changes pw_tie vdd] xb.in out_b vdd]
+} -result {{xpw_a xa.in out_a pw2dn area=33.496 perim=27.860 leak=3
+} {xpw_b xb.in vdd pw2dn area=33.496 perim=27.860 leak=3
+}}
+
+test cure-5.2 {the options of the junction study carry their own tie in their sizes} -body {
+    set spec [spec::read [file join $root specs spike.tcl]]
+    set sizes [sizing::read [file join $root designs pfga_spike sizing.tcl]]
+    set ties {}
+    set same {}
+    dict for {label option} [sizing::cure_options $spec $sizes] {
+        lappend ties [dict get $option changes pw_tie]
+        lappend same [expr {[dict get $option changes pw_tie] eq [dict get $option tie]}]
+    }
+    list [llength $ties] [lsort -unique $ties] [lsort -unique $same]
+} -result {8 {out vdd} 1}
+
+test cure-5.3 {a copy without a tie, or with a tie on another net, fails} -body {
+    set changes [sizing::device_sizes $tie_sizes]
+    list [catch {sizing::junction_element a [dict remove $changes pw_tie] xa.in out_a vdd} message] $message \
+        [catch {sizing::junction_element a [dict replace $changes pw_tie vss] xa.in out_a vdd} message] $message
+} -result {1 {sizing: copy a has no tie of the deep n-well} 1 {sizing: copy a ties the deep n-well to 'vss', not to vdd or out}}
+
+test cure-5.4 {the run's junction settings hold no tie} -body {
+    dict exists $sizing::junction tie
+} -result 0
+
 cleanupTests

@@ -251,7 +251,8 @@ test noise-7.1 {every point holds MN1 at the share of MP1's W/L and one length, 
 test noise-7.2 {each copy of the sweep deck has its own supply, source and .noise} -body {
     set core ".subckt pfga_core in out vb vdd vss\nXMN1 out in vss vss sky130_fd_pr__nfet_01v8_lvt L=8.0 W=1.5 nf=1\nXMP1 out in vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8.0 W=3.36 nf=1\nXMN2 vdd out in in sky130_fd_pr__nfet_01v8_lvt L=8.0 W=0.42 nf=1\n.ends\n"
     set top ".subckt pfga_spike inp out vb vdd vss\nXCORE in out vb vdd vss pfga_core\nXCF1 in out sky130_fd_pr__cap_mim_m3_1 W=10.0 L=10.0 MF=1 m=1\n.ends\n"
-    set candidates [list a [dict create mn1 {1.5 8.0} mp1 {3.36 8.0} mn2 {0.42 8.0}] b [dict create mn1 {3.0 8.0} mp1 {6.72 8.0} mn2 {0.42 8.0}]]
+    set candidates [list a [dict create mn1 {1.5 8.0} mp1 {3.36 8.0} mn2 {0.42 8.0} pw_tie out] \
+        b [dict create mn1 {3.0 8.0} mp1 {6.72 8.0} mn2 {0.42 8.0} pw_tie out]]
     set text [sizing::noise_deck tt_27 $core $top $candidates {2 1} 0.05 {300 7000} 1.2 1p]
     list [regexp -all {(?n)^vdd_[ab] vdd_[ab] 0 1\.2$} $text] [regexp -all {(?n)^noise v\(out_[ab]\) vinp_[ab] dec 20 300 7000 1$} $text] \
         [regexp {(?n)^xa inp_a out_a vb vdd_a 0 top_a$} $text] [regexp {XMP1 [^\n]* L=8.0 W=6.72 } $text]
@@ -265,7 +266,6 @@ test noise-7.3 {the sweep's noise of the design at tt_27 agrees with a .noise of
     set channel [open [file join $root designs pfga_spike pfga_spike.spice] r]
     set top [read $channel]
     close $channel
-    dict set sizing::junction tie [dict get $sizes pw_tie]
     dict set sizing::junction leak 1
     set deck [sizing::noise_deck tt_27 $core $top [list design [sizing::device_sizes $sizes]] [sizing::units_of $sizes] \
         [dict get $sizes vb] [dict get $spec band] [dict get $spec supply] [dict get $spec load]]

@@ -155,7 +155,6 @@ test step3-6.1 {the step 3 band agrees with the ac testbench's within 2 %} -body
     set folder [file join $root build test step3]
     set core_text [contents [file join $root designs pfga_spike pfga_core.spice]]
     set top_text [contents [file join $root designs pfga_spike pfga_spike.spice]]
-    dict set sizing::junction tie [dict get $sizes pw_tie]
     set deck [sizing::candidates_deck tt_27 $core_text $top_text [list now [sizing::device_sizes $sizes]] \
         [list [list now [dict get $sizes vb]]] 1.2 1p [dict create now [sizing::units_of $sizes]]]
     set figures [sim::run [file join $folder deck] $deck 1 {now_0_fl now_0_fh now_0_peak}]

@@ -166,13 +166,11 @@ test step4-7.1 {the levelled THD of step 4 is the thd testbench's at sf_85 on th
     set sizes [sizing::read [file join $root designs pfga_spike sizing.tcl]]
     set core_text [contents [file join $root designs pfga_spike pfga_core.spice]]
     set top_text [contents [file join $root designs pfga_spike pfga_spike.spice]]
-    dict set sizing::junction tie [dict get $sizes pw_tie]
     set copy [dict create label design core [sizing::device_sizes $sizes] units [sizing::units_of $sizes] vb [dict get $sizes vb]]
     set deck [sizing::thd_deck [sizing::deck_header "step 4 against the bench" sf_85] $core_text $top_text \
         [list $copy] 1000 [dict get $spec supply] [dict get $spec load] 0]
     set step4 [sizing::thd_figures [sim::run [file join $root build test step4 levelled] $deck 1 {}] design 1000 sf_85]
     # The bench reads the junction as the layout measures it, and here as sizing predicts it
-    dict set sizing::junction tie [dict get $sizes pw_tie]
     set include [file join $root build test step4 pw2dn.spice]
     file mkdir [file dirname $include]
     sizing::write_junction $include $sizes
