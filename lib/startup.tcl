@@ -238,43 +238,114 @@ print in_end_$start
     return $text
 }
 
-# PREDICTED F_L
-# The bias point solved from the two curves, the small-signal conductances there and
-# f_L = (g_fb (1 + A) + g_in) / (2 pi (C_IN + C_G + C_F (1 + A))), for the startup and ac
-# testbenches alike. header holds the .lib, .temp and .options lines of the corner.
-proc startup::predict {spec sizes folder header netlist_path seed corner supply} {
-    set name [dict get $spec name]
-    set vb [dict get $sizes vb]
+# CLOSED LOOP
+# The loop as the op testbench solves it: a first .op, then a second with ground moved to the level
+# of node in. Vin and Vout are read against vss.
+proc startup::loop_deck {header netlist name vb supply} {
+    return "* closed-loop operating point of $name
+.include \"$header\"
+.include \"$netlist\"
+vss vss 0 0
+vdd vdd vss $supply
+vb vb vss $vb
+vinp inp vss 0
+xloop inp out vb vdd vss in $name
 
+.control
+op
+let shift = -v(in)
+alter vss dc = shift
+op
+let vin_loop = v(in) - v(vss)
+let vout_loop = v(out) - v(vss)
+print vin_loop
+print vout_loop
+.endc
+.end
+"
+}
+
+proc startup::loop_point {header exposed name vb supply seed corner folder} {
+    set figures [sim::run [file join $folder loop] [loop_deck $header $exposed $name $vb $supply] $seed \
+        {vin_loop vout_loop}]
+    foreach {key label} {vin Vin vout Vout} {
+        set value [dict get $figures ${key}_loop]
+        if {!($value >= 0 && $value <= $supply)} {
+            error "startup: the closed loop at $corner sits at $label = [format %.4f $value] V,\
+                outside the supply of $supply V"
+        }
+    }
+    return [dict create vin [dict get $figures vin_loop] vout [dict get $figures vout_loop]]
+}
+
+# PREDICTED F_L
+# The two curves from the sweep deck and the bias point solved from them
+proc startup::bias {header exposed name vb supply seed corner folder} {
+    set figures [sim::run [file join $folder sweep] [sweep_deck $header $exposed $name [list $vb] $supply] $seed points]
+    set inverter [vtc::inverter_curve $figures $corner]
+    set buffer [vtc::buffer_curve $figures buffer0 $corner]
+    return [dict create inverter $inverter solution [vtc::solve $inverter $buffer $supply $corner]]
+}
+
+# The exposed top cell with MN2's p-well junction, written to folder, and its capacitances at in
+proc startup::prepare {name folder netlist_path} {
     set channel [open $netlist_path r]
-    set text [with_junction [merge [read $channel] $name in] $name]
+    set text [read $channel]
     close $channel
+    set text [with_junction [merge $text $name in] $name]
     set exposed [file join $folder exposed.spice]
     set channel [open $exposed w]
     puts -nonewline $channel [expose $text $name]
     close $channel
-    set capacitance [capacitances $text $name]
+    return [dict create exposed $exposed capacitance [capacitances $text $name]]
+}
 
-    # Bias point from the two curves
-    set figures [sim::run [file join $folder sweep] [sweep_deck $header $exposed $name [list $vb] $supply] $seed points]
-    set inverter [vtc::inverter_curve $figures $corner]
-    set buffer [vtc::buffer_curve $figures buffer0 $corner]
-    set solution [vtc::solve $inverter $buffer $supply $corner]
-    set vin [dict get $solution vin]
-    set vout [dict get $solution vout]
+# Inverter gain over 1 mV either side of vin, both inside the sweep
+proc startup::gain {inverter vin corner} {
+    set low [expr {$vin - 0.001}]
+    set high [expr {$vin + 0.001}]
+    if {!($low >= [lindex $inverter 0 0] && $high <= [lindex $inverter end 0])} {
+        error "startup: the inverter gain at Vin = [format %.4f $vin] V needs the curve 1 mV either side,\
+            outside the sweep at $corner"
+    }
+    return [expr {-([vtc::value_at $inverter $high] - [vtc::value_at $inverter $low]) / 0.002}]
+}
 
-    # Conductances at the solved point
+# f_L = (g_fb (1 + A) + g_in) / (2 pi (C_IN + C_G + C_F (1 + A))), with the conductances of node in
+# and the gain of the inverter at the point vin, vout
+proc startup::fl_at {header exposed name vb supply seed corner folder inverter capacitance vin vout} {
     set figures [sim::run [file join $folder conductance] \
         [conductance_deck $header $exposed $name $vb $supply $vin $vout] $seed {g_total g_feedback}]
     set g_fb [dict get $figures g_feedback]
     set g_in [expr {[dict get $figures g_total] - $g_fb}]
-    set gain [expr {-([vtc::value_at $inverter [expr {$vin + 0.001}]] - [vtc::value_at $inverter [expr {$vin - 0.001}]]) / 0.002}]
+    set gain [gain $inverter $vin $corner]
     set cin [dict get $capacitance cin]
     set cf [dict get $capacitance cf]
     set cg [dict get $capacitance cg]
     set fl [expr {($g_fb * (1 + $gain) + $g_in) / (2 * acos(-1) * ($cin + $cg + $cf * (1 + $gain)))}]
-    return [dict create vin $vin vout $vout g_fb $g_fb g_in $g_in gain $gain cin $cin cf $cf cg $cg \
-        fl_pred_hz $fl brackets [dict get $solution brackets] exposed $exposed]
+    return [dict create g_fb $g_fb g_in $g_in gain $gain fl $fl]
+}
+
+# f_L at the solved bias point, for the ac testbench. header holds the .lib, .temp and .options
+# lines of the corner.
+proc startup::predict {spec sizes folder header netlist_path seed corner supply} {
+    set name [dict get $spec name]
+    set vb [dict get $sizes vb]
+    set cell [prepare $name $folder $netlist_path]
+    set exposed [dict get $cell exposed]
+    set capacitance [dict get $cell capacitance]
+
+    set bias [bias $header $exposed $name $vb $supply $seed $corner $folder]
+    set solution [dict get $bias solution]
+    set vin [dict get $solution vin]
+    set vout [dict get $solution vout]
+
+    set at_solved [fl_at $header $exposed $name $vb $supply $seed $corner $folder \
+        [dict get $bias inverter] $capacitance $vin $vout]
+    return [dict create vin $vin vout $vout g_fb [dict get $at_solved g_fb] g_in [dict get $at_solved g_in] \
+        gain [dict get $at_solved gain] cin [dict get $capacitance cin] cf [dict get $capacitance cf] \
+        cg [dict get $capacitance cg] fl_pred_hz [dict get $at_solved fl] brackets [dict get $solution brackets] \
+        exposed $exposed]
 }
 
 # BENCH
@@ -287,10 +358,21 @@ proc startup::run {spec sizes folder header netlist_path seed} {
     set corner $::env(SIGNOFF_CORNER)
     set vb [dict get $sizes vb]
 
-    set prediction [predict $spec $sizes $folder $header $netlist_path $seed $corner $supply]
-    set vin [dict get $prediction vin]
-    set vout [dict get $prediction vout]
-    set fl [dict get $prediction fl_pred_hz]
+    set cell [prepare $name $folder $netlist_path]
+    set exposed [dict get $cell exposed]
+    set bias [bias $header $exposed $name $vb $supply $seed $corner $folder]
+    set solution [dict get $bias solution]
+    set vin [dict get $solution vin]
+    set vout [dict get $solution vout]
+
+    # Stop time from the closed loop
+    # The conductances are taken where the loop itself settles and never at the solved point,
+    # which this testbench checks. A wrong root can lie outside the supply, where the forced
+    # conductance deck does not converge.
+    set loop [loop_point $header $exposed $name $vb $supply $seed $corner $folder]
+    set at_loop [fl_at $header $exposed $name $vb $supply $seed $corner $folder \
+        [dict get $bias inverter] [dict get $cell capacitance] [dict get $loop vin] [dict get $loop vout]]
+    set fl [dict get $at_loop fl]
     if {!($fl > 0)} {
         error "startup: the predicted f_L at $corner is $fl Hz, so no stop time follows from it"
     }
@@ -302,7 +384,7 @@ proc startup::run {spec sizes folder header netlist_path seed} {
         lappend expected settled_$start out_end_$start in_end_$start
     }
     set figures [sim::run [file join $folder transient] \
-        [transient_deck $header [dict get $prediction exposed] $name $vb $supply $stop $vout] $seed $expected]
+        [transient_deck $header $exposed $name $vb $supply $stop $vout] $seed $expected]
     set error 0.0
     set settle 0.0
     foreach start {low high} {
@@ -316,6 +398,6 @@ proc startup::run {spec sizes folder header netlist_path seed} {
     }
     return [dict create err_mv [expr {$error * 1000}] t_settle_ms [expr {$settle * 1000}] \
         vin_solved_mv [expr {$vin * 1000}] vout_solved_mv [expr {$vout * 1000}] \
-        fl_pred_hz $fl gain_inverter [dict get $prediction gain] stop_s $stop \
-        brackets [dict get $prediction brackets]]
+        vin_loop_mv [expr {[dict get $loop vin] * 1000}] vout_loop_mv [expr {[dict get $loop vout] * 1000}] \
+        fl_pred_hz $fl gain_inverter [dict get $at_loop gain] stop_s $stop brackets [dict get $solution brackets]]
 }

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {vtc startup} {
+foreach package {spec sizing sim vtc startup benches} {
     source [file join $root lib $package.tcl]
 }
 set cases [file join $root tests cases vtc]
@@ -146,12 +146,103 @@ test startup-2.12 {the schematic netlist gives twenty MIM to inp and two to out}
     dict map {key farads} $sums {format %.3f [expr {$farads * 1e15}]}
 } -result {cin 4120.900 cf 412.090 cg 0.000}
 
+# CLOSED LOOP ON THE RC FIXTURE
+# The op testbench as signoff runs it on the fixture, with the models and the cell after its title
+# and the p-well junction of the case include
+set folder [file join $root build test startup_loop_rc]
+file delete -force $folder
+file mkdir $folder
+set header [file join $folder header.spice]
+set channel [open $header w]
+puts -nonewline $channel "[sim::model_lines tt][junction::model_lines].temp -20\n.options gmin=$sim::gmin\n"
+close $channel
+set spec [spec::read [file join $root specs spike.tcl]]
+set sizes [sizing::read [file join $root designs pfga_spike sizing.tcl]]
+
+test startup-7.1 {on the RC fixture at tt_m20 the closed loop lies within 0.1 mV of the op testbench} -body {
+    set cell [startup::prepare pfga_spike $folder $extracted_rc]
+    set loop [startup::loop_point $header [dict get $cell exposed] pfga_spike [dict get $sizes vb] 1.2 \
+        [dict get $spec seed] tt_m20 $folder]
+    set deck [string map [list \{vdd\} 1.2 {$ROOT/build/pfga_spike/pfga_spike_pw2dn.spice} $env(FESGATE_PW2DN)] \
+        [benches::op $spec $sizes]]
+    set deck [join [linsert [split $deck \n] 1 ".include \"$header\"" ".include \"$extracted_rc\""] \n]
+    set op [sim::run [file join $folder op] $deck [dict get $spec seed] vout_mv]
+    set difference [expr {abs(1000 * [dict get $loop vout] - [dict get $op vout_mv])}]
+    puts "startup: closed loop at tt_m20 Vout [format %.4f [expr {1000 * [dict get $loop vout]}]] mV,\
+        op testbench [format %.4f [dict get $op vout_mv]] mV"
+    expr {$difference < 0.1}
+} -result 1
+
+# TESTBENCH EXIT
+# bin/startup at tt_m20 on cells of ideal elements, with the kit's models for the card of the p-well
+# junction. solved_at.tcl gives the testbench the solved point of a case file in place of the
+# solver's own. Hand values are from the case cells: the loop settles at Vin = 0.5 V and
+# Vout = 0.6 V, so from the root of outer_root.tcl the transient ends 0.6 + 17.03 = 17.63 V off.
+set bench_header [file join $root build test startup_bench header.spice]
+file mkdir [file dirname $bench_header]
+set channel [open $bench_header w]
+puts -nonewline $channel "[sim::model_lines tt][junction::model_lines].temp -20\n.options gmin=$sim::gmin\n"
+close $channel
+
+# {0 figures} of a testbench that ends well, {status output} of one that does not
+proc bench {label netlist {solved ""}} {
+    global root bench_header
+    set folder [file join $root build test startup_bench $label]
+    file delete -force $folder
+    file mkdir $folder
+    set cases [file join $root tests cases startup]
+    set command [list [info nameofexecutable] [file join $root bin startup]]
+    if {$solved ne ""} {
+        set command [list [info nameofexecutable] [file join $cases solved_at.tcl] [file join $cases $solved]]
+    }
+    set failed [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_HEADER=$bench_header \
+        SIGNOFF_NETLIST=[file join $cases $netlist] SIGNOFF_CORNER=tt_m20 SIGNOFF_VDD=1.2 SIGNOFF_SEED=1 \
+        {*}$command [file join $root specs spike.tcl]} output options]
+    if {$failed} {
+        set status [lindex [dict get $options -errorcode] end]
+        return [list $status $output]
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list 0 $figures]
+}
+
+test startup-8.1 {on the ideal cell the testbench exits 0 with the transient at the solved point} -body {
+    lassign [bench own ideal_cell.spice] status figures
+    list $status [expr {[dict get $figures err_mv] < 1}] \
+        [expr {abs([dict get $figures vin_loop_mv] - 500) < 1 && abs([dict get $figures vout_loop_mv] - 600) < 1}]
+} -result {0 1 1}
+
+test startup-8.2 {a solved point outside the supply gives a finished transient, 17630 mV of err_mv and exit 0} -body {
+    lassign [bench outer_root ideal_cell.spice outer_root.tcl] status figures
+    list $status [format %.0f [dict get $figures err_mv]] [format %.0f [dict get $figures vout_solved_mv]] \
+        [expr {abs([dict get $figures t_settle_ms] - 1000 * [dict get $figures stop_s]) < 1e-6}]
+} -result {0 17630 -17030 1}
+
+test startup-8.3 {a transient that fails makes the testbench exit 1 and names its deck} -body {
+    lassign [bench failed ideal_cell_tran_fails.spice] status output
+    list $status [string match "*sim: ngspice exited with 1 on */transient/deck.sp*" $output]
+} -result {1 1}
+
+test startup-8.4 {with a solved point outside the supply, a transient that fails still makes it exit 1} -body {
+    lassign [bench outer_root_failed ideal_cell_tran_fails.spice outer_root.tcl] status output
+    list $status [string match "*sim: ngspice exited with 1 on */transient/deck.sp*" $output]
+} -result {1 1}
+
 # PREDICTED F_L
 # The formula sits inside startup::predict behind the ngspice runs, so sim::run is replaced here by
 # one that gives chosen figures: an inverter of gain 50 through Vin = 0.5 V and Vout = 0.6 V, a
 # buffer that sits 0.1 V below Vout, g_fb = 100 pS and g_in = 400 pS.
-namespace eval sim {}
+# The closed loop gives loop_output through the figure reader of sim.tcl, and every deck is kept in
+# decks by its folder.
+set loop_output "vin_loop = 0.5\nvout_loop = 0.6\n"
+set conductance_output {g_total 5e-10 g_feedback 1e-10}
 proc sim::run {folder deck seed expected} {
+    set ::decks([file tail $folder]) $deck
     switch -- [file tail $folder] {
         sweep {
             set figures [dict create points 1201 buffer0_points 241]
@@ -172,8 +263,11 @@ proc sim::run {folder deck seed expected} {
             }
             return $figures
         }
+        loop {
+            return [sim::parse [file join $folder deck.sp] $::loop_output 0 $expected]
+        }
         conductance {
-            return {g_total 5e-10 g_feedback 1e-10}
+            return $::conductance_output
         }
         transient {
             return {settled_low 1e-3 out_end_low 0.6 in_end_low 0.5 settled_high 1e-3 out_end_high 0.6 in_end_high 0.5}
@@ -214,5 +308,71 @@ test startup-5.1 {a solved Vin below 0 V shifts ground up by its size, and one a
     list [regexp {(?n)^vwhole_vss whole_vss 0 dc 0.19 ac 1$} [startup::conductance_deck header.spice cell.spice pfga_spike 0.01 1.2 -0.19 0.4]] \
         [regexp {(?n)^vfeedback_vss feedback_vss 0 dc -0.55 ac 0$} [startup::conductance_deck header.spice cell.spice pfga_spike 0.01 1.2 0.55 0.6]]
 } -result {1 1}
+
+test startup-5.2 {the loop deck solves the loop twice, the second time with ground moved to node in} -body {
+    set deck [startup::loop_deck header.spice cell.spice pfga_spike 0.05 1.2]
+    list [regexp {(?n)^xloop inp out vb vdd vss in pfga_spike$} $deck] \
+        [regexp {\nop\nlet shift = -v\(in\)\nalter vss dc = shift\nop\n} $deck] \
+        [regexp {(?n)^let vout_loop = v\(out\) - v\(vss\)$} $deck]
+} -result {1 1 1}
+
+# STOP TIME FROM THE CLOSED LOOP
+# The stand-in sim::run above, with the loop and the conductances set by each test
+proc loop_run {loop {conductances {g_total 5e-10 g_feedback 1e-10}}} {
+    global root cases env
+    set ::loop_output $loop
+    set ::conductance_output $conductances
+    set folder [file join $root build test startup_loop]
+    file delete -force $folder
+    file mkdir $folder
+    set env(SIGNOFF_VDD) 1.2
+    set env(SIGNOFF_CORNER) tt_27
+    try {
+        return [startup::run {name pfga_spike} {vb 0.12} $folder header.spice [file join $cases node_in_caps.spice] 1]
+    } finally {
+        unset env(SIGNOFF_VDD) env(SIGNOFF_CORNER)
+        set ::loop_output "vin_loop = 0.5\nvout_loop = 0.6\n"
+        set ::conductance_output {g_total 5e-10 g_feedback 1e-10}
+    }
+}
+
+test startup-6.1 {the conductances are forced at the closed loop and not at the solved point} -body {
+    set figures [loop_run "vin_loop = 0.505\nvout_loop = 0.58\n"]
+    list [format %.1f [dict get $figures vin_solved_mv]] [format %.1f [dict get $figures vin_loop_mv]] \
+        [regexp {(?n)^vwhole_vss whole_vss 0 dc -0.505 ac 1$} $decks(conductance)] \
+        [regexp {(?n)^vwhole_out whole_out whole_vss dc 0.58 ac 0$} $decks(conductance)] \
+        [format %.2f [dict get $figures fl_pred_hz]]
+} -result {500.0 505.0 1 1 270.81}
+
+test startup-6.2 {a closed loop 1 mV above the supply in Vout is an error} -body {
+    loop_run "vin_loop = 0.5\nvout_loop = 1.201\n"
+} -returnCodes error -result "startup: the closed loop at tt_27 sits at Vout = 1.2010 V, outside the supply of 1.2 V"
+
+test startup-6.3 {a closed loop 1 mV below ground in Vin is an error} -body {
+    loop_run "vin_loop = -0.001\nvout_loop = 0.6\n"
+} -returnCodes error -result "startup: the closed loop at tt_27 sits at Vin = -0.0010 V, outside the supply of 1.2 V"
+
+# By hand, with the stand-in inverter flat at 1.2 V there, A = 0 and
+# f_L = 500 pS / (2 pi (422.09 + 3 + 55.045) fF) = 165.74 Hz
+test startup-6.4 {a closed loop 1 mV in from ground in Vin with Vout at the supply gives the hand f_L} -body {
+    set figures [loop_run "vin_loop = 0.001\nvout_loop = 1.2\n"]
+    list [expr {[dict get $figures gain_inverter] == 0}] [format %.2f [dict get $figures fl_pred_hz]]
+} -result {1 165.74}
+
+test startup-6.5 {a closed loop 0.9 mV in from ground leaves the gain without its lower point and is an error} -body {
+    loop_run "vin_loop = 0.0009\nvout_loop = 1.2\n"
+} -returnCodes error -result "startup: the inverter gain at Vin = 0.0009 V needs the curve 1 mV either side, outside the sweep at tt_27"
+
+test startup-6.6 {a closed loop without Vout is an error} -body {
+    loop_run "vin_loop = 0.5\n"
+} -returnCodes error -match glob -result "sim: figure vout_loop is missing from the output of */loop/deck.sp"
+
+test startup-6.7 {a garbled Vout of the closed loop is an error} -body {
+    loop_run "vin_loop = 0.5\nvout_loop = nan\n"
+} -returnCodes error -match glob -result "sim: garbled figure 'vout_loop = nan' on */loop/deck.sp"
+
+test startup-6.8 {no conductance at the closed loop leaves no stop time and is an error} -body {
+    loop_run "vin_loop = 0.5\nvout_loop = 0.6\n" {g_total 0 g_feedback 0}
+} -returnCodes error -result "startup: the predicted f_L at tt_27 is 0.0 Hz, so no stop time follows from it"
 
 cleanupTests
