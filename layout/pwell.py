@@ -209,7 +209,8 @@ def write(path, gds, tie, area, edge):
             "by layout/pwell.py\n"
             f"* p-well net {PWELL_NET}, deep n-well tied to {tie}, area {area:.3f} um2, "
             f"edge {edge:.3f} um\n"
-            f"xpw2dn xdut.{PWELL_NET} {tie} pw2dn area={area:.3f} perim={edge:.3f}\n")
+            f"xpw2dn xdut.{PWELL_NET} {tie} pw2dn area={area:.3f} perim={edge:.3f} "
+            "leak={pw2dn_leak}\n")
     try:
         with open(path, "w") as channel:
             channel.write(text)

@@ -10,6 +10,7 @@ namespace eval junction {
     variable ties {vdd out}
     variable cards {pw2dn pw2dn_pfet_20v0}
     variable design_leak 3        ;# js and jsw that sizing holds, against the card of record
+    variable corner_leak {{pw2dn_leak}}   ;# the layout's include, set by a corner's parameter
     variable ring_over_l 1.6      ;# um, the kit's nfet tap ring beyond the gate length
     variable ring_over_w 1.43     ;# um, beyond the width, with the gate contact on top
     variable nwell_inside 1.03    ;# um, the n-well ring of sky130::deep_nwell_draw inside the deep n-well
@@ -52,7 +53,10 @@ proc junction::line {name pwell tie island {card pw2dn} {leak 1}} {
         error "junction: card '$card' is not one of [join $cards {, }]"
     }
     set text "$name $pwell $tie $card area=[format %.3f [dict get $island area]] perim=[format %.3f [dict get $island perim]]"
-    if {$leak != 1} {
+    if {$leak ne $::junction::corner_leak && ![string is double -strict $leak]} {
+        error "junction: leakage factor '$leak' is neither a number nor $::junction::corner_leak"
+    }
+    if {$leak eq $::junction::corner_leak || $leak != 1} {
         if {$card ne "pw2dn"} {
             error "junction: only the card pw2dn takes a leakage factor"
         }
@@ -81,7 +85,7 @@ proc junction::read {path} {
     }
     set number {[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
     set line [lindex $found 0]
-    if {![regexp "^x\\S+\\s+xdut\\.(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+area=($number)\\s+perim=($number)(?:\\s+leak=($number))?\$" \
+    if {![regexp "^x\\S+\\s+xdut\\.(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+area=($number)\\s+perim=($number)(?:\\s+leak=($number|\\{pw2dn_leak\\}))?\$" \
             $line -> pwell tie card area perim leak]} {
         error "junction: cannot read the line '$line' of $path"
     }
@@ -124,6 +128,25 @@ proc junction::insert {text name element} {
     return "[string range $text 0 $end]$element\n[string range $text [expr {$end + 1}] end]"
 }
 
+# CORNER LEAKAGE
+# signoff states a corner's parameters in the header before models/pw2dn.spice, whose default
+# would then stand, because ngspice takes the last .param of a name. A command bench states the
+# corner's value again after the header.
+proc junction::corner_header {header folder} {
+    if {![info exists ::env(SIGNOFF_PW2DN_LEAK)]} {
+        return $header
+    }
+    set value $::env(SIGNOFF_PW2DN_LEAK)
+    if {![string is double -strict $value] || $value <= 0} {
+        error "junction: SIGNOFF_PW2DN_LEAK is '$value', not a positive number"
+    }
+    set path [file join $folder corner_header.spice]
+    set channel [open $path w]
+    puts $channel ".include \"$header\"\n.param pw2dn_leak=$value"
+    close $channel
+    return $path
+}
+
 # CHECK
 # Problems of a measured include against the sizes it was drawn from: the tie of sizing.tcl, net in
 # as the p-well, and the island that sizing predicts, within tolerance as a fraction
@@ -139,6 +162,9 @@ proc junction::check {sizes junction} {
     }
     if {[dict get $junction tie] ne [dict get $sizes pw_tie]} {
         lappend problems "the deep n-well is tied to [dict get $junction tie], but sizing.tcl ties it to [dict get $sizes pw_tie]"
+    }
+    if {[dict get $junction leak] ne $::junction::corner_leak} {
+        lappend problems "the junction's leakage is [dict get $junction leak], not the corner's $::junction::corner_leak"
     }
     set island [island $sizes]
     foreach {key words unit} {area area um2 perim edge um} {

@@ -6,6 +6,8 @@
 * junction does not matter at these currents.
 * leak scales js and jsw only. cj, cjsw and bv take sw_pw_dnw_cj and sw_func_pw_dnw_cj from the
 * combined library, which must be loaded first.
+* The layout's include passes pw2dn_leak as leak, and a corner's parameter can raise it.
+.param pw2dn_leak=1
 .subckt pw2dn a c area=1 perim=1 leak=1
 dpw2dn a c pw2dn_card area={area} pj={perim}
 .model pw2dn_card d

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {junction layout} {
+foreach package {sim junction layout} {
     source [file join $root lib $package.tcl]
 }
 set cases [file join $root tests cases junction]
@@ -67,7 +67,7 @@ test junction-3.1 {the include of a layout is read with its nets, card and islan
     set junction [junction::read [file join $cases good.spice]]
     list [dict get $junction pwell] [dict get $junction tie] [dict get $junction card] \
         [dict get $junction area] [dict get $junction perim] [dict get $junction leak] [dict get $junction line]
-} -result {in out pw2dn 33.496 27.860 1 {xpw2dn xdut.in out pw2dn area=33.496 perim=27.860}}
+} -result {in out pw2dn 33.496 27.860 {{pw2dn_leak}} {xpw2dn xdut.in out pw2dn area=33.496 perim=27.860 leak={pw2dn_leak}}}
 
 test junction-3.2 {a leakage factor on the line is read} -body {
     set junction [junction::read [file join $cases leak.spice]]
@@ -101,6 +101,10 @@ test junction-3.8 {a zero area fails} -body {
 # ELEMENT LINES
 set island {area 33.4956 perim 27.86}
 
+test junction-3.9 {a leakage that is neither a number nor the corner's parameter fails with the line} -body {
+    junction::read [file join $cases garbled_leak.spice]
+} -returnCodes error -result "junction: cannot read the line 'xpw2dn xdut.in out pw2dn area=33.496 perim=27.860 leak={leak}' of [file join $cases garbled_leak.spice]"
+
 test junction-4.1 {leak 1 writes no leak=, either as 1 or 1.0} -body {
     list [junction::line xpw2dn in out $island] [junction::line xpw2dn in out $island pw2dn 1.0]
 } -result {{xpw2dn in out pw2dn area=33.496 perim=27.860} {xpw2dn in out pw2dn area=33.496 perim=27.860}}
@@ -124,7 +128,13 @@ test junction-4.5 {an unknown card fails} -body {
 test junction-4.6 {the include's junction is written inside the top cell without xdut} -body {
     list [junction::inside [junction::read [file join $cases good.spice]]] \
         [junction::inside [junction::read [file join $cases leak.spice]]]
-} -result {{xpw2dn in out pw2dn area=33.496 perim=27.860} {xpw2dn in vdd pw2dn area=33.496 perim=27.860 leak=3}}
+} -result {{xpw2dn in out pw2dn area=33.496 perim=27.860 leak={pw2dn_leak}} {xpw2dn in vdd pw2dn area=33.496 perim=27.860 leak=3}}
+
+test junction-4.7 {the corner's parameter is written as the leakage, and a word that is neither fails} -body {
+    list [junction::line xpw2dn in out $island pw2dn {{pw2dn_leak}}] \
+        [catch {junction::line xpw2dn in out $island pw2dn three} message] $message \
+        [catch {junction::line xpw2dn in out $island pw2dn_pfet_20v0 {{pw2dn_leak}}} message] $message
+} -result {{xpw2dn in out pw2dn area=33.496 perim=27.860 leak={pw2dn_leak}} 1 {junction: leakage factor 'three' is neither a number nor {pw2dn_leak}} 1 {junction: only the card pw2dn takes a leakage factor}}
 
 # INSERTION IN A NETLIST
 set core_first {* two cells
@@ -222,10 +232,70 @@ test junction-7.1 {both cards are included from models} -body {
         [regexp -all -line {^\.include "[^"]*/models/pw2dn(_pfet_20v0)?\.spice"$} [junction::model_lines]]
 } -result {{1 1} 2}
 
+# THE CORNER'S LEAKAGE
+proc with_leak {value script} {
+    set saved [array get ::env SIGNOFF_PW2DN_LEAK]
+    if {$value eq ""} {
+        unset -nocomplain ::env(SIGNOFF_PW2DN_LEAK)
+    } else {
+        set ::env(SIGNOFF_PW2DN_LEAK) $value
+    }
+    set code [catch {uplevel 1 $script} result]
+    unset -nocomplain ::env(SIGNOFF_PW2DN_LEAK)
+    array set ::env $saved
+    return -code $code $result
+}
+
+test junction-9.1 {without a corner's leakage the header is used as it is} -body {
+    with_leak "" {junction::corner_header /some/header.spice [file join $root build test]}
+} -result /some/header.spice
+
+test junction-9.2 {a corner's leakage is stated again after the header} -body {
+    set folder [file join $root build test corner_header]
+    file mkdir $folder
+    set path [with_leak 3 {junction::corner_header /some/header.spice $folder}]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    list [file tail $path] $text
+} -result {corner_header.spice {.include "/some/header.spice"
+.param pw2dn_leak=3
+}}
+
+test junction-9.3 {a corner's leakage that is a word, zero or negative fails} -body {
+    lmap value {three 0 -3} {
+        list [catch {with_leak $value {junction::corner_header /some/header.spice [file join $root build test]}} message] $message
+    }
+} -result {{1 {junction: SIGNOFF_PW2DN_LEAK is 'three', not a positive number}} {1 {junction: SIGNOFF_PW2DN_LEAK is '0', not a positive number}} {1 {junction: SIGNOFF_PW2DN_LEAK is '-3', not a positive number}}}
+
+# The reverse current of the design's island at 85 C with pw2dn_leak stated in three orders: the
+# corner's value before models/pw2dn.spice alone, as in a command bench's header, then again
+# after it, as junction::corner_header writes and as signoff repeats a corner's parameters at the
+# end of a deck bench. ngspice takes the last .param of a name.
+proc leak_current {before after} {
+    set deck "* which pw2dn_leak stands\n[sim::model_lines tt].temp 85\n.options gmin=$sim::gmin\n$before\n[junction::model_lines]"
+    append deck "xpw2dn in c pw2dn area=33.496 perim=27.860 leak={pw2dn_leak}\n"
+    append deck "vin in 0 0.5\nvc c 0 1.1\n$after\n.control\nop\nprint -i(vc)\n.endc\n.end\n"
+    set folder [file join $::root build test leak_order]
+    set path [sim::prepare $folder $deck 1]
+    set text [exec ngspice -b $path 2>@1]
+    if {![regexp {=\s*(\S+)} [lindex [regexp -all -inline -line {^-i\(vc\) = \S+$} $text] end] -> current]} {
+        error "no current in: $text"
+    }
+    return $current
+}
+
+test junction-9.4 {the corner's leakage stands only where it comes after models/pw2dn.spice} -body {
+    set default [leak_current "" ""]
+    set header [leak_current ".param pw2dn_leak=3" ""]
+    set restated [leak_current ".param pw2dn_leak=3" ".param pw2dn_leak=3"]
+    list [expr {$default > 1e-14}] [format %.4f [expr {$header / $default}]] [format %.4f [expr {$restated / $default}]]
+} -result {1 1.0000 3.0000}
+
 # CHECK AGAINST SIZING.TCL
 # MN2 at 0.42/8 um predicts 33.4956 um2 and 27.86 um, so 1 % is 0.335 um2 and 0.279 um
-proc measured {tie area perim {pwell in}} {
-    return [dict create pwell $pwell tie $tie card pw2dn area $area perim $perim leak 1]
+proc measured {tie area perim {pwell in} {leak {{pw2dn_leak}}}} {
+    return [dict create pwell $pwell tie $tie card pw2dn area $area perim $perim leak $leak]
 }
 set check_sizes {mn2_w 0.42 mn2_l 8.0 pw_tie out}
 
@@ -263,5 +333,10 @@ test junction-8.6 {the layout with the planted fault pw_tie_vdd fails the check}
     exec tclsh [file join $copy bin fesgate] layout [file join $copy specs spike.tcl]
     junction::check $sizes [junction::read [file join $copy build pfga_spike pfga_spike_pw2dn.spice]]
 } -result {{the deep n-well is tied to vdd, but sizing.tcl ties it to out}}
+
+test junction-8.7 {an include whose leakage is a fixed factor, 1 or 3, is a problem} -body {
+    list [junction::check $check_sizes [measured out 33.496 27.860 in 1]] \
+        [junction::check $check_sizes [measured out 33.496 27.860 in 3]]
+} -result {{{the junction's leakage is 1, not the corner's {pw2dn_leak}}} {{the junction's leakage is 3, not the corner's {pw2dn_leak}}}}
 
 cleanupTests

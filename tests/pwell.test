@@ -53,28 +53,28 @@ test pwell-1.1 {a 9.94 x 6.94 um p-well tied to vdd is measured and written} -bo
     list [case_run intact] [include_text]
 } -result {{0 {{pwell: p-well net in, deep n-well tied to vdd, area 68.984 um2, edge 33.760 um, written to OUT}}} {* MN2's isolated p-well to its deep n-well, measured from intact.gds by layout/pwell.py
 * p-well net in, deep n-well tied to vdd, area 68.984 um2, edge 33.760 um
-xpw2dn xdut.in vdd pw2dn area=68.984 perim=33.760
+xpw2dn xdut.in vdd pw2dn area=68.984 perim=33.760 leak={pw2dn_leak}
 }}
 
 test pwell-1.2 {a ring tied to out gives out as the cathode} -body {
     list [case_run tie_out] [include_text]
 } -result {{0 {{pwell: p-well net in, deep n-well tied to out, area 68.984 um2, edge 33.760 um, written to OUT}}} {* MN2's isolated p-well to its deep n-well, measured from tie_out.gds by layout/pwell.py
 * p-well net in, deep n-well tied to out, area 68.984 um2, edge 33.760 um
-xpw2dn xdut.in out pw2dn area=68.984 perim=33.760
+xpw2dn xdut.in out pw2dn area=68.984 perim=33.760 leak={pw2dn_leak}
 }}
 
 test pwell-1.3 {an n-well tooth into the p-well takes area off and adds edge} -body {
     list [case_run notched] [include_text]
 } -result {{0 {{pwell: p-well net in, deep n-well tied to vdd, area 66.984 um2, edge 37.760 um, written to OUT}}} {* MN2's isolated p-well to its deep n-well, measured from notched.gds by layout/pwell.py
 * p-well net in, deep n-well tied to vdd, area 66.984 um2, edge 37.760 um
-xpw2dn xdut.in vdd pw2dn area=66.984 perim=37.760
+xpw2dn xdut.in vdd pw2dn area=66.984 perim=37.760 leak={pw2dn_leak}
 }}
 
 test pwell-1.4 {a database unit of 0.5 nm gives the same microns} -body {
     list [case_run fine_grid] [include_text]
 } -result {{0 {{pwell: p-well net in, deep n-well tied to vdd, area 68.984 um2, edge 33.760 um, written to OUT}}} {* MN2's isolated p-well to its deep n-well, measured from fine_grid.gds by layout/pwell.py
 * p-well net in, deep n-well tied to vdd, area 68.984 um2, edge 33.760 um
-xpw2dn xdut.in vdd pw2dn area=68.984 perim=33.760
+xpw2dn xdut.in vdd pw2dn area=68.984 perim=33.760 leak={pw2dn_leak}
 }}
 
 test pwell-1.5 {--top picks one of two top cells} -body {
@@ -92,7 +92,7 @@ test pwell-1.6 {the layout of the design's sizes gives MN2's p-well on in} -body
     set text [include_text]
     set found [regexp {^\* MN2's isolated p-well to its deep n-well, measured from pfga_spike\.gds by layout/pwell\.py
 \* p-well net in, deep n-well tied to (vdd|out), area ([0-9.]+) um2, edge ([0-9.]+) um
-xpw2dn xdut\.in (vdd|out) pw2dn area=([0-9.]+) perim=([0-9.]+)
+xpw2dn xdut\.in (vdd|out) pw2dn area=([0-9.]+) perim=([0-9.]+) leak=\{pw2dn_leak\}
 $} $text -> tie area edge node area_given perim]
     list $status [llength $lines] $found [expr {$tie eq $node}] [expr {$area > 5 && $area < 60}] \
         [expr {$area_given eq $area && $perim eq $edge}]
