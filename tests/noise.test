@@ -290,4 +290,41 @@ test noise-8.1 {the supply, THD and area limits of the sweep are those of signof
         [expr {[dict get $limits thd] == $sizing::thd_limit}] [expr {[dict get $limits area] == $sizing::area_limit}]
 } -result {1 1 1}
 
+# REPORT
+# Two points at two corners, each figure unequal between the corners
+proc report_point {mn1 mp1 area} {
+    set values [dict create changes [dict create mn1 $mn1 mp1 $mp1] thd_corner fs_85 thd 0.5 area $area misses {}]
+    dict set values tt_27 [dict create idd 1e-6 noise 4e-6 peak 19.0 fh 50000.0 density_low 2.5e-7 density_high 4.2e-8]
+    dict set values fs_85 [dict create idd 2e-6 noise 6e-6 peak 18.5 fh 40000.0 density_low 9.1e-7 density_high 7.3e-8]
+    return $values
+}
+set report_points [dict create \
+    l4p0 [report_point {1.8 4.0} {6.0 4.0} 12000] \
+    l12p0 [report_point {0.42 12.0} {5.04 12.0} 15000]]
+
+# By hand the gate area of MN1 and MP1 is 1.8 x 4.0 + 6.0 x 4.0 = 31.2 um2, and
+# 0.42 x 12.0 + 5.04 x 12.0 = 65.5 um2
+test noise-9.1 {the gate area of each row is W times L of MN1 and MP1 together} -body {
+    set text [sizing::noise_report $two $sizes $report_points l4p0 tt_27 0]
+    lmap line [regexp -all -inline -line {^\| (?:4|12)\.0 \|.*$} $text] {
+        lassign [lmap cell [split $line |] {string trim $cell}] - length ratio mn1_w mp1_w area
+        list $length $ratio $area
+    }
+} -result {{4.0 1.50 31} {12.0 0.42 66}}
+
+test noise-9.2 {the densities of the point taken are those at the corner of the report, in nV/rtHz at the band's edges} -body {
+    set text [sizing::noise_report $two $sizes $report_points l4p0 tt_27 0]
+    regexp {density there is\s+(\S+) nV/rtHz at (\S+) Hz and\s+(\S+) nV/rtHz at (\S+) Hz} $text -> low low_edge high high_edge
+    list $low $low_edge $high $high_edge
+} -result {250 300 42 7000}
+
+test noise-9.3 {a point taken without a density at the band's low edge, or with a garbled one, fails} -body {
+    set missing $report_points
+    dict unset missing l4p0 tt_27 density_low
+    set garbled $report_points
+    dict set garbled l4p0 tt_27 density_low n/a
+    list [catch {sizing::noise_report $two $sizes $missing l4p0 tt_27 0} message] $message \
+        [catch {sizing::noise_report $two $sizes $garbled l4p0 tt_27 0}]
+} -result {1 {key "density_low" not known in dictionary} 1}
+
 cleanupTests

@@ -102,5 +102,270 @@ test netlist-missing {a missing schematic is named in the error} -body {
     schematic::netlist [file join $::root empty] amp
 } -returnCodes error -match glob -result {*pfga_core.sch*}
 
+# PLACEMENT
+# Every object drawn on a schematic as a box: an instance by the lines, boxes, polygons and arcs
+# of its symbol, and a text of the schematic itself by xschem's font without cairo, 30 by 65
+# units a character at size 1. Texts inside a symbol are left out, because xschem lets them run
+# past the symbol's body by design.
+set cases [file join $here cases schematic]
+set shapes [dict create]
+
+proc records {text} {
+    set result {}
+    set record ""
+    foreach line [split $text \n] {
+        append record $line
+        if {[info complete $record]} {
+            if {[string trim $record] ne ""} {lappend result $record}
+            set record ""
+        } else {
+            append record \n
+        }
+    }
+    if {[string trim $record] ne ""} {
+        error "placement: unbalanced braces in '[string range $record 0 40]'"
+    }
+    return $result
+}
+
+proc numbers {values} {
+    foreach value $values {
+        if {![string is double -strict $value]} {return 0}
+    }
+    return 1
+}
+
+# The schematic's own folder first, then the libraries of the kit's xschemrc
+proc symbol_path {symbol folder} {
+    global env
+    set program [lindex [auto_execok xschem] 0]
+    if {$program eq ""} {
+        error "placement: xschem is not on the path"
+    }
+    set share [file join [file dirname [file dirname $program]] share xschem xschem_library]
+    foreach library [list $folder [file join $share devices] $share [file join $env(PDK_ROOT) sky130A libs.tech xschem]] {
+        if {[file isfile [file join $library $symbol]]} {
+            return [file join $library $symbol]
+        }
+    }
+    error "placement: no symbol $symbol on the library path"
+}
+
+# A symbol's type, bounding box and pin boxes, each box as {x1 y1 x2 y2}
+proc symbol_shape {path} {
+    global shapes
+    if {[dict exists $shapes $path]} {
+        return [dict get $shapes $path]
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set type ""
+    set points {}
+    set pins {}
+    foreach record [records $text] {
+        set kind [lindex $record 0]
+        switch -- $kind {
+            K {regexp {(?:^|\s)type=(\S+)} [lindex $record 1] -> type}
+            L - B {
+                set corners [lrange $record 2 5]
+                if {[llength $record] != 7 || ![numbers $corners]} {
+                    error "placement: [file tail $path] has a garbled $kind line"
+                }
+                lappend points {*}$corners
+                if {$kind eq "B" && [lindex $record 1] == 5 && [regexp {(?:^|\s)name=} [lindex $record 6]]} {
+                    lappend pins $corners
+                }
+            }
+            P {
+                set count [lindex $record 2]
+                set corners [lrange $record 3 [expr {2 + 2 * $count}]]
+                if {![string is integer -strict $count] || [llength $corners] != 2 * $count || ![numbers $corners]} {
+                    error "placement: [file tail $path] has a garbled P line"
+                }
+                lappend points {*}$corners
+            }
+            A {
+                lassign $record - - x y radius start sweep
+                if {![numbers [list $x $y $radius $start $sweep]]} {
+                    error "placement: [file tail $path] has a garbled A line"
+                }
+                # ends of the arc and every quarter of the circle it passes, to a millionth of a
+                # unit so that the error of cos and sin does not make boxes that touch overlap
+                set angles [list $start [expr {$start + $sweep}]]
+                for {set k [expr {int(ceil($start / 90.0))}]} {$k * 90.0 <= $start + $sweep} {incr k} {
+                    lappend angles [expr {$k * 90.0}]
+                }
+                foreach angle $angles {
+                    set radians [expr {$angle * acos(-1) / 180.0}]
+                    lappend points [expr {round(1e6 * ($x + $radius * cos($radians))) / 1e6}] \
+                        [expr {round(1e6 * ($y - $radius * sin($radians))) / 1e6}]
+                }
+            }
+        }
+    }
+    if {[llength $points] == 0} {
+        error "placement: [file tail $path] draws nothing"
+    }
+    set shape [dict create type $type box [extent $points] pins $pins]
+    dict set shapes $path $shape
+    return $shape
+}
+
+proc extent {points} {
+    set xs [lmap {x y} $points {set x}]
+    set ys [lmap {x y} $points {set y}]
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# A box of a symbol at x y, mirrored first where flip is 1 and then turned a quarter a step, as
+# xschem places it
+proc placed {box rotation flip x y} {
+    lassign $box x1 y1 x2 y2
+    set points {}
+    foreach {px py} [list $x1 $y1 $x2 $y2] {
+        if {$flip} {set px [expr {-$px}]}
+        switch -- $rotation {
+            1 {lassign [list [expr {-$py}] $px] px py}
+            2 {lassign [list [expr {-$px}] [expr {-$py}]] px py}
+            3 {lassign [list $py [expr {-$px}]] px py}
+        }
+        lappend points [expr {$x + $px}] [expr {$y + $py}]
+    }
+    return [extent $points]
+}
+
+# Every instance and text of a schematic as name {box pins connector}. A connector is a label or
+# pin symbol, which is drawn on the pin it names.
+proc drawn {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set items [dict create]
+    foreach record [records $text] {
+        switch -- [lindex $record 0] {
+            v - G - K - V - S - E {}
+            C {
+                lassign $record - symbol x y rotation flip attributes
+                if {![regexp {(?:^|\s)name=(\S+)} $attributes -> name]} {
+                    error "placement: [file tail $path]: an instance of $symbol has no name"
+                }
+                if {[llength $record] != 7 || ![numbers [list $x $y]] || $rotation ni {0 1 2 3} || $flip ni {0 1}} {
+                    error "placement: [file tail $path]: $name is not placed at two numbers with a rotation of 0 to 3 and a flip of 0 or 1"
+                }
+                set shape [symbol_shape [symbol_path $symbol [file dirname $path]]]
+                set pins [lmap pin [dict get $shape pins] {placed $pin $rotation $flip $x $y}]
+                set connector [expr {[dict get $shape type] in {label ipin opin iopin} && [llength $pins] == 1}]
+                dict set items $name [list [placed [dict get $shape box] $rotation $flip $x $y] $pins $connector]
+            }
+            T {
+                lassign $record - string x y rotation flip xscale yscale
+                if {[llength $record] != 9 || ![numbers [list $x $y $xscale $yscale]] || $rotation ni {0 1 2 3} || $flip ni {0 1}} {
+                    error "placement: [file tail $path] has a garbled text '$string'"
+                }
+                set lines [split $string \n]
+                set longest [tcl::mathfunc::max {*}[lmap line $lines {string length $line}]]
+                set box [list 0 0 [expr {30.0 * $xscale * $longest}] [expr {65.0 * $yscale * [llength $lines]}]]
+                dict set items "text:[lindex $lines 0]" [list [placed $box $rotation $flip $x $y] {} 0]
+            }
+            default {
+                error "placement: [file tail $path] holds a [lindex $record 0] line, which the check does not read"
+            }
+        }
+    }
+    return $items
+}
+
+# A connector whose own pin lies on a pin of the other object is attached to it
+proc attached {connector other} {
+    lassign $connector - pins is_connector
+    if {!$is_connector} {return 0}
+    lassign [lindex $pins 0] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    foreach pin [lindex $other 1] {
+        lassign $pin left top right bottom
+        if {$x >= $left && $x <= $right && $y >= $top && $y <= $bottom} {return 1}
+    }
+    return 0
+}
+
+# Pairs of objects whose boxes share an area, each pair and the list sorted. Boxes that only
+# touch do not overlap.
+proc overlaps {path} {
+    set items [drawn $path]
+    set names [dict keys $items]
+    set pairs {}
+    for {set i 0} {$i < [llength $names]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $names]} {incr j} {
+            set first [dict get $items [lindex $names $i]]
+            set second [dict get $items [lindex $names $j]]
+            lassign [lindex $first 0] ax1 ay1 ax2 ay2
+            lassign [lindex $second 0] bx1 by1 bx2 by2
+            if {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2
+                    && ![attached $first $second] && ![attached $second $first]} {
+                lappend pairs [lsort [list [lindex $names $i] [lindex $names $j]]]
+            }
+        }
+    }
+    return [lsort $pairs]
+}
+
+test placement-stacked {two units at one point overlap} -body {
+    overlaps [file join $cases stacked.sch]
+} -result {{C1 C2}}
+
+test placement-offset {units 15 apart overlap and 105 apart do not, in either order of the lines} -body {
+    list [overlaps [file join $cases offset.sch]] [overlaps [file join $cases offset_reversed.sch]]
+} -result {{{C1 C2}} {{C1 C2}}}
+
+test placement-touching {units whose boxes only touch do not overlap} -body {
+    overlaps [file join $cases touching.sch]
+} -result {}
+
+test placement-rotated {a unit turned a quarter reaches a neighbour that it would clear upright} -body {
+    overlaps [file join $cases rotated.sch]
+} -result {{C1 C2}}
+
+test placement-labels {labels on a unit's pins and a free pin are apart, and a label on its body is not} -body {
+    overlaps [file join $cases labels.sch]
+} -result {{C1 l3}}
+
+test placement-text {a text over a unit overlaps it, and a text beside it does not} -body {
+    overlaps [file join $cases text.sch]
+} -result {{C1 text:over}}
+
+test placement-refused {a garbled place, an unknown symbol or an instance without a name is refused} -body {
+    lmap name {garbled unknown_symbol unnamed} {
+        catch {overlaps [file join $::cases $name.sch]} message
+        set message
+    }
+} -result {{placement: garbled.sch: C2 is not placed at two numbers with a rotation of 0 to 3 and a flip of 0 or 1} {placement: no symbol nokit/cap.sym on the library path} {placement: unnamed.sch: an instance of sky130_fd_pr/cap_mim_m3_1.sym has no name}}
+
+# The views as the generator writes them, stamp included
+proc written_views {} {
+    set folder [file join $::root views]
+    if {![file exists [file join $folder amp.sch]]} {
+        schematic::write $::spike $folder amp "fesgate views specs/spike.tcl"
+    }
+    return $folder
+}
+
+test top-instances-apart {no two instances of the written top schematic overlap, other than a label or pin on a pin} -body {
+    lmap pair [overlaps [file join [written_views] amp.sch]] {
+        expr {[string match text:* [lindex $pair 0]] || [string match text:* [lindex $pair 1]] ? [continue] : $pair}
+    }
+} -result {}
+
+test top-stamp-apart {the stamp of the written top schematic overlaps no instance} -body {
+    lmap pair [overlaps [file join [written_views] amp.sch]] {
+        expr {[string match text:* [lindex $pair 0]] || [string match text:* [lindex $pair 1]] ? $pair : [continue]}
+    }
+} -result {}
+
+test core-instances-apart {no two objects of the written core schematic overlap, other than a label or pin on a pin} -body {
+    overlaps [file join [written_views] pfga_core.sch]
+} -result {}
+
 file delete -force $root
 cleanupTests

@@ -57,6 +57,22 @@ test sizing-1.9 {the unit capacitor is 2 fF/um2 on the drawn size grown by 0.15 
     format %.1f [sizing::unit_cap_ff {cap_w 10.0 cap_l 10.0}]
 } -result 206.0
 
+# REPORT SECTIONS
+proc contents {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test sizing-3.1 {a section between two others is replaced once and the rest of the report is kept} -body {
+    set path [file join $root build test sizing_sections sizing.md]
+    file mkdir [file dirname $path]
+    file copy -force [file join $cases sizing_sections.md] $path
+    sizing::write_section $path "## Step 2: width of MN1" "Table of this run.\n"
+    contents $path
+} -result [contents [file join $cases sizing_sections_step2.md]]
+
 # FESGATE VIEWS ON A BAD SIZING FILE
 # A copy of the tool runs on a copy of the design folder, so the committed views stay untouched.
 proc scratch_project {sizing} {

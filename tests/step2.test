@@ -51,6 +51,53 @@ test step2-2.3 {a narrower width just past 5 mV is not} -body {
     lindex [sizing::choose_width [result {2.0 0.0791 0.0 3.0 0.074 0.0}] 1.2] 0
 } -result 3.0
 
+# WIDTH REPORT
+# Every width at two corners, with Vout and Vout at twice MN1's length as given
+proc sweep {points} {
+    set result [dict create]
+    foreach {width corner vout long} $points {
+        dict set result $width $corner [dict create vout $vout vm 0.55 vout_long $long \
+            vout_open 0.62 vin_open 0.57 open_refused ""]
+    }
+    return $result
+}
+
+proc report {result chosen} {
+    set worst [dict create]
+    foreach width [dict keys $result] {
+        dict set worst $width 0.1
+    }
+    return [sizing::width_report $result $chosen $worst 1.2]
+}
+
+# The cells of one corner's row in the table under the header that starts with header
+proc row {text header corner} {
+    set lines [split $text \n]
+    set start [lsearch -glob $lines "$header*"]
+    foreach line [lrange $lines [expr {$start + 2}] end] {
+        if {![string match |* $line]} break
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[lindex $cells 0] eq $corner} {return $cells}
+    }
+    return ""
+}
+
+set widths [sweep {0.5 tt_27 0.65 0.62 0.5 ff_85 0.70 0.76 0.84 tt_27 0.65 0.62 0.84 ff_85 0.70 0.76
+    1.0 tt_27 0.64 0.62 1.0 ff_85 0.69 0.76}]
+
+test step2-4.1 {the report gives half the width as the reason for the doubled length only where it lies below 0.42 um} -body {
+    lmap chosen {0.5 0.84 1.0} {
+        string match "*since half the width would lie below the kit's lvt minimum of 0.42 um*" [report $widths $chosen]
+    }
+} -result {1 0 0}
+
+# By hand at 0.5 um: tt_27 moves from 650 to 620 mV, 50 mV off VDD/2, and ff_85 from 700 to 760 mV,
+# 160 mV off, which the bias row catches
+test step2-4.2 {the shift at 2L is Vout at 2L less Vout, with its sign, at each corner} -body {
+    set text [report $widths 0.5]
+    list [row $text "| corner | Vout (mV) | shift" tt_27] [row $text "| corner | Vout (mV) | shift" ff_85]
+} -result {{tt_27 650.0 -30.0 100.0 no} {ff_85 700.0 +60.0 50.0 yes}}
+
 # SIZING FILE
 test step2-3.1 {one value of sizing.tcl is rewritten and the rest kept} -body {
     set path [file join $root build test step2 sizing.tcl]

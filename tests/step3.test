@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {spec sizing sim pool vtc gmid startup ac} {
+foreach package {spec sizing sim pool vtc gmid startup ac mismatch} {
     source [file join $root lib $package.tcl]
 }
 
@@ -107,7 +107,7 @@ test step3-4.2 {an MN3 that carries nothing fails every check} -body {
     sizing::ratios {i_mn3 0 gm_mn3 0 i_mp2 2e-13 j_mn3 1e-13 j_mn2 3e-14 j_mp2 2e-14 j_pw 5e-14} 20.0
 } -result {0.0 Inf Inf}
 
-test step3-4.3 {a missing figure of a run is an error} -body {
+test step3-4.5 {a missing figure of a run is an error} -body {
     sizing::candidate_figures {b1_0_vin 0.5} b1 0 tt_27
 } -returnCodes error -result "sizing: figure b1_0_vout is missing from the step 3 run at tt_27"
 
@@ -172,5 +172,104 @@ test step3-6.1 {the step 3 band agrees with the ac testbench's within 2 %} -body
         [within [dict get $figures now_0_fh] [dict get $bench fh_hz] 0.02] \
         [expr {abs([dict get $figures now_0_peak] - [dict get $bench gain_ac_db]) < 0.05}]
 } -result {1 1 1}
+
+# CHECKS OVER THE CORNERS
+# pool::run is swapped for one that answers every figure a check deck echoes from the table
+# below, so that corner_checks is judged without ngspice. Step 1 gives gm/ID = 25 1/V at
+# V_GS - V_th = -0.1 V at every corner, so MN3's gm/ID share is gm_mn3 / (25 i_mn3).
+proc weak_rows {corners} {
+    set rows {}
+    foreach corner $corners {
+        foreach vgs {0.3 0.4 0.5} {
+            lappend rows [list $corner nfet 8.0 $vgs 1e-9 2.5e-8 1e-10 25.0 1e-9 0.5]
+        }
+    }
+    return $rows
+}
+
+proc check_run {shares jobs {count ""}} {
+    set fixed {vin 0.55 vout 0.6 i_mn3 1e-9 i_mn2 1e-9 i_mp2 2e-11 j_mn3 1e-13 j_mn2 1e-13 j_mp2 1e-13
+        j_pw 1e-13 g_pw 1e-12 g_mn2 2e-8 g_mn3 1e-10 g_mp2 1e-12 idd 2e-6 fl 40.0 fh 1e5 peak 19.0}
+    set figures [dict create]
+    foreach job $jobs {
+        lassign $job key - deck
+        set corner [string range $key [string length check_] end]
+        set values [dict create]
+        foreach {- label figure} [regexp -all -inline {echo "(\S+)_0_(\w+) = } $deck] {
+            set value [expr {$figure eq "gm_mn3" ? 25.0 * 1e-9 * [dict get $shares $label $corner] : [dict get $fixed $figure]}]
+            dict set values ${label}_0_$figure $value
+        }
+        dict set figures $key $values
+    }
+    return $figures
+}
+
+# shares maps a candidate label to its gm/ID share at each corner
+proc canned_checks {shares} {
+    global root
+    set corners {tt_27 ff_85}
+    set spec [dict replace [spec::read [file join $root specs spike.tcl]] corners $corners]
+    set design [sizing::read [file join $root designs pfga_spike sizing.tcl]]
+    set core [contents [file join $root designs pfga_spike pfga_core.spice]]
+    set top [contents [file join $root designs pfga_spike pfga_spike.spice]]
+    set changes {}
+    set found [dict create]
+    set lengths [dict create]
+    set tops [dict create]
+    foreach label [dict keys $shares] {
+        lappend changes $label [sizing::device_sizes $design]
+        dict set found $label [dict create vb 0.050 floor 10.0]
+        dict set lengths $label 8.0
+        dict set tops $label [sizing::units_of $design]
+    }
+    rename ::pool::run ::pool::ngspice_run
+    proc ::pool::run {jobs {count ""}} "check_run [list $shares] \$jobs"
+    try {
+        return [sizing::corner_checks $spec $core $top $changes $tops $found $lengths [weak_rows $corners] \
+            [file join $root build test step3 canned]]
+    } finally {
+        rename ::pool::run ""
+        rename ::pool::ngspice_run ::pool::run
+    }
+}
+
+test step3-7.1 {MN3 passes as weak only where its least gm/ID share over the corners is at least 0.8, least in either order} -body {
+    set checks [canned_checks {low_cold {tt_27 0.7 ff_85 0.9} low_hot {tt_27 0.9 ff_85 0.7}
+        high_cold {tt_27 0.85 ff_85 0.95} high_hot {tt_27 0.95 ff_85 0.85}}]
+    lmap label {low_cold low_hot high_cold high_hot} {
+        lassign [dict get $checks $label worst weak] share corner
+        list [lindex [dict get $checks $label passes] 0] [format %.3f $share] $corner
+    }
+} -result {{0 0.700 tt_27} {0 0.700 ff_85} {1 0.850 tt_27} {1 0.850 ff_85}}
+
+# REPORT
+# Two corners of a final run, with Vout 612 mV at tt_27 and 705 mV at ff_85
+proc final_figures {vout} {
+    return [dict create vin [expr {$vout - 0.05}] vout $vout i_mn3 1e-9 gm_mn3 2.2e-8 weak_gm_id 25.0 \
+        mp2_share 0.02 leakage_share 0.01 fl_hz 40.0 fl_pred_hz 42.0 fl_pred_ratio 1.05 fh_hz 1.3e5 \
+        gain_ac_db 19.0 i_mn2 1e-9 i_mp2 2e-11 j_mn3 1e-13 j_mn2 1e-13 j_mp2 1e-13 j_pw 1e-13 \
+        g_mn2 2e-8 g_mn3 1e-10 g_mp2 1e-12 g_pw 1e-12]
+}
+
+# The cells of one column of the markdown table under the header that starts with header
+proc table_column {text header column} {
+    set lines [split $text \n]
+    set start [lsearch -glob $lines "$header*"]
+    set cells {}
+    foreach line [lrange $lines [expr {$start + 2}] end] {
+        if {![string match |* $line]} break
+        lappend cells [string trim [lindex [split $line |] $column]]
+    }
+    return $cells
+}
+
+test step3-8.1 {the final table gives Vout in mV at each corner} -body {
+    set candidate [dict create buffer 8.0 mp2 20.0 vb 0.050 floor 10.0 passes {1 1 1} \
+        worst {weak {0.9 tt_27} mp2 {0.02 ff_85} leakage {0.01 ff_85} fl {40.0 ff_85}}]
+    set result [dict create ceiling 48.2 taken b8p0_p20p0 hot ff_85 candidates [dict create b8p0_p20p0 $candidate]]
+    set final [dict create tt_27 [final_figures 0.612] ff_85 [final_figures 0.705]]
+    set text [sizing::step3_report $result $final $sizes]
+    list [table_column $text "| corner | Vout (mV) |" 1] [table_column $text "| corner | Vout (mV) |" 2]
+} -result {{tt_27 ff_85} {612.0 705.0}}
 
 cleanupTests

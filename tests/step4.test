@@ -183,4 +183,75 @@ test step4-7.1 {the levelled THD of step 4 is the thd testbench's at sf_85 on th
         [expr {abs([dict get $step4 gain_db] - [dict get $figures gain_db]) < 0.02}]
 } -result {1 1}
 
+# MISMATCH COPIES
+# pool::run is swapped for one that keeps each deck and answers every figure it echoes with a
+# fixed value, so that the copies of thd_cases are read from their decks without ngspice
+proc canned_run {jobs {count ""}} {
+    global decks
+    set answers {h1 0.05 h2 0.0005 h3 0.00025 source 0.005 fl 40.0 fh 1e5 peak 19.0}
+    set decks [dict create]
+    set figures [dict create]
+    foreach job $jobs {
+        lassign $job key - deck
+        dict set decks $key $deck
+        set values [dict create]
+        foreach {- name figure} [regexp -all -inline {echo "(\S+)_(h1|h2|h3|source|fl|fh|peak) = } $deck] {
+            dict set values ${name}_$figure [dict get $answers $figure]
+        }
+        dict set figures $key $values
+    }
+    return $figures
+}
+
+proc canned_cases {sizes} {
+    global root
+    set core [contents [file join $root designs pfga_spike pfga_core.spice]]
+    set top [contents [file join $root designs pfga_spike pfga_spike.spice]]
+    set spec [dict replace [spec::read [file join $root specs spike.tcl]] corners {tt_27 ff_85}]
+    rename ::pool::run ::pool::ngspice_run
+    proc ::pool::run {jobs {count ""}} {canned_run $jobs}
+    try {
+        return [sizing::thd_cases $spec $sizes $core $top [file join $root build test step4 canned]]
+    } finally {
+        rename ::pool::run ""
+        rename ::pool::ngspice_run ::pool::run
+    }
+}
+
+# MN2's shift in mV as the deck writes it (a lower gate for a higher threshold), or none, and the
+# copy's V_B in mV. A copy missing from the deck gives "".
+proc copy_of {deck label} {
+    set start [string first ".subckt core_$label " $deck]
+    if {$start < 0} {return ""}
+    set core [string range $deck $start [string first "\n.ends" $deck $start]]
+    set shift none
+    if {[regexp {(?n)^vmn2_shift mn2_gate \S+ dc (\S+)$} $core -> value]} {
+        set shift [format %.2f [expr {1000 * $value}]]
+    }
+    regexp "(?n)^vb_$label vb_$label 0 (\\S+)\$" $deck -> vb
+    return [list $shift [format %.2f [expr {1000 * $vb}]]]
+}
+
+set wide [sizing::read [file join $root tests cases sizing_mn2_wide.tcl]]
+
+# From the kit, sigma of V_th is 2.976 mV at 0.42/8.0 um, so MN3 takes 3 sigma = 8.93 mV on V_B, and
+# MN2 at 0.84/8.0 um takes 3 x 2.976 / sqrt(2) = 6.31 mV
+test step4-8.1 {with the capacitors low, MN2 moves 3 sigma of its own size either way and V_B 3 sigma of MN3's, at V_B 50 mV} -body {
+    canned_cases $wide
+    set deck [dict get $decks ff_85_low]
+    lmap suffix {"" _high _low _up_high _up_low} {copy_of $deck v0p050$suffix}
+} -result {{none 50.00} {-6.31 58.93} {6.31 58.93} {-6.31 41.07} {6.31 41.07}}
+
+test step4-8.2 {with the capacitors nominal, MN3's threshold is taken low alone, with MN2's either way} -body {
+    set cases [canned_cases $wide]
+    set deck [dict get $decks ff_85_nom]
+    list [lmap suffix {"" _high _low _up_high _up_low} {copy_of $deck v0p050$suffix}] \
+        [format %.3f [expr {3000 * [dict get $cases sigma_mn2]}]] [format %.3f [expr {3000 * [dict get $cases sigma_mn3]}]]
+} -result {{{none 50.00} {-6.31 58.93} {6.31 58.93} {} {}} 6.314 8.929}
+
+test step4-8.3 {a garbled width of MN2 is refused before any deck is run} -body {
+    set decks {}
+    list [catch {canned_cases [dict replace $wide mn2_w 0.8x4]} message] $message $decks
+} -result {1 {mismatch: width '0.8x4' is not a number} {}}
+
 cleanupTests

@@ -69,6 +69,14 @@ test vtc-1.4 {a buffer curve that turns back is an error} -body {
     solve known_inverter folded_buffer
 } -returnCodes error -result "vtc: the buffer curve at tt_27 is not monotonic near Vout = 1.200 V"
 
+# d = (x - 0.35)(x - 0.05) on four grid points changes sign in the last step only. The quadratic
+# through the last three points is d itself, with roots 0.35 and 0.05 V, where a straight line
+# through the bracket would give 0.3417 V.
+test vtc-1.5 {a crossing in the last step of the grid is taken from the quadratic through the point before it} -body {
+    set solution [vtc::crossing {{0.1 -0.0125} {0.2 -0.0225} {0.3 -0.0125} {0.4 0.0175}} 2]
+    list [within [dict get $solution vin] 0.35 1e-9] [within [dict get $solution other] 0.05 1e-9]
+} -result {1 1}
+
 # SEVERAL BRACKETS
 # At 10 mV steps the curves are straight between samples, which moves these crossings by up to
 # 0.01 mV.
