@@ -22,7 +22,7 @@ prints.
 | `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/, the top cell's LEF (Magic's `lef write`), which signoff's lef check judges, and build/NAME/NAME_pw2dn.spice, MN2's p-well junction measured on the GDS by layout/pwell.py (KLayout Python under $PYTHON_EXE) |
 | `make check-ring` | the layout, then checks/guard_ring.py on build/NAME/NAME.gds (KLayout Python under $PYTHON_EXE): one closed loop of p+ tap with li1 and met1 on it, tied to vss, with every shape of net in inside its hole |
 | `make check-junction` | the layout, then `bin/fesgate junction specs/spike.tcl`, which holds the p-well net, the tie and the island of build/NAME/NAME_pw2dn.spice to sizing.tcl (the island within 1 % of the one predicted from MN2's size) |
-| `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the RC-extracted netlist, with the pieces of node in joined |
+| `bin/startup specs/spike.tcl` | the startup testbench, which signoff runs at each corner on the RC-extracted netlist, with the pieces of node in joined: the bias solved from the two curves, a transient from both rails whose stop time comes from f_L at the closed loop's own operating point (two .op runs, the second with ground moved to node in, as in the op testbench), and err_mv, where the transient ends against the solved point |
 | `bin/ac specs/spike.tcl [SIZING]` | the ac testbench, which signoff runs at each corner on the RC-extracted netlist: f_L, f_H and the midband gain from .ac of the top cell, and f_L predicted from the conductances at the solved bias point |
 | designs/NAME/benches/noise.sp | the noise testbench: .noise of the top cell referred to the input source and integrated over the band, with MN2's p-well junction and its shot noise from the layout's include, and NEF from the supply current at the same bias point |
 | `checks/thd_fft.py --tone 1000` | the thd testbench's post script: a numpy FFT of the waveform the testbench wrote, with the difference from its own THD |
@@ -36,10 +36,16 @@ layout about the island or the net its deep n-well is tied to. The sizing decks 
 that layout/core.tcl will draw, predicted from MN2's size, at three times the card's leakage. The
 card of record is models/pw2dn.spice, the kit's generic isolated p-well card with rs = 0, which
 signoff loads through [spice] include. models/pw2dn_pfet_20v0.spice holds the 20 V pfet's drain
-card, the pessimistic bound that the sizing report also runs. The planted fault pw_tie_vdd ties the
-deep n-well back to vdd in the layout. The benches run the bias row against it, which still holds at
-the card of record (signoff/pending), and `make check-junction` (`fesgate junction`, which holds the
-measured tie and island to sizing.tcl) must name the wrong tie.
+card, the pessimistic bound that the sizing report also runs. The layout's include passes
+pw2dn_leak to the junction as its leakage factor. models/pw2dn.spice gives it the default of 1, and
+the corners tt_85_leak3 to sf_85_leak3 of signoff/pfga_spike.toml set it to 3, so that every row is
+also judged at the five hot corners with the junction at three times its card, as the sizing holds
+it. ngspice takes the last .param of a name, and signoff states a corner's parameters before
+models/pw2dn.spice in the header that a command bench includes, so bin/ac and bin/startup state the
+corner's value again after it. The planted fault pw_tie_vdd ties the deep n-well back to vdd in the
+layout, and the bias row must fail on it at those corners. `make check-junction` (`fesgate
+junction`, which holds the measured tie, island and leakage parameter to sizing.tcl) must name the
+wrong tie as well.
 
 The generators write under build/ only, and signoff signs off the files committed in
 designs/NAME. Its rebuilt check holds each committed sizing file, view and testbench to the one
@@ -62,7 +68,18 @@ sweep is one process per corner for the .op, .ac and .noise of every point, and 
 four points, and it draws each point's layout in Magic for its area. The junction
 study runs the V_B search and checks of step 3 on every option, and THD at every hot corner in decks
 of at most 20 cases. ngspice writes its notes to standard error, which is kept apart from the
-figures (ngspice.err beside each deck). `make bench` prints the process count and wall time of step 1 with one
+figures (ngspice.err beside each deck). Every deck takes its corner's .param and .include lines from
+the kit's combined library when it is written (`sim::model_lines`), since a .lib line makes ngspice
+parse every section of that library, about 4 s a run.
+
+`fesgate size` keeps each ngspice run under build/runs, keyed by a digest of its deck, its seed,
+every file that the deck includes at any depth and the ngspice version, and reads it back when the
+same digest comes again. A deck that the sizing runs twice (step 2 again at an unchanged V_B) runs
+once, and a copy of the project that holds its build/, as signoff makes for a planted fault, runs
+only the decks that its patch changes. A kept run whose outputs differ from its list of sizes and
+digests is run again. The size command prints each step's wall time with its counts of ngspice
+runs, kept runs read back and bench commands, and the unit test files run over the cores as
+FESGATE_JOBS or nproc gives, one tclsh a file. `make bench` prints the process count and wall time of step 1 with one
 worker and with all of them, and of step 2 with all of them.
 
 ## Tools
