@@ -5,6 +5,7 @@ namespace eval vtc {
     variable buffer_points 240   ;# Vout steps of the buffer curve over the supply
     variable coarse_points 60    ;# Vin steps of the first search for the zero, over the supply
     variable fine_points 20      ;# Vin steps inside the coarse bracket
+    variable window 2            ;# coarse steps searched either side of the last zero first
 }
 
 # BUFFER CURVE
@@ -33,7 +34,8 @@ proc vtc::referenced {prefix instance supply vb shift out {shift_ac 0} {out_ac 0
 }
 
 # Control lines that take the buffer curve once for each V_B in vbs, as figures
-# PREFIXINDEX_vout_J and so on. The zero is searched on a coarse Vin grid first and then at
+# PREFIXINDEX_vout_J and so on. The zero is searched on a coarse Vin grid first, over a few steps
+# around the last Vout's zero and over the whole supply where it is not there, and then at
 # 1 mV over the bracket and one step beyond each end, since the two sweeps round their voltages
 # apart, and the two currents that bracket it are printed. reltol is tightened
 # first, because at the default of 1e-3 a point of a DC sweep stops iterating with its current
@@ -42,6 +44,7 @@ proc vtc::buffer_control {prefix supply vbs} {
     variable buffer_points
     variable coarse_points
     variable fine_points
+    variable window
     set out_step [expr {double($supply) / $buffer_points}]
     set coarse [expr {double($supply) / $coarse_points}]
     set fine [expr {$coarse / $fine_points}]
@@ -54,13 +57,38 @@ proc vtc::buffer_control {prefix supply vbs} {
 alter v${prefix}_vb dc = $vb
 echo \"${name}_points = [expr {$buffer_points + 1}]\"
 let j = 0
+let last = -1
 while j <= $buffer_points
   let vout_set = j * $out_step
   alter v${prefix}_out dc = vout_set
-  dc v${prefix}_vss 0 -$supply -$coarse
-  let count = length(i(v${prefix}_in))
-  let above = mean(i(v${prefix}_in) gt 0) * count
+  let count = 0
+  let above = 0
+  if last > 0
+    let first = last - $window
+    if first < 0
+      let first = 0
+    end
+    let final = first + [expr {2 * $window}]
+    if final > $coarse_points
+      let final = $coarse_points
+    end
+    let start_at = -first * $coarse
+    let stop_at = -final * $coarse
+    set start_at = \"\$&start_at\"
+    set stop_at = \"\$&stop_at\"
+    dc v${prefix}_vss \$start_at \$stop_at -$coarse
+    let count = length(i(v${prefix}_in))
+    let above = mean(i(v${prefix}_in) gt 0) * count
+  end
+  if above < 0.5 | above > count - 0.5
+    destroy all
+    let first = 0
+    dc v${prefix}_vss 0 -$supply -$coarse
+    let count = length(i(v${prefix}_in))
+    let above = mean(i(v${prefix}_in) gt 0) * count
+  end
   if above > 0.5 & above < count - 0.5
+    let last = first + above
     let shift_low = v(${prefix}_vss)\[above - 1\] + $fine
     let shift_high = v(${prefix}_vss)\[above\] - $fine
     set shift_low = \"\$&shift_low\"

@@ -195,6 +195,42 @@ test vtc-7.7 {a zero that leaves the supply at either end drops those Vout point
     }
 } -result {{180 0.305 1.200 1} {181 0.000 0.900 1}}
 
+# A buffer whose offset steps from 0.1 to 0.5 V at Vout = 0.6 V, so that its zero jumps by 20
+# coarse steps, past the window searched around the last zero
+proc jumping_buffer {window} {
+    global root
+    set saved $vtc::window
+    set vtc::window $window
+    set deck "* jumping buffer
+.subckt jbuffer in out vb vdd vss
+boffset out shifted v = (v(out) - v(vss) < 0.6) ? 0.1 : 0.5
+rload shifted in 1meg
+.ends
+[vtc::referenced buffer {xbuffer @IN@ @OUT@ @VB@ @VDD@ @VSS@ jbuffer} 1.2 0 0 0]
+.control
+[vtc::buffer_control buffer 1.2 {0}].endc
+.end
+"
+    set vtc::window $saved
+    return [sim::run [file join $root build test vtc_jumping w$window] $deck 1 buffer0_points]
+}
+
+# Where the zero lies on a coarse point, the current there is round-off of either sign, and the
+# two searches may take the brackets on either side of that point (Vout = 0.4 V here)
+test vtc-7.8 {the zero is found where it jumps past the window around the last one, on the curve of the search over the whole supply} -body {
+    set near [vtc::buffer_curve [jumping_buffer 2] buffer0 tt_27]
+    set whole [vtc::buffer_curve [jumping_buffer 60] buffer0 tt_27]
+    set worst 0.0
+    set apart 0.0
+    foreach point $near other $whole {
+        lassign $point vout vin
+        set offset [expr {$vout < 0.6 - 1e-9 ? 0.1 : 0.5}]
+        set worst [expr {max($worst, abs($vin - ($vout - $offset)))}]
+        set apart [expr {max($apart, abs($vin - [lindex $other 1]))}]
+    }
+    list [llength $near] [llength $whole] [expr {$worst < 1e-6}] [expr {$apart < 1e-9}]
+} -result {221 221 1 1}
+
 # GARBLED SWEEPS
 test vtc-3.1 {a missing curve file is an error} -body {
     solve no_such_inverter identity_buffer
