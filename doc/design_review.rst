@@ -7,7 +7,7 @@ fesgate plan". S1 to S3 come from "Cases from a second review of the plan", whic
 reading alone. W1 and W2 come from the review of the first block and its bias solver. T1 to T4
 come from the second round of "Design review of the fesgate plan", on steps 3 and 4, the noise
 sizing, the buffer curve and RC extraction. U1 to U6 come from its third round, on node in's
-whole current budget. V3 and V4 come from its fourth round, on the landed design against its
+whole current budget. V1 to V4 come from its fourth round, on the landed design against its
 faults and budgets. Where a part is not built yet, the row says which part will carry the test,
 and the case stands in signoff/pending.
 
@@ -310,6 +310,32 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
      - tests/junction.test holds the prediction to the KLayout measurement within 0.5 % at
        MN2's size and at 0.42/2 um (33.496 um2 and 27.860 um measured at 0.42/8 um), and the
        rebuilt check holds the committed benches to the ones built.
+   * - V1
+     - high
+     - bin/startup takes the transient's stop time from f_L at the closed loop's own operating
+       point, found by two .op runs with ground moved to node in as in the op testbench, and
+       forces its conductance deck there, never at the solved point that err_mv checks. The
+       transient therefore runs whatever the solver says.
+     - The outer_root fault on spec:startup_match, caught in the 2-core CI run on commit 41f315a
+       with 17,606 mV at tt_m20 and 11 of 21 corners past 20 mV. tests/startup.test startup-8.2
+       (a solved point outside the supply on an ideal cell in tests/cases/startup gives a
+       finished transient, exit status 0 and err_mv of 17,630 mV), startup-8.3 and 8.4 (a failed
+       transient still exits non-zero), startup-6.1 to 6.8 (the conductances at the loop point,
+       and a loop point outside the supply or missing as errors) and startup-7.1 (the loop's Vout
+       within 0.1 mV of the op testbench on the RC netlist at tt_m20).
+   * - V2
+     - high
+     - The layout's include passes the corner parameter pw2dn_leak to MN2's p-well junction
+       (default 1 in models/pw2dn.spice), and signoff/pfga_spike.toml crosses the five 85 C
+       corners with it at 3 (tt_85_leak3 to sf_85_leak3). bin/ac and bin/startup state the
+       corner's value again after signoff's header, because ngspice takes the last .param of a
+       name. ``make check-junction`` names an include whose leakage is a fixed number.
+     - The pw_tie_vdd fault on spec:bias, caught in the same run with 293.7 mV at ss_85_leak3.
+       With the tie to out, every row held at the five new corners in that run: the bias at 4.7
+       to 78.5 mV and THD at most 0.349 % (sf_85_leak3). tests/junction.test junction-9.4 runs
+       the short deck that shows which .param stands (the corner's value only where it follows
+       models/pw2dn.spice), junction-9.1 to 9.3 the restated header, and junction-8.7 and 3.9 an
+       include with a fixed or garbled leakage.
    * - V3
      - high
      - The unit test files run over the cores (tests/all.tcl, FESGATE_JOBS or nproc), each

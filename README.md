@@ -82,6 +82,20 @@ runs, kept runs read back and bench commands, and the unit test files run over t
 FESGATE_JOBS or nproc gives, one tclsh a file. `make bench` prints the process count and wall time of step 1 with one
 worker and with all of them, and of step 2 with all of them.
 
+## Tests and CI time
+
+`make test` runs the unit tests (tests/all.tcl, the files over the cores), `fesgate size`, the
+views, the layout, the guard-ring and junction checks and `signoff run`.
+make prints the time of the unit tests, of `fesgate size` and of `signoff run`, and .ci/run the
+whole. `bash .ci/run` on a clean clone of commit 4e823e7 took these times:
+
+| machine | unit tests | `fesgate size` | `signoff run` | .ci/run |
+|---|---|---|---|---|
+| 2 cores (`taskset -c 0,1`) | 63 s | 514 s | 429 s | 1011 s |
+| 8 cores | 27 s | 229 s | 266 s | 526 s |
+
+The 8-core run shared the machine with a job on up to three other cores.
+
 ## Tools
 
 The versions found on the build machine:
