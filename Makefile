@@ -4,7 +4,7 @@ FESGATE = tclsh bin/fesgate
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 VIEWS = pfga_core.sch pfga_core.sym $(NAME).sch $(NAME).sym pfga_core.spice $(NAME).spice
 
-.PHONY: all views layout check-ring check-junction size update signoff unit test bench clean
+.PHONY: all views layout model check-ring check-junction size update signoff unit test bench clean
 
 all: signoff
 
@@ -20,6 +20,10 @@ size:
 layout:
 	$(FESGATE) layout $(SPEC)
 
+# The model is fitted on the extracted netlist of the layout
+model: layout
+	$(FESGATE) model $(SPEC)
+
 check-ring: layout
 	$(PYTHON) checks/guard_ring.py build/$(NAME)/$(NAME).gds
 
@@ -33,9 +37,11 @@ update: size
 	cp $(addprefix build/$(NAME)/views/,$(VIEWS)) designs/$(NAME)/
 	mkdir -p designs/$(NAME)/benches
 	cp build/$(NAME)/views/benches/*.sp designs/$(NAME)/benches/
+	$(MAKE) model
+	cp build/$(NAME)/model/$(NAME).va build/$(NAME)/model/$(NAME)_model.inc designs/$(NAME)/
 
 # The rebuilt check holds the committed sizing to a fresh one, so the run needs the sizing first
-signoff: size views layout check-ring check-junction
+signoff: size views layout model check-ring check-junction
 	@$(call TIMED,signoff run signoff/$(NAME).toml,signoff run)
 
 unit:

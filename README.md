@@ -26,7 +26,9 @@ prints.
 | `bin/ac specs/spike.tcl [SIZING]` | the ac testbench, which signoff runs at each corner on the RC-extracted netlist: f_L, f_H and the midband gain from .ac of the top cell, and f_L predicted from the conductances at the solved bias point |
 | designs/NAME/benches/noise.sp | the noise testbench: .noise of the top cell referred to the input source and integrated over the band, with MN2's p-well junction and its shot noise from the layout's include, and NEF from the supply current at the same bias point |
 | `checks/thd_fft.py --tone 1000` | the thd testbench's post script: a numpy FFT of the waveform the testbench wrote, with the difference from its own THD |
-| `bin/fesgate model`, `datasheet`, `crosscheck` | not built yet |
+| `bin/fesgate model specs/spike.tcl` | the Verilog-A model of the top cell after the large-signal model of the PFGA paper (Section 6), build/NAME/model/NAME.va, with one .model card a signoff corner in NAME_model.inc and the fit and its residuals in fit.md. It extracts the layout with `signoff extract` and fits every card from DC runs of that netlist: the inverter's curve and output conductance, the exponential currents of MN2, MN3 and MP2 and the p-well junction into in, and the capacitances at the closed-loop point. `make update` copies the model and its cards into designs/NAME |
+| `bin/model specs/spike.tcl` | the model testbench, which signoff runs at each corner: the model, compiled with openvaf, against the extracted netlist at the same corner in Vout, midband gain, f_L, f_H and THD at 1 kHz, and the ratio of their transient times |
+| `bin/fesgate datasheet`, `crosscheck` | not built yet |
 
 MN2's body is its source, so its isolated p-well is part of node in, and the junction of that
 p-well to the deep n-well leaks into in. Magic extracts no device for it. Every deck that simulates
