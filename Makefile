@@ -4,7 +4,7 @@ FESGATE = tclsh bin/fesgate
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 VIEWS = pfga_core.sch pfga_core.sym $(NAME).sch $(NAME).sym pfga_core.spice $(NAME).spice
 
-.PHONY: all views layout model check-ring check-junction size update signoff unit test bench clean
+.PHONY: all views layout model check-ring check-junction size update signoff datasheet check-datasheet update-datasheet unit test bench clean
 
 all: signoff
 
@@ -44,10 +44,24 @@ update: size
 signoff: size views layout model check-ring check-junction
 	@$(call TIMED,signoff run signoff/$(NAME).toml,signoff run)
 
+# The datasheet is made from the last signoff run, so these follow `make signoff`
+datasheet:
+	$(FESGATE) datasheet $(SPEC)
+
+check-datasheet: datasheet
+	tclsh checks/datasheet.tcl designs/$(NAME) build/$(NAME)/datasheet
+
+update-datasheet: datasheet
+	rm -rf designs/$(NAME)/plots
+	mkdir -p designs/$(NAME)/plots
+	cp build/$(NAME)/datasheet/datasheet.md designs/$(NAME)/
+	cp build/$(NAME)/datasheet/plots/*.svg designs/$(NAME)/plots/
+
 unit:
 	@$(call TIMED,tclsh tests/all.tcl,the unit tests)
 
 test: unit signoff
+	$(MAKE) check-datasheet
 
 clean:
 	rm -rf build

@@ -87,6 +87,12 @@ let kt = 1.380649e-23 * ($temp + 273.15)
 let nef = inoise_total * sqrt(2 * $idd * 1e-6 / (pi * (kt / 1.602176634e-19) * 4 * kt * @WIDTH@))
 print vin_rms_uv
 print nef
+* The density curve goes beside the deck, where the datasheet reads it. The spectra are the plot
+* before the integrated one, and ngspice numbers its plots over the whole run, so none is named.
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end
 }]

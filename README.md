@@ -6,7 +6,7 @@ It is a Tcl 8.6 tool that writes xschem schematics, ngspice testbenches and Magi
 spec file and a sizing file.
 
     make          # sizing, views, layout, guard-ring and junction checks and signoff run of the spike amplifier
-    make test     # unit tests, then the same build and signoff run
+    make test     # unit tests, then the same build and signoff run, and the datasheet against the committed one
     make update   # sizing and views rebuilt and copied into designs/NAME for a commit
 
 `signoff` is a tool the project needs and does not ship. Only a signoff run whose last line is
@@ -26,9 +26,11 @@ prints.
 | `bin/ac specs/spike.tcl [SIZING]` | the ac testbench, which signoff runs at each corner on the RC-extracted netlist: f_L, f_H and the midband gain from .ac of the top cell, and f_L predicted from the conductances at the solved bias point |
 | designs/NAME/benches/noise.sp | the noise testbench: .noise of the top cell referred to the input source and integrated over the band, with MN2's p-well junction and its shot noise from the layout's include, and NEF from the supply current at the same bias point |
 | `checks/thd_fft.py --tone 1000` | the thd testbench's post script: a numpy FFT of the waveform the testbench wrote, with the difference from its own THD |
+| `bin/fesgate datasheet specs/spike.tcl` | build/NAME/datasheet/datasheet.md and plots/*.svg (gnuplot) from the last signoff run's spec/table.md, values.csv and bench outputs and from sizing.md: the pins, every row's least, typical and greatest value with its worst corner and margin, and six plots, each naming the run that made it |
+| `make check-datasheet` | the datasheet built from the last signoff run against designs/NAME/datasheet.md and plots/ (checks/datasheet.tcl). Words must match, and figures within a thousandth of the largest number on their line, because the extraction numbers the pieces of a net anew in each run and moves a simulation's last digits. `make update-datasheet` copies a new one in |
 | `bin/fesgate model specs/spike.tcl` | the Verilog-A model of the top cell after the large-signal model of the PFGA paper (Section 6), build/NAME/model/NAME.va, with one .model card a signoff corner in NAME_model.inc and the fit and its residuals in fit.md. It extracts the layout with `signoff extract` and fits every card from DC runs of that netlist: the inverter's curve and output conductance, the exponential currents of MN2, MN3 and MP2 and the p-well junction into in, and the capacitances at the closed-loop point. `make update` copies the model and its cards into designs/NAME |
 | `bin/model specs/spike.tcl` | the model testbench, which signoff runs at each corner: the model, compiled with openvaf, against the extracted netlist at the same corner in Vout, midband gain, f_L, f_H and THD at 1 kHz, and the ratio of their transient times |
-| `bin/fesgate datasheet`, `crosscheck` | not built yet |
+| `bin/fesgate crosscheck` | not built yet |
 
 MN2's body is its source, so its isolated p-well is part of node in, and the junction of that
 p-well to the deep n-well leaks into in. Magic extracts no device for it. Every deck that simulates
@@ -87,7 +89,7 @@ worker and with all of them, and of step 2 with all of them.
 ## Tests and CI time
 
 `make test` runs the unit tests (tests/all.tcl, the files over the cores), `fesgate size`, the
-views, the layout, the guard-ring and junction checks and `signoff run`.
+views, the layout, the guard-ring and junction checks, `signoff run` and `make check-datasheet`.
 make prints the time of the unit tests, of `fesgate size` and of `signoff run`, and .ci/run the
 whole. `bash .ci/run` on a clean clone of commit 4e823e7 took these times:
 
