@@ -1,7 +1,7 @@
 # Steps 1 and 2 of fesgate size; figures to read, not a test.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {spec sizing sim pool vtc gmid} {
+foreach package {spec sizing step2 sim pool vtc gmid} {
     source [file join $root lib $package.tcl]
 }
 set spec [spec::read [file join $root specs spike.tcl]]

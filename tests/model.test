@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {spec junction sizing sim pool vtc startup ac benches step4 model} {
+foreach package {spec junction sizing step3 sim pool vtc startup ac benches step4 model} {
     source [file join $root lib $package.tcl]
 }
 set cases [file join $root tests cases model]

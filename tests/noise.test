@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {spec junction sizing step4 noise sim pool benches startup layout} {
+foreach package {spec junction sizing step3 step4 noise sim pool benches startup layout} {
     source [file join $root lib $package.tcl]
 }
 

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {spec sizing sim vtc} {
+foreach package {spec sizing step2 sim vtc} {
     source [file join $root lib $package.tcl]
 }
 

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {spec sizing sim pool vtc gmid startup ac mismatch} {
+foreach package {spec sizing step3 sim pool vtc gmid startup ac mismatch} {
     source [file join $root lib $package.tcl]
 }
 

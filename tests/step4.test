@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {spec sizing step4 sim pool benches mismatch} {
+foreach package {spec sizing step3 step4 sim pool benches mismatch} {
     source [file join $root lib $package.tcl]
 }
 

@@ -3,7 +3,7 @@
 # to vdd, at tt_27 and the hot corners. Run with tclsh from the project's root.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach package {spec junction sizing step4 sim pool mismatch} {
+foreach package {spec junction sizing step2 step3 step4 sim pool mismatch} {
     source [file join $root lib $package.tcl]
 }
 set spec [spec::read [file join $root specs spike.tcl]]

@@ -3,7 +3,7 @@
 # has the width that sizing step 2 takes at each length. Run with tclsh from the project's root.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach package {spec sizing step4 sim pool mismatch benches} {
+foreach package {spec sizing step2 step3 step4 sim pool mismatch benches} {
     source [file join $root lib $package.tcl]
 }
 set spec [spec::read [file join $root specs spike.tcl]]

@@ -4,7 +4,7 @@
 # root, as: tclsh doc/runs/thd_larger_cf.tcl 8 0.10 16 0.13
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach package {spec sizing step4 sim pool mismatch benches} {
+foreach package {spec sizing step2 step3 step4 sim pool mismatch benches} {
     source [file join $root lib $package.tcl]
 }
 set spec [spec::read [file join $root specs spike.tcl]]
