@@ -4,7 +4,7 @@ FESGATE = tclsh bin/fesgate
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 VIEWS = pfga_core.sch pfga_core.sym $(NAME).sch $(NAME).sym pfga_core.spice $(NAME).spice
 
-.PHONY: all views layout model check-ring check-junction size update signoff datasheet check-datasheet update-datasheet unit test bench clean
+.PHONY: all views layout model check-ring check-junction size update update-model signoff datasheet check-datasheet update-datasheet unit test bench clean
 
 all: signoff
 
@@ -32,12 +32,14 @@ check-junction: layout
 
 # The generators write under build/ only; this copies their output over the committed files
 update: size
+	mkdir -p designs/$(NAME)
 	cp build/$(NAME)/size/sizing.tcl build/$(NAME)/size/sizing.md designs/$(NAME)/
 	$(FESGATE) views $(SPEC)
 	cp $(addprefix build/$(NAME)/views/,$(VIEWS)) designs/$(NAME)/
 	mkdir -p designs/$(NAME)/benches
 	cp build/$(NAME)/views/benches/*.sp designs/$(NAME)/benches/
-	$(MAKE) model
+
+update-model: model
 	cp build/$(NAME)/model/$(NAME).va build/$(NAME)/model/$(NAME)_model.inc designs/$(NAME)/
 
 # The rebuilt check holds the committed sizing to a fresh one, so the run needs the sizing first

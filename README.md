@@ -28,7 +28,7 @@ prints.
 | `checks/thd_fft.py --tone 1000` | the thd testbench's post script: a numpy FFT of the waveform the testbench wrote, with the difference from its own THD |
 | `bin/fesgate datasheet specs/spike.tcl` | build/NAME/datasheet/datasheet.md and plots/*.svg (gnuplot) from the last signoff run's spec/table.md, values.csv and bench outputs and from sizing.md: the pins, every row's least, typical and greatest value with its worst corner and margin, and six plots, each naming the run that made it |
 | `make check-datasheet` | the datasheet built from the last signoff run against designs/NAME/datasheet.md and plots/ (checks/datasheet.tcl). Words must match, and figures within a thousandth of the largest number on their line, because the extraction numbers the pieces of a net anew in each run and moves a simulation's last digits. `make update-datasheet` copies a new one in |
-| `bin/fesgate model specs/spike.tcl` | the Verilog-A model of the top cell after the large-signal model of the PFGA paper (Section 6), build/NAME/model/NAME.va, with one .model card a signoff corner in NAME_model.inc and the fit and its residuals in fit.md. It extracts the layout with `signoff extract` and fits every card from DC runs of that netlist: the inverter's curve and output conductance, the exponential currents of MN2, MN3 and MP2 and the p-well junction into in, and the capacitances at the closed-loop point. `make update` copies the model and its cards into designs/NAME |
+| `bin/fesgate model specs/spike.tcl` | the Verilog-A model of the top cell after the large-signal model of the PFGA paper (Section 6), build/NAME/model/NAME.va, with one .model card a signoff corner in NAME_model.inc and the fit and its residuals in fit.md. It extracts the layout with `signoff extract` and fits every card from DC runs of that netlist: the inverter's curve and output conductance, the exponential currents of MN2, MN3 and MP2 and the p-well junction into in, and the capacitances at the closed-loop point. `make update-model` copies the model and its cards into designs/NAME |
 | `bin/model specs/spike.tcl` | the model testbench, which signoff runs at each corner: the model, compiled with openvaf, against the extracted netlist at the same corner in Vout, midband gain, f_L, f_H and THD at 1 kHz, and the ratio of their transient times |
 | `bin/fesgate crosscheck` | not built yet |
 
