@@ -22,6 +22,22 @@ proc ac::first_frequency {predicted} {
 # The top cell driven at inp with the spec's load on out. Ground is moved to the level of node in
 # after a first .op, as in the op testbench, because the round-off of in's wiring resistors read
 # near 0.5 V moves the cold-corner bias by a few mV.
+# Control lines that echo the gain of the last .ac as points frequency_K and gain_K
+proc ac::curve_lines {} {
+    return "let gain = db(v(out))
+let points = length(frequency)
+echo \"points = \$&points\"
+let k = 0
+while k < points
+  let swept = real(frequency\[k\])
+  let value = gain\[k\]
+  echo \"frequency_\$&k = \$&swept\"
+  echo \"gain_\$&k = \$&value\"
+  let k = k + 1
+end
+"
+}
+
 proc ac::deck {header netlist name vb supply load first} {
     variable stop
     variable per_decade
@@ -40,18 +56,7 @@ op
 let shift = -v(xdut.in)
 alter vss dc = shift
 ac dec $per_decade [format %.6g $first] $stop
-let gain = db(v(out))
-let points = length(frequency)
-echo \"points = \$&points\"
-let k = 0
-while k < points
-  let swept = real(frequency\[k\])
-  let value = gain\[k\]
-  echo \"frequency_\$&k = \$&swept\"
-  echo \"gain_\$&k = \$&value\"
-  let k = k + 1
-end
-.endc
+[curve_lines].endc
 .end
 "
 }

@@ -198,34 +198,21 @@ proc model::isolated {text name cell keep devices junction} {
 # The closed loop as the op testbench solves it, then the capacitances of node in and node out at
 # that point: the MIM capacitors, the charge matrices of the devices and the p-well junction
 proc model::point_deck {header exposed name vb supply devices mims} {
-    set text "* model fit, closed-loop point of $name
-.include \"$header\"
-.include \"$exposed\"
-vss vss 0 0
-vdd vdd vss $supply
-vb vb vss $vb
-vinp inp vss 0
-xpoint inp out vb vdd vss in $name
-
-.control
-op
-let shift = -v(in)
-alter vss dc = shift
-op
-let vin_loop = v(in) - v(vss)
-let vout_loop = v(out) - v(vss)
-print vin_loop
-print vout_loop
-"
+    set text [startup::loop_deck $header $exposed $name $vb $supply]
+    set tail ".endc\n.end\n"
+    if {[string range $text end-[expr {[string length $tail] - 1}] end] ne $tail} {
+        error "model: the closed-loop deck does not end its control lines as expected"
+    }
+    set text [string range $text 0 end-[string length $tail]]
     dict for {role device} $devices {
         lassign $device element kind
         foreach key {cgg cgs cgd cgb cdd cdg csg css csb cbg cbs cbb capbd capbs} {
-            append text "let value = @m.xpoint.$element.m$kind\[$key\]\necho \"${role}_$key = \$&value\"\n"
+            append text "let value = @m.xloop.$element.m$kind\[$key\]\necho \"${role}_$key = \$&value\"\n"
         }
     }
-    append text "let value = @d.xpoint.xpw2dn.dpw2dn\[cd\]\necho \"pw_cd = \$&value\"\n"
+    append text "let value = @d.xloop.xpw2dn.dpw2dn\[cd\]\necho \"pw_cd = \$&value\"\n"
     foreach element $mims {
-        append text "let value = @c.xpoint.$element.c1\[capacitance\]\necho \"mim_${element} = \$&value\"\n"
+        append text "let value = @c.xloop.$element.c1\[capacitance\]\necho \"mim_${element} = \$&value\"\n"
     }
     append text ".endc\n.end\n"
     return $text
@@ -1047,18 +1034,7 @@ op
 let vout_mv = (v(out) - v(vss)) * 1000
 print vout_mv
 ac dec $ac::per_decade [format %.6g [expr {$ac::start / 10}]] $ac::stop
-let gain = db(v(out))
-let points = length(frequency)
-echo \"points = \$&points\"
-let k = 0
-while k < points
-  let swept = real(frequency\[k\])
-  let value = gain\[k\]
-  echo \"frequency_\$&k = \$&swept\"
-  echo \"gain_\$&k = \$&value\"
-  let k = k + 1
-end
-set amplitude = $benches::probe_amplitude
+[ac::curve_lines]set amplitude = $benches::probe_amplitude
 foreach pass $passes
   alter @vinp\[sin\] = \[ 0 \$amplitude 1000 \]
   tran $step $stop $start $step
