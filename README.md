@@ -17,7 +17,7 @@ prints.
 
 | command | what it does |
 |---|---|
-| `bin/fesgate size specs/spike.tcl` | sizing steps 1 to 4: gm/ID tables per corner, the width of MN1 from the bias solved at every corner, the study of MN2's p-well junction that takes the deep n-well's tie, MN2 and the C_F units, the lengths of MN2, MN3 and MP2 and V_B from the f_L ceiling, then C_IN and a new ceiling from THD, with steps 3 and 4 repeated until they settle and step 2 again at the V_B taken, then the sweep of the inverter's length and W/L for noise, with steps 2 to 4 once more where it takes another inverter, written to build/NAME/size/sizing.tcl and sizing.md |
+| `bin/fesgate size specs/spike.tcl` | sizing steps 1 to 4: gm/ID tables per corner, the width of MN1 from the bias solved at every corner, the study of MN2's p-well junction that takes the deep n-well's tie, MN2 and the C_F units, the lengths of MN2, MN3 and MP2 and V_B from the f_L ceiling, then C_IN and a new ceiling from THD, with steps 3 and 4 repeated until they settle and step 2 again at the V_B taken, then the sweep of the inverter's length and W/L for noise, with steps 2 to 4 once more where it takes another inverter, written to build/NAME/size/sizing.tcl and sizing.md. Where designs/NAME holds no sizing.tcl, the starting sizes come from the spec and the step 1 tables by the rules of lib/start.tcl, which sizing.md gives with their figures under "Starting sizes", the netlists that steps 2 to 4 need are made in build/NAME/size/views, and a spec that no rule can serve is refused with one line naming its key. The noise sweep needs tt_27 and fs_85 and is left out, as sizing.md then says, for a spec without them |
 | `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/ |
 | `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/, the top cell's LEF (Magic's `lef write`), which signoff's lef check judges, and build/NAME/NAME_pw2dn.spice, MN2's p-well junction measured on the GDS by layout/pwell.py (KLayout Python under $PYTHON_EXE) |
 | `make check-ring` | the layout, then checks/guard_ring.py on build/NAME/NAME.gds (KLayout Python under $PYTHON_EXE): one closed loop of p+ tap with li1 and met1 on it, tied to vss, with every shape of net in inside its hole |
