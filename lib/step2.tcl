@@ -3,14 +3,26 @@ package provide fesgate::step2 1.0
 # STEP 2: NMOS WIDTH
 namespace eval sizing {
     variable widths {0.5 0.75 1.0 1.5 2.0 3.0 4.0 6.0 8.0 12.0 16.0}   ;# um, MN1
+    variable longest_l 20.0     ;# um, the longest bin of the kit's lvt models
+}
+
+proc sizing::mn1_length {core_text} {
+    if {![regexp {(?n)^XMN1\s[^\n]*\sL=([0-9.]+) W=[0-9.]+} $core_text -> length]} {
+        error "sizing: the pfga_core netlist has no XMN1 with L= and W="
+    }
+    return $length
+}
+
+# Whether MN1 at twice its length still lies in the kit's lvt bins
+proc sizing::doubled_in_bins {core_text} {
+    variable longest_l
+    return [expr {2 * [mn1_length $core_text] <= $longest_l}]
 }
 
 # The schematic netlist of pfga_core with MN1 at another width, as a subcircuit of its own name.
 # With long set, MN1's length is doubled too, as the planted fault nmos_half_width does.
 proc sizing::core_at_width {core_text width {long 0}} {
-    if {![regexp {(?n)^XMN1\s[^\n]*\sL=([0-9.]+) W=[0-9.]+} $core_text -> length]} {
-        error "sizing: the pfga_core netlist has no XMN1 with L= and W="
-    }
+    set length [mn1_length $core_text]
     if {$long} {
         set length [expr {2 * $length}]
     }
@@ -22,12 +34,13 @@ proc sizing::width_label {width long} {
 }
 
 # Inverter curves of every width at one corner, each width as its own core on a shared forced in,
-# and each again with MN1's length doubled
+# and each again with MN1's length doubled where that length lies in the kit's bins
 proc sizing::inverter_deck {corner core_text widths vb supply} {
     set text [deck_header "MN1 width sweep" $corner]
     set labels {}
+    set longs [expr {[doubled_in_bins $core_text] ? {0 1} : {0}}]
     foreach width $widths {
-        foreach long {0 1} {
+        foreach long $longs {
             append text [core_at_width $core_text $width $long]
             lappend labels [width_label $width $long]
         }
@@ -81,6 +94,7 @@ proc sizing::width_sweep {spec sizes core_text folder} {
             [buffer_deck $corner $core_text $vb $supply [device_sizes $sizes]] $seed {buffer0_points buffer1_points}]
     }
     set figures [pool::run $jobs]
+    set doubled [doubled_in_bins $core_text]
     set result [dict create]
     foreach corner [dict get $spec corners] {
         set buffer [vtc::buffer_curve [dict get $figures buffer_$corner] buffer0 $corner]
@@ -89,14 +103,17 @@ proc sizing::width_sweep {spec sizes core_text folder} {
             set label [width_label $width 0]
             set inverter [vtc::inverter_curve [dict get $figures inverter_$corner] $corner inverter_$label]
             set point [vtc::solve $inverter $buffer $supply $corner]
-            set long [vtc::inverter_curve [dict get $figures inverter_$corner] $corner inverter_[width_label $width 1]]
-            set long_point [vtc::solve $long $buffer $supply $corner]
+            set vout_long ""
+            if {$doubled} {
+                set long [vtc::inverter_curve [dict get $figures inverter_$corner] $corner inverter_[width_label $width 1]]
+                set vout_long [dict get [vtc::solve $long $buffer $supply $corner] vout]
+            }
             set vm [switching_point $inverter $supply $corner]
             if {[catch {vtc::solve $inverter $open $supply $corner} uncompensated]} {
                 set uncompensated [dict create vin "" vout "" refused [regsub {^vtc: } $uncompensated ""]]
             }
             dict set result $width $corner [dict create vout [dict get $point vout] vm $vm \
-                vout_long [dict get $long_point vout] \
+                vout_long $vout_long \
                 vout_open [dict get $uncompensated vout] vin_open [dict get $uncompensated vin] \
                 open_refused [expr {[dict exists $uncompensated refused] ? [dict get $uncompensated refused] : ""}]]
         }
@@ -169,6 +186,11 @@ proc sizing::width_report {result chosen worst supply} {
     append text " Averaged over the corners, a doubling of the width lowers Vout by [join $drops {, }].\n"
 
     # Weaker MN1 against the bias margin
+    if {[dict get $result $chosen [lindex $corners 0] vout_long] eq ""} {
+        append text "\nThe width taken is $chosen um. The planted fault nmos_half_width halves W/L of MN1 by doubling its\
+length, which here lies past the longest lvt bin of $::sizing::longest_l um, so its shift is not simulated.\n"
+        return [append text [open_report $result $chosen $corners $supply]]
+    }
     append text "\nThe width taken is $chosen um. The planted fault nmos_half_width halves W/L of MN1 by doubling its length"
     if {$chosen / 2.0 < $::sizing::min_w} {
         append text ", since half the width would lie below the kit's lvt minimum of $::sizing::min_w um"
@@ -186,8 +208,12 @@ that corner.\n\n"
         append text "| $corner | [format %.1f [expr {1000 * $vout}]] | [format %+.1f [expr {1000 * ($shifted - $vout)}]] | [format %.1f [expr {1000 * $margin}]] | [expr {$beyond ? "yes" : "no"}] |\n"
     }
     append text "\nThe doubled length leaves the bias row at $caught of [llength $corners] corners at schematic level.\n"
+    return [append text [open_report $result $chosen $corners $supply]]
+}
 
-    # Uncompensated points with MN3 off
+# Uncompensated points with MN3 off
+proc sizing::open_report {result chosen corners supply} {
+    set text ""
     append text "\nWith V_B = 0 MN3 is off and the buffer alone sets the point, as in Figure 4b of the PFGA paper.\n"
     append text "The point and its offsets from VDD/2 (Section 4) are below, or the solver's reason where it\nrefused the curves:\n\n"
     append text "| corner | Vin (mV) | Vout (mV) | input offset (mV) | output offset (mV) |\n|---|---|---|---|---|\n"

@@ -113,4 +113,21 @@ test step2-3.2 {a key that is not there is an error} -body {
     sizing::set_value [file join $root build test step2 sizing.tcl] mn7_w 4.0
 } -returnCodes error -match glob -result "sizing: key 'mn7_w' is missing from *sizing.tcl"
 
+# DOUBLED LENGTH PAST THE BINS
+# The lvt bins end at 20 um, so MN1 at 10 um doubles inside them and at 10.5 um past them
+test step2-5.1 {MN1 doubled to 20 um lies in the bins, and doubled to 21 um does not} -body {
+    list [sizing::doubled_in_bins [string map {L=1.0 L=10.0} $core]] [sizing::doubled_in_bins [string map {L=1.0 L=10.5} $core]]
+} -result {1 0}
+
+test step2-5.2 {past the bins the width sweep holds no doubled copy, and inside them one for every width} -body {
+    list [regexp -all {_long } [sizing::inverter_deck tt_27 [string map {L=1.0 L=16.0} $core] {1.0 2.0} 0.05 1.2]] \
+        [regexp -all {\.subckt pfga_core_w[0-9p]+_long } [sizing::inverter_deck tt_27 $core {1.0 2.0} 0.05 1.2]]
+} -result {0 2}
+
+test step2-5.3 {without a doubled copy the report says why and gives no shift, and keeps the points with MN3 off} -body {
+    set text [report [sweep {0.5 tt_27 0.65 {} 0.5 ff_85 0.70 {}}] 0.5]
+    list [string match "*past the longest lvt bin of 20.0 um, so its shift is not simulated*" $text] \
+        [string match "*shift at 2L*" $text] [llength [row $text "| corner | Vin (mV)" ff_85]]
+} -result {1 0 5}
+
 cleanupTests
