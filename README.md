@@ -89,16 +89,19 @@ worker and with all of them, and of step 2 with all of them.
 ## Tests and CI time
 
 `make test` runs the unit tests (tests/all.tcl, the files over the cores), `fesgate size`, the
-views, the layout, the guard-ring and junction checks, `signoff run` and `make check-datasheet`.
-make prints the time of the unit tests, of `fesgate size` and of `signoff run`, and .ci/run the
-whole. `bash .ci/run` on a clean clone of commit 4e823e7 took these times:
+views, the layout, the model, the guard-ring and junction checks, `signoff run` and
+`make check-datasheet`. make prints the time of the unit tests, of `fesgate size` and of
+`signoff run`, and .ci/run the whole. `bash .ci/run` on a clean clone took these times:
 
-| machine | unit tests | `fesgate size` | `signoff run` | .ci/run |
-|---|---|---|---|---|
-| 2 cores (`taskset -c 0,1`) | 63 s | 514 s | 429 s | 1011 s |
-| 8 cores | 27 s | 229 s | 266 s | 526 s |
+| machine | commit | unit tests | `fesgate size` | `signoff run` | .ci/run |
+|---|---|---|---|---|---|
+| 2 cores (`taskset -c 0,1`) | 0df7bd3 | 254 s | 532 s | 451 s | 1323 s |
+| 2 cores (`taskset -c 0,1`) | 4e823e7 | 63 s | 514 s | 429 s | 1011 s |
+| 8 cores | 4e823e7 | 27 s | 229 s | 266 s | 526 s |
 
-The 8-core run shared the machine with a job on up to three other cores.
+Commit 4e823e7 came before the model, the datasheet and the starting rules. The unit tests of
+0df7bd3 include start-8.1, which sizes a three-corner design from its spec alone. The 8-core run
+shared the machine with a job on up to three other cores.
 
 ## Tools
 
