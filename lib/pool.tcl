@@ -33,8 +33,9 @@ proc pool::run {jobs {count ""}} {
     set again {}
     set digests {}
     foreach job $jobs {
-        lassign $job key folder deck seed
+        lassign $job key folder deck seed expected
         set digest [sim::digest $folder $deck $seed]
+        set job [list $key $folder $deck $seed $expected $digest]
         if {$digest ne "" && $digest in $digests} {
             lappend again $job
         } else {
@@ -101,16 +102,16 @@ proc pool::drive {jobs count starter} {
     return $figures
 }
 
+# A job as pool::run passes it on, with the digest of its run last
 proc pool::start {job} {
     variable running
     variable results
     variable output
-    lassign $job key folder deck seed expected
+    lassign $job key folder deck seed expected digest
     if {[catch {sim::prepare $folder $deck $seed} path]} {
         dict set results $key [list 1 "pool: job $key: $path"]
         return
     }
-    set digest [sim::digest $folder $deck $seed]
     if {[sim::restore $digest $folder text]} {
         dict set results $key [list [catch {sim::finish $path $text 0 {} $expected} value] $value]
         return
