@@ -4,7 +4,7 @@ FESGATE = tclsh bin/fesgate
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 VIEWS = pfga_core.sch pfga_core.sym $(NAME).sch $(NAME).sym pfga_core.spice $(NAME).spice
 
-.PHONY: all views layout model check-ring check-junction size update update-model signoff datasheet check-datasheet update-datasheet unit test bench clean
+.PHONY: all views layout model check-ring check-junction size update update-views update-model signoff datasheet check-datasheet update-datasheet unit test bench clean
 
 all: signoff
 
@@ -34,6 +34,12 @@ check-junction: layout
 update: size
 	mkdir -p designs/$(NAME)
 	cp build/$(NAME)/size/sizing.tcl build/$(NAME)/size/sizing.md designs/$(NAME)/
+	$(MAKE) update-views SPEC=$(SPEC) NAME=$(NAME)
+
+# The views of the committed sizing.tcl over the committed ones, as after an edit of sizing.tcl by
+# hand. A design at schematic level is simulated on its committed netlists, so a planted fault in
+# its sizing.tcl reaches the benches this way.
+update-views:
 	$(FESGATE) views $(SPEC)
 	cp $(addprefix build/$(NAME)/views/,$(VIEWS)) designs/$(NAME)/
 	mkdir -p designs/$(NAME)/benches
@@ -42,8 +48,13 @@ update: size
 update-model: model
 	cp build/$(NAME)/model/$(NAME).va build/$(NAME)/model/$(NAME)_model.inc designs/$(NAME)/
 
+# A design at schematic level (layout 0 in its spec) has no layout yet, and so no model, ring or
+# measured junction: `fesgate views` writes the junction's include from sizing.tcl
+LAYOUT := $(shell awk '$$1 == "layout" {print $$2}' $(SPEC))
+DRAWN = $(if $(filter 1,$(LAYOUT)),layout model check-ring check-junction)
+
 # The rebuilt check holds the committed sizing to a fresh one, so the run needs the sizing first
-signoff: size views layout model check-ring check-junction
+signoff: size views $(DRAWN)
 	@$(call TIMED,signoff run signoff/$(NAME).toml,signoff run)
 
 # The datasheet is made from the last signoff run, so these follow `make signoff`
@@ -62,8 +73,10 @@ update-datasheet: datasheet
 unit:
 	@$(call TIMED,tclsh tests/all.tcl,the unit tests)
 
+# Both designs: the spike amplifier laid out, and the LFP amplifier at schematic level
 test: unit signoff
 	$(MAKE) check-datasheet
+	$(MAKE) signoff SPEC=specs/lfp.tcl NAME=pfga_lfp
 
 clean:
 	rm -rf build

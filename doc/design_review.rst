@@ -89,11 +89,17 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
    * - R6
      - high
      - The LFP specification has the band 20 Hz to 300 Hz.
-     - The locked pfga_lfp limits. The LFP design is not built yet and stands in signoff/pending.
+     - The locked pfga_lfp limits, judged by signoff/pfga_lfp.toml on the schematic of
+       designs/pfga_lfp at 21 corners. In the schematic-level signoff run that added that file,
+       f_H was at least 42.2 kHz (sf_m20_cap_high) and f_L at most 6.58 Hz (sf_85_cap_low), with
+       every other binding row met on the schematic; the rows stand in signoff/pending for want of
+       the layout.
    * - R7
      - medium
      - The LFP variant is laid out with the same generator after its schematic-level issue.
-     - Not built yet. A signoff run of pfga_lfp with its layout will cover it.
+     - Not built yet: designs/pfga_lfp is at schematic level (layout 0 in specs/lfp.tcl), and
+       the row fesgate:lfp of signoff/pending names the missing layout. A signoff run of pfga_lfp
+       with its layout will cover it.
    * - R8
      - medium
      - f_L is predicted from small-signal conductances at the solved point, with in and out
@@ -350,6 +356,22 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
        truncated or altered output is run again and never read; a failed run is not kept; two
        equal jobs run once). The times of ``taskset -c 0,1 bash .ci/run`` on a clean clone stand
        in the README's test section with the commit they were measured on.
+   * - V3, both designs
+     - high
+     - With the LFP amplifier sized and judged too, CI would not have fitted 30 minutes on 2
+       cores. ngspice interprets its control language line by line, and the loops that echoed each
+       point of a sweep or walked a gain curve to its -3 dB points took 93 % of step 3's search
+       decks and two thirds of step 2's. A vector is now echoed whole on one line, which
+       lib/sim.tcl reads as one figure a point, and the band edges and the start-up's settling time
+       are found by vector operations; the figures came out digit for digit, and the spike's
+       sizing.tcl and model were unchanged. The sizing's THD runs let the solver step a hundredth of
+       a cycle on the testbench's grid, against the testbench's 1/400.
+     - tests/sim.test sim-1.11 and 1.12 (a vector line read as points; a garbled, nan or empty
+       vector fails) and sim-2.3 (the vector line against an echo of each point, digit for digit);
+       tests/sizing.test sizing-4.1 and 4.2 (band edges against a hand-worked band-pass, and the
+       side without an edge); tests/thd.test thd-1.3 (the THD runs' steps); tests/step4.test
+       step4-7.1 (step 4's THD within 1 % of the thd testbench at sf_85). The times of
+       ``taskset -c 0,1 bash .ci/run`` with both designs stand in the README's test section.
    * - V4
      - medium
      - ``sim::model_lines`` in lib/sim.tcl returns a corner's .param and .include lines, read from

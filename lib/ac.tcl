@@ -27,14 +27,9 @@ proc ac::curve_lines {} {
     return "let gain = db(v(out))
 let points = length(frequency)
 echo \"points = \$&points\"
-let k = 0
-while k < points
-  let swept = real(frequency\[k\])
-  let value = gain\[k\]
-  echo \"frequency_\$&k = \$&swept\"
-  echo \"gain_\$&k = \$&value\"
-  let k = k + 1
-end
+let swept = real(frequency)
+echo vector frequency = \$&swept
+echo vector gain = \$&gain
 "
 }
 

@@ -14,11 +14,20 @@ proc benches::write {spec sizes folder} {
     }
 }
 
+# Where the benches' p-well include comes from: the layout's measurement, or at schematic level the
+# estimate of `fesgate views`
+proc benches::measured {spec} {
+    if {[dict get $spec layout]} {
+        return "as `fesgate layout` measured it"
+    }
+    return "as `fesgate views` estimated it from sizing.tcl"
+}
+
 proc benches::op {spec sizes} {
     set name [dict get $spec name]
     set vb [dict get $sizes vb]
     set load [dict get $spec load]
-    return [string map [list @NAME@ $name @VB@ $vb @LOAD@ $load] {* @NAME@ operating point at the corner's supply
+    return [string map [list @NAME@ $name @VB@ $vb @LOAD@ $load @MEASURED@ [measured $spec]] {* @NAME@ operating point at the corner's supply
 * Written by fesgate views from the spec and sizing.tcl.
 vss vss 0 0
 vdd vdd vss {vdd}
@@ -26,7 +35,7 @@ vb vb vss @VB@
 vinp inp vss 0
 xdut inp out vb vdd vss @NAME@
 cload out vss @LOAD@
-* MN2's p-well junction, which the extraction leaves out, as `fesgate layout` measured it
+* MN2's p-well junction, which the extraction leaves out, @MEASURED@
 .include "$ROOT/build/@NAME@/@NAME@_pw2dn.spice"
 
 .control
@@ -59,7 +68,7 @@ proc benches::noise {spec sizes} {
     variable noise_points
     set name [dict get $spec name]
     lassign [dict get $spec band] low high
-    set map [list @NAME@ $name @VB@ [dict get $sizes vb] @LOAD@ [dict get $spec load] @LOW@ $low @HIGH@ $high \
+    set map [list @NAME@ $name @MEASURED@ [measured $spec] @VB@ [dict get $sizes vb] @LOAD@ [dict get $spec load] @LOW@ $low @HIGH@ $high \
         @POINTS@ $noise_points @WIDTH@ [expr {$high - $low}]]
     return [string map $map {* @NAME@ input-referred noise from @LOW@ to @HIGH@ Hz
 * Written by fesgate views from the spec and sizing.tcl.
@@ -69,7 +78,7 @@ vb vb vss @VB@
 vinp inp vss dc 0 ac 1
 xdut inp out vb vdd vss @NAME@
 cload out vss @LOAD@
-* MN2's p-well junction, which the extraction leaves out, as `fesgate layout` measured it. Its shot
+* MN2's p-well junction, which the extraction leaves out, @MEASURED@. Its shot
 * noise is part of the diode's noise.
 .include "$ROOT/build/@NAME@/@NAME@_pw2dn.spice"
 
@@ -103,6 +112,7 @@ namespace eval benches {
     variable settle_cycles 20       ;# of the tone, from the operating point
     variable window_cycles 10
     variable cycle_points 400
+    variable search_points 100      ;# a cycle, at least, in the sizing's THD runs: its largest step
     variable target_mvpp 102.5      ;# output fundamental, inside the 100 to 105 mVpp of the thd row
     variable probe_amplitude 1e-3   ;# V, the small-signal pass that measures the corner's gain
     variable passes 3
@@ -127,6 +137,15 @@ proc benches::window {tone} {
     return [list [format %.6g $step] [format %.10g $stop] [format %.10g $start]]
 }
 
+# The largest internal step of the sizing's THD runs, a search_points'th of the tone's period. Their
+# grid stays the testbench's, and only the solver may step further between its points: at a
+# hundredth of the period THD moved by 1 % of itself or less on the spike design's sizing, whose
+# runs took a third of the time, and step4-7.1 holds the sizing's THD to the testbench's.
+proc benches::search_maximum {tone} {
+    variable search_points
+    return [format %.6g [expr {1.0 / $tone / $search_points}]]
+}
+
 proc benches::thd {spec sizes} {
     variable target_mvpp
     variable probe_amplitude
@@ -136,7 +155,7 @@ proc benches::thd {spec sizes} {
     lassign [window $tone] step stop start
     set counts {}
     for {set pass 0} {$pass < $passes} {incr pass} {lappend counts $pass}
-    set map [list @NAME@ $name @VB@ [dict get $sizes vb] @LOAD@ [dict get $spec load] @TONE@ $tone \
+    set map [list @NAME@ $name @MEASURED@ [measured $spec] @VB@ [dict get $sizes vb] @LOAD@ [dict get $spec load] @TONE@ $tone \
         @STEP@ $step @STOP@ $stop @START@ $start @TARGET@ $target_mvpp @PROBE@ $probe_amplitude \
         @PASSES@ $counts \
         @HARMONIC@ [harmonic_function] @TONE2@ [expr {2 * $tone}] @TONE3@ [expr {3 * $tone}]]
@@ -148,7 +167,7 @@ vb vb vss @VB@
 vinp inp vss dc 0 sin(0 @PROBE@ @TONE@)
 xdut inp out vb vdd vss @NAME@
 cload out vss @LOAD@
-* MN2's p-well junction, which the extraction leaves out, as `fesgate layout` measured it
+* MN2's p-well junction, which the extraction leaves out, @MEASURED@
 .include "$ROOT/build/@NAME@/@NAME@_pw2dn.spice"
 
 .control

@@ -59,14 +59,13 @@ proc gmid::deck {corner devices supply} {
             append text "let ${label}_$quantity = abs($model\[$quantity\])\n"
         }
     }
-    append text "let k = 0\nwhile k < points\n"
     foreach device $devices {
         set label [label {*}$device]
         foreach quantity $quantities {
-            append text "  let value = ${label}_$quantity\[k\]\n  echo \"${label}_${quantity}_\$&k = \$&value\"\n"
+            append text "echo vector ${label}_$quantity = \$&${label}_$quantity\n"
         }
     }
-    append text "  let k = k + 1\nend\n.endc\n.end\n"
+    append text ".endc\n.end\n"
     return $text
 }
 

@@ -3,7 +3,8 @@ package provide fesgate::junction 1.0
 # MN2's body is its source, so its isolated p-well is part of node in, and the junction of that
 # p-well to the deep n-well around it leaks into in. Magic extracts no device for it, so every
 # deck that simulates in adds it: the signoff benches from the include that `fesgate layout`
-# measures on the GDS, and the sizing decks from the island that layout/core.tcl will draw.
+# measures on the GDS, or at schematic level the one that `fesgate views` estimates, and the
+# sizing decks from the island that layout/core.tcl will draw.
 
 namespace eval junction {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -97,6 +98,22 @@ proc junction::read {path} {
     }
     if {$leak eq ""} {set leak 1}
     return [dict create pwell $pwell tie $tie card $card area $area perim $perim leak $leak line $line]
+}
+
+# The include of a design at schematic level (spec layout 0), which has no GDS to measure: the
+# island that layout/core.tcl would draw around MN2 at the sizes given, tied as they tie it, at the
+# corner's leakage as in the layout's own include
+proc junction::estimate {sizes name} {
+    variable ties
+    set tie [dict get $sizes pw_tie]
+    if {$tie ni $ties} {
+        error "junction: pw_tie '$tie' is not one of [join $ties {, }]"
+    }
+    set island [island $sizes]
+    return "* MN2's isolated p-well to its deep n-well, estimated from sizing.tcl by fesgate views, since $name is at\
+schematic level and has no layout to measure\n* p-well net in, deep n-well tied to $tie, area\
+[format %.3f [dict get $island area]] um2, edge [format %.3f [dict get $island perim]] um, the island that\
+layout/core.tcl would draw\n[line xpw2dn xdut.in $tie $island pw2dn $::junction::corner_leak]\n"
 }
 
 # The include's junction inside the top cell, for a netlist whose top cell has the include's two

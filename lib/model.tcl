@@ -279,15 +279,13 @@ vbuffer buffer_out 0 $vout
         }
         append text "let points = length(v(vdd))
 echo \"${sweep}_points = \$&points\"
-let k = 0
-while k < points
 "
         set index 0
         foreach vector $vectors {
-            append text "  let value = ${vector}\[k\]\n  echo \"${sweep}_${index}_\$&k = \$&value\"\n"
+            append text "let value = ${vector}\necho vector ${sweep}_$index = \$&value\n"
             incr index
         }
-        append text "  let k = k + 1\nend\ndestroy all\n"
+        append text "destroy all\n"
     }
     append text ".endc\n.end\n"
     return $text

@@ -4,6 +4,10 @@ namespace eval sim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable gmin 1e-18     ;# S, as in signoff/pfga_spike.toml; a test holds the two equal
     variable figure_line {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$}
+    # A whole vector on one line, from `echo vector NAME = $&VECTOR`, gives NAME_0, NAME_1 and on.
+    # ngspice interprets a loop line by line, and a loop that echoes each point of a sweep took two
+    # thirds of step 2's run, where one echo of the vector prints the same digits at once.
+    variable vector_line {^vector ([A-Za-z_][A-Za-z0-9_.]*) = (.*)$}
     variable error_line {(?i)(^|\s)error\y|\yfatal\y|\ymeas(ure)?\y.*\yfail|\yfail.*\ymeas(ure)?\y|could not find|singular matrix|timestep too small|no such (vector|file)|is not a valid .* line}
 }
 
@@ -96,6 +100,7 @@ proc sim::command {} {
 # Reads name = number lines only. Each problem is an error that names the deck.
 proc sim::parse {deck text status expected} {
     variable figure_line
+    variable vector_line
     variable error_line
     if {$status != 0} {
         error "sim: ngspice exited with $status on $deck"
@@ -106,6 +111,21 @@ proc sim::parse {deck text status expected} {
         if {[string match "Circuit: *" $line]} continue
         if {[regexp -- $error_line $line]} {
             error "sim: ngspice reports '[string trim $line]' on $deck"
+        }
+        if {[regexp -- $vector_line $line -> name values]} {
+            set values [regexp -all -inline {\S+} $values]
+            if {[llength $values] == 0} {
+                error "sim: vector $name has no values on $deck"
+            }
+            set k 0
+            foreach value $values {
+                if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                    error "sim: garbled value '$value' at point $k of vector $name on $deck"
+                }
+                dict set figures ${name}_$k $value
+                incr k
+            }
+            continue
         }
         if {[regexp -- $figure_line $line -> name value]} {
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {

@@ -228,41 +228,32 @@ proc sizing::units_of {sizes} {
 
 # Control lines that find the peak of vdb(NODE) and the -3 dB points on both sides of it, as
 # LABEL_peak, LABEL_fl and LABEL_fh, interpolated in log frequency. A side without a -3 dB point
-# inside the sweep prints -1.
+# inside the sweep prints -1. The top is the first point at the peak, and each edge lies between
+# the nearest point below peak - 3 dB on that side and its neighbour towards the top. The points
+# are picked by vector operations, without a loop over them, since ngspice interprets a loop line
+# by line: the loops that this replaced took 93 % of step 3's search.
 proc sizing::band_control {node label} {
     return "let gain_db = vdb($node)
 let peak = vecmax(gain_db)
 let count = length(gain_db)
-let k = 0
-let top = 0
-while k < count
-  if gain_db\[k\] = peak
-    let top = k
-  end
-  let k = k + 1
-end
+let place = vector(count)
+let top = vecmin(place + count * (gain_db lt peak))
+let below = gain_db lt (peak - 3)
+let side = vecmax((place + 1) * below * (place lt top)) - 1
 let edge = -1
-let k = top
-while k > 0
-  if gain_db\[k - 1\] < peak - 3
-    let low = real(frequency\[k - 1\])
-    let high = real(frequency\[k\])
-    let edge = exp(ln(low) + ln(high / low) * (peak - 3 - gain_db\[k - 1\]) / (gain_db\[k\] - gain_db\[k - 1\]))
-    break
-  end
-  let k = k - 1
+if side >= 0
+  let low = real(frequency\[side\])
+  let high = real(frequency\[side + 1\])
+  let edge = exp(ln(low) + ln(high / low) * (peak - 3 - gain_db\[side\]) / (gain_db\[side + 1\] - gain_db\[side\]))
 end
 echo \"${label}_fl = \$&edge\"
+let above = below * (place gt top)
+let side = vecmin(place * above + count * (1 - above))
 let edge = -1
-let k = top
-while k < count - 1
-  if gain_db\[k + 1\] < peak - 3
-    let low = real(frequency\[k\])
-    let high = real(frequency\[k + 1\])
-    let edge = exp(ln(low) + ln(high / low) * (gain_db\[k\] - peak + 3) / (gain_db\[k\] - gain_db\[k + 1\]))
-    break
-  end
-  let k = k + 1
+if side < count
+  let low = real(frequency\[side - 1\])
+  let high = real(frequency\[side\])
+  let edge = exp(ln(low) + ln(high / low) * (gain_db\[side - 1\] - peak + 3) / (gain_db\[side - 1\] - gain_db\[side\]))
 end
 echo \"${label}_fh = \$&edge\"
 echo \"${label}_peak = \$&peak\"

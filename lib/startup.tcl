@@ -163,14 +163,10 @@ xinverter inp inverter_out vb vdd 0 sweep $name
 dc vsweep 0 $supply $::vtc::step
 let points = length(v(sweep))
 echo \"points = \$&points\"
-let k = 0
-while k < points
-  let swept = v(sweep)\[k\]
-  let inverter = v(inverter_out)\[k\]
-  echo \"swept_\$&k = \$&swept\"
-  echo \"inverter_\$&k = \$&inverter\"
-  let k = k + 1
-end
+let swept = v(sweep)
+let inverter = v(inverter_out)
+echo vector swept = \$&swept
+echo vector inverter = \$&inverter
 [vtc::buffer_control buffer $supply $vbs].endc
 .end
 "
@@ -218,15 +214,7 @@ tran $maximum $stop 0 $maximum
     foreach start {low high} {
         append text "let error_$start = abs(v(out_$start) - $target)
 let count = length(time)
-let k = count - 1
-let settled_$start = 0
-while k > 0
-  if error_$start\[k\] > $window
-    let settled_$start = time\[k\]
-    break
-  end
-  let k = k - 1
-end
+let settled_$start = vecmax(time * (error_$start gt $window))
 let out_end_$start = v(out_$start)\[count - 1\]
 let in_end_$start = v(in_$start)\[count - 1\]
 print settled_$start

@@ -51,11 +51,11 @@ proc sizing::inverter_deck {corner core_text widths vb supply} {
     }
     append text "\n.control\ndc vsweep 0 $supply $::vtc::step\n"
     append text "let points = length(v(sweep))\necho \"points = \$&points\"\n"
-    append text "let k = 0\nwhile k < points\n  let swept = v(sweep)\[k\]\n  echo \"swept_\$&k = \$&swept\"\n"
+    append text "let swept = v(sweep)\necho vector swept = \$&swept\n"
     foreach label $labels {
-        append text "  let value = v(inverter_$label)\[k\]\n  echo \"inverter_${label}_\$&k = \$&value\"\n"
+        append text "let value = v(inverter_$label)\necho vector inverter_$label = \$&value\n"
     }
-    append text "  let k = k + 1\nend\n.endc\n.end\n"
+    append text ".endc\n.end\n"
     return $text
 }
 

@@ -38,7 +38,8 @@ proc sizing::core_mn2_shift {core_text shift} {
 # optionally shift (MN2's threshold) and amplitude. Where amplitude is missing the copy is
 # levelled: a pass at the bench's probe amplitude, then passes scaled to the bench's target. Each
 # tone of tones runs its own transient, printed as LABEL_TONE_FIGURE, and ac adds the band of
-# every copy as LABEL_fl, LABEL_fh and LABEL_peak.
+# every copy as LABEL_fl, LABEL_fh and LABEL_peak. The transients keep the thd testbench's window
+# and grid, with the solver's step held to benches::search_maximum.
 proc sizing::thd_deck {header core_text top_text copies tones supply load ac} {
     set text $header
     foreach copy $copies {
@@ -64,6 +65,7 @@ proc sizing::thd_deck {header core_text top_text copies tones supply load ac} {
     }
     foreach tone $tones {
         lassign [benches::window $tone] step stop start
+        set maximum [benches::search_maximum $tone]
         set levelled 0
         foreach copy $copies {
             set label [dict get $copy label]
@@ -82,7 +84,7 @@ proc sizing::thd_deck {header core_text top_text copies tones supply load ac} {
                 set label [dict get $copy label]
                 append text "alter @vinp_$label\[sin\] = \[ 0 \$amplitude_$label $tone \]\n"
             }
-            append text "tran $step $stop $start $step\nlinearize [join $probes]\n"
+            append text "tran $step $stop $start $maximum\nlinearize [join $probes]\n"
             foreach copy $copies {
                 set label [dict get $copy label]
                 if {[dict exists $copy amplitude] || $pass == $count - 1} continue
@@ -387,7 +389,9 @@ proc sizing::step4_report {spec passes settled design sweeps sizes} {
     set amplitude [dict get $design corners $worst [dict get $design vb] source]
     set text "THD is Equation 1 of the PFGA paper (Section 6) up to the third harmonic, from the\
 fundamental and harmonics of a transient at $tone Hz over [set ::benches::window_cycles] whole cycles after\
-[set ::benches::settle_cycles] cycles of settling, as in the thd testbench. The sweep below is the study\
+[set ::benches::settle_cycles] cycles of settling, as in the thd testbench, but with the solver's step held to\
+1/$::benches::search_points of a cycle against the testbench's 1/$::benches::cycle_points. On the spike\
+design that moved THD by 1 % of itself or less and took a third of the time. The sweep below is the study\
 of Table 3 of the paper, at $worst, the hot corner of the worst case below. C_IN and C_F are ideal\
 capacitors at the ratio of [dict get $spec ratio], the devices and V_B are those of sizing.tcl, and the source\
 amplitude is fixed at [format %.3f [expr {1000 * $amplitude}]] mV, the one that gives about\

@@ -339,4 +339,31 @@ test junction-8.7 {an include whose leakage is a fixed factor, 1 or 3, is a prob
         [junction::check $check_sizes [measured out 33.496 27.860 in 3]]
 } -result {{{the junction's leakage is 1, not the corner's {pw2dn_leak}}} {{the junction's leakage is 3, not the corner's {pw2dn_leak}}}}
 
+# At schematic level `fesgate views` writes the include from the sizes. By hand, MN2 at 0.42/8 gives
+# the 10.84 x 3.09 um p-well of junction-1.1: 33.496 um2 and 27.860 um of edge.
+proc estimated {sizes} {
+    set path [file join $::root build test junction_estimate pfga_trial_pw2dn.spice]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [junction::estimate $sizes pfga_trial]
+    close $channel
+    return [junction::read $path]
+}
+
+test junction-10.1 {the estimate reads back as the layout's include would, with the hand-worked island} -body {
+    set read [estimated $check_sizes]
+    list [dict get $read pwell] [dict get $read tie] [dict get $read card] [dict get $read area] \
+        [dict get $read perim] [dict get $read leak] [junction::check $check_sizes $read]
+} -result {in out pw2dn 33.496 27.860 {{pw2dn_leak}} {}}
+
+test junction-10.2 {the estimate ties the deep n-well as the sizes do} -body {
+    dict get [estimated {mn2_w 0.42 mn2_l 8.0 pw_tie vdd}] tie
+} -result vdd
+
+test junction-10.3 {a tie that is no net of the design, or missing sizes, is refused} -body {
+    list [catch {junction::estimate {mn2_w 0.42 mn2_l 8.0 pw_tie vss} pfga_trial} message] $message \
+        [catch {junction::estimate {mn2_l 8.0 pw_tie out} pfga_trial}] \
+        [catch {junction::estimate {mn2_w 0.42 mn2_l 8.0} pfga_trial}]
+} -result {1 {junction: pw_tie 'vss' is not one of vdd, out} 1 1}
+
 cleanupTests

@@ -63,12 +63,50 @@ test sim-1.10 {a title with the word error is no error} -body {
     sim::parse offset.sp "Circuit: offset error at tt\nvout_mv = 6.0e+02\n" 0 vout_mv
 } -result {vout_mv 6.0e+02}
 
+test sim-1.11 {a vector line gives one figure a point, beside the plain figures} -body {
+    sim::parse vector.sp "points = 3\nvector swept = 0 6.0e-01 1.2\n" 0 {points swept_0 swept_2}
+} -result {points 3 swept_0 0 swept_1 6.0e-01 swept_2 1.2}
+
+test sim-1.12 {a garbled or nan value of a vector, or a vector without values, is an error} -body {
+    lmap text {"vector swept = 0 6.0e-0x1 1.2" "vector swept = 0 nan" "vector swept = "} {
+        catch {sim::parse vector.sp $text\n 0 {}} message
+        set message
+    }
+} -result {{sim: garbled value '6.0e-0x1' at point 1 of vector swept on vector.sp} {sim: garbled value 'nan' at point 1 of vector swept on vector.sp} {sim: vector swept has no values on vector.sp}}
+
 # RUNNING
 test sim-2.1 {a real run of the good deck at tt gives its figures} -body {
     set folder [file join $root build test sim_good]
     set figures [sim::run $folder [case good.sp] 1 {id_ua id_high_ua fall_ps}]
     dict map {name value} $figures {format %.4g $value}
 } -result {id_ua 2.499 id_high_ua 97.89 fall_ps 61.96}
+
+# A second form of the same figures: the loop over the points that the vector line replaced
+test sim-2.3 {a vector line gives the figures that an echo of each point gives, digit for digit} -body {
+    set deck "* vector against points
+r1 a 0 1k
+v1 a 0 1
+.control
+dc v1 0 1 0.05
+let curve = v(a) * 1.2345678901234 - 0.3
+echo vector curve = \$&curve
+let points = length(curve)
+let k = 0
+while k < points
+  let value = curve\[k\]
+  echo \"point_\$&k = \$&value\"
+  let k = k + 1
+end
+.endc
+.end
+"
+    set figures [sim::run [file join $root build test sim_vector] $deck 1 {curve_20 point_20}]
+    set differ {}
+    for {set k 0} {$k <= 20} {incr k} {
+        if {[dict get $figures curve_$k] ne [dict get $figures point_$k]} {lappend differ $k}
+    }
+    list [dict exists $figures curve_21] $differ [dict get $figures curve_20]
+} -result {0 {} 0.934568}
 
 test sim-2.2 {a run folder holds one thread and the seed} -body {
     set folder [file join $root build test sim_prepare]

@@ -4,6 +4,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib spec.tcl]
 source [file join $root lib sizing.tcl]
+source [file join $root lib sim.tcl]
 set cases [file join $root tests cases]
 
 # READER
@@ -103,5 +104,49 @@ test sizing-2.3 "fesgate views writes under build and leaves the design folder a
     list [lsort [glob -nocomplain -tails -directory [file join $scratch designs pfga_spike] *]] \
         [lsort [glob -nocomplain -tails -directory [file join $scratch build pfga_spike views] *]]
 } -result {sizing.tcl {benches pfga_core.sch pfga_core.spice pfga_core.sym pfga_spike.sch pfga_spike.spice pfga_spike.sym}}
+
+# BAND EDGES
+# A first-order high-pass at 100 Hz, buffered into a first-order low-pass at 10 kHz, swept at the
+# sizing's 10 points a decade. By hand, |H|^2 = f^2/(f^2 + f1^2) f2^2/(f^2 + f2^2) peaks at
+# sqrt(f1 f2) = 1 kHz, 0.0864 dB below 0 dB, and the two roots of the quadratic in f^2 that sets
+# it 3 dB below that peak are the edges, 98.06 Hz and 10198 Hz. The high-pass alone has no upper
+# edge inside the sweep and the low-pass no lower one, and those sides print -1.
+proc band_run {} {
+    global root
+    set deck "* band edges
+vin a 0 dc 0 ac 1
+c1 a b 1u
+r1 b 0 1591.549
+e1 c 0 b 0 1
+r2 c d 1591.549
+c2 d 0 10n
+e2 lp 0 a 0 1
+r3 lp lpo 1591.549
+c3 lpo 0 10n
+.control
+ac dec 10 1 1e6
+[sizing::band_control d both][sizing::band_control b high][sizing::band_control lpo low]
+.endc
+.end
+"
+    return [sim::run [file join $root build test sizing_band] $deck 1 \
+        {both_fl both_fh both_peak high_fl high_fh low_fl low_fh}]
+}
+
+proc near {value expected fraction} {
+    return [expr {abs($value - $expected) <= $fraction * abs($expected)}]
+}
+
+test sizing-4.1 {the edges of a band-pass lie within 1 % of the hand figures, each on its own side} -body {
+    set figures [band_run]
+    list [near [dict get $figures both_fl] 98.06 0.01] [near [dict get $figures both_fh] 10198 0.01] \
+        [expr {abs([dict get $figures both_peak] + 0.0864) < 0.0005}]
+} -result {1 1 1}
+
+test sizing-4.2 {a high-pass has no upper edge and a low-pass no lower one} -body {
+    set figures [band_run]
+    list [near [dict get $figures high_fl] 100 0.01] [dict get $figures high_fh] \
+        [dict get $figures low_fl] [near [dict get $figures low_fh] 10000 0.01]
+} -result {1 -1 -1 1}
 
 cleanupTests

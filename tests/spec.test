@@ -21,11 +21,12 @@ test spec-1.3 {the LFP spec is read with its values} -body {
     lmap key {name band tone} {dict get $spec $key}
 } -result {pfga_lfp {20 300} 100}
 
-test spec-1.4 {the LFP spec differs from the spike spec only in name, band and tone} -body {
+test spec-1.4 {the LFP spec differs from the spike spec only in name, band, tone and layout} -body {
     set spike [spec::read [file join $root specs spike.tcl]]
     set lfp [spec::read [file join $root specs lfp.tcl]]
-    expr {[dict remove $spike name band tone] eq [dict remove $lfp name band tone]}
-} -result 1
+    list [expr {[dict remove $spike name band tone layout] eq [dict remove $lfp name band tone layout]}] \
+        [dict get $spike layout] [dict get $lfp layout]
+} -result {1 1 0}
 
 # REFUSED SPEC FILES
 foreach {index case key} {

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {spec sizing sim benches} {
+foreach package {spec sizing step4 sim benches junction} {
     source [file join $root lib $package.tcl]
 }
 set spec [spec::read [file join $root specs spike.tcl]]
@@ -60,6 +60,20 @@ test thd-1.2 {the deck runs at the spec's tone and the design's V_B} -body {
         [regexp "(?n)^vb vb vss [dict get $sizes vb]\$" $deck] \
         [regexp {harmonic\(wave, time, 3000\)} $deck] [regexp {wrdata thd_wave.txt wave source} $deck]
 } -result {1 1 1 1}
+
+test thd-1.3 {the sizing's THD runs keep the bench's grid and step at most a hundredth of the period} -body {
+    set views [file join $root designs pfga_spike]
+    set texts {}
+    foreach file {pfga_core.spice pfga_spike.spice} {
+        set channel [open [file join $views $file] r]
+        lappend texts [read $channel]
+        close $channel
+    }
+    set copy [dict create label a core [sizing::device_sizes $sizes] units {} vb [dict get $sizes vb]]
+    set text [sizing::thd_deck "* trial\n" {*}$texts [list $copy] {1000 100} 1.2 1p 0]
+    list [regexp -all -line {^tran .*$} $text] [lsort -unique [regexp -all -inline -line {^tran .*$} $text]] \
+        [benches::search_maximum 1000] [benches::search_maximum 100]
+} -result {6 {{tran 2.5e-05 0.299975 0.2 0.0001} {tran 2.5e-06 0.0299975 0.02 1e-05}} 1e-05 0.0001}
 
 # EQUATIONS 1 AND 2 AGAINST A HAND CALCULATION
 test thd-2.1 {THD and gain of a known polynomial match the hand figures within 0.5 %} -body {

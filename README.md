@@ -1,12 +1,14 @@
 # fesgate
 
 fesgate sizes, draws and signs off a pseudo-floating-gate amplifier (PFGA) on SKY130 at 1.2 V for
-one spike-band channel of a neural-recording implant tile. A local-field-potential variant follows.
-It is a Tcl 8.6 tool that writes xschem schematics, ngspice testbenches and Magic layouts from a
-spec file and a sizing file.
+one spike-band channel of a neural-recording implant tile, pfga_spike, and its local-field-potential
+(LFP) variant, pfga_lfp, which is sized from its spec alone and so far signed off at schematic
+level. It is a Tcl 8.6 tool that writes xschem schematics, ngspice testbenches and Magic layouts
+from a spec file and a sizing file.
 
     make          # sizing, views, layout, guard-ring and junction checks and signoff run of the spike amplifier
-    make test     # unit tests, then the same build and signoff run, and the datasheet against the committed one
+    make test     # unit tests, then the same build and signoff run, the datasheet against the committed one,
+                  # and the LFP amplifier's sizing, views and schematic-level signoff run
     make update   # sizing and views rebuilt and copied into designs/NAME for a commit
 
 `signoff` is a tool the project needs and does not ship. Only a signoff run whose last line is
@@ -18,7 +20,7 @@ prints.
 | command | what it does |
 |---|---|
 | `bin/fesgate size specs/spike.tcl` | sizing steps 1 to 4: gm/ID tables per corner, the width of MN1 from the bias solved at every corner, the study of MN2's p-well junction that takes the deep n-well's tie, MN2 and the C_F units, the lengths of MN2, MN3 and MP2 and V_B from the f_L ceiling, then C_IN and a new ceiling from THD, with steps 3 and 4 repeated until they settle and step 2 again at the V_B taken, then the sweep of the inverter's length and W/L for noise, with steps 2 to 4 once more where it takes another inverter, written to build/NAME/size/sizing.tcl and sizing.md. Where designs/NAME holds no sizing.tcl, the starting sizes come from the spec and the step 1 tables by the rules of lib/start.tcl, which sizing.md gives with their figures under "Starting sizes", the netlists that steps 2 to 4 need are made in build/NAME/size/views, and a spec that no rule can serve is refused with one line naming its key. The noise sweep needs tt_27 and fs_85 and is left out, as sizing.md then says, for a spec without them |
-| `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/ |
+| `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/. For a design at schematic level (`layout 0` in its spec, as specs/lfp.tcl), also build/NAME/NAME_pw2dn.spice, MN2's p-well junction estimated from sizing.tcl as the island that layout/core.tcl would draw, since there is no GDS to measure |
 | `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/, the top cell's LEF (Magic's `lef write`), which signoff's lef check judges, and build/NAME/NAME_pw2dn.spice, MN2's p-well junction measured on the GDS by layout/pwell.py (KLayout Python under $PYTHON_EXE) |
 | `make check-ring` | the layout, then checks/guard_ring.py on build/NAME/NAME.gds (KLayout Python under $PYTHON_EXE): one closed loop of p+ tap with li1 and met1 on it, tied to vss, with every shape of net in inside its hole |
 | `make check-junction` | the layout, then `bin/fesgate junction specs/spike.tcl`, which holds the p-well net, the tie and the island of build/NAME/NAME_pw2dn.spice to sizing.tcl (the island within 1 % of the one predicted from MN2's size) |
@@ -51,6 +53,15 @@ layout, and the bias row must fail on it at those corners. `make check-junction`
 junction`, which holds the measured tie, island and leakage parameter to sizing.tcl) must name the
 wrong tie as well.
 
+The LFP amplifier (specs/lfp.tcl, signoff/pfga_lfp.toml) is at schematic level: its spec says
+`layout 0`, so `make signoff SPEC=specs/lfp.tcl NAME=pfga_lfp` runs the sizing and the views and
+then signoff, which measures every row on the schematic netlists (the item ROW/schematic) at the
+eleven corners of the specification and the same capacitor and leakage corners as the spike
+amplifier. Each binding row itself fails for want of a layout and stands in signoff/pending, so the
+run ends SIGNOFF OPEN at best, and is not signed off; a ROW/schematic item that fails, or any other
+check, ends it SIGNOFF FAIL, and `make test` with it. Its faults (cf_doubled_lfp, nmos_half_width_lfp,
+stale_sizing_lfp, pw_tie_vdd_lfp, outer_root_lfp) name those schematic items.
+
 The generators write under build/ only, and signoff signs off the files committed in
 designs/NAME. Its rebuilt check holds each committed sizing file, view and testbench to the one
 just built and names any file that differs, so a build that would change a committed file fails
@@ -74,7 +85,15 @@ study runs the V_B search and checks of step 3 on every option, and THD at every
 of at most 20 cases. ngspice writes its notes to standard error, which is kept apart from the
 figures (ngspice.err beside each deck). Every deck takes its corner's .param and .include lines from
 the kit's combined library when it is written (`sim::model_lines`), since a .lib line makes ngspice
-parse every section of that library, about 4 s a run.
+parse every section of that library, about 4 s a run. No deck loops over the points of a sweep in
+ngspice's control language, which interprets a loop line by line: a whole vector is echoed on one
+line (`echo vector NAME = $&VECTOR`, which lib/sim.tcl reads as NAME_0, NAME_1 and on), and the band
+edges and the start-up's settling time are found by vector operations, which gave the same
+figures digit for digit. The sizing's THD runs keep the thd testbench's grid of 400 points a cycle
+but let the solver step up to a hundredth of a cycle, which moved THD by 1 % of itself or less and
+took a third of the time; the testbench itself keeps its step. With both changes `fesgate size
+specs/spike.tcl` took 247 s on 2 cores (taskset, with other jobs on other cores) against 540 s in
+the 2-core CI run of commit b4b0a43, and wrote the same sizing.tcl.
 
 `fesgate size` keeps each ngspice run under build/runs, keyed by a digest of its deck, its seed,
 every file that the deck includes at any depth and the ngspice version, and reads it back when the

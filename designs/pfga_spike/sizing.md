@@ -417,21 +417,21 @@ From the kit's mismatch parameters, the threshold of MN3 at 0.42/8.0 um has a si
 
 ## Step 4: C_IN and the f_L ceiling
 
-Written by `fesgate size specs/spike.tcl`. THD is Equation 1 of the PFGA paper (Section 6) up to the third harmonic, from the fundamental and harmonics of a transient at 1000 Hz over 10 whole cycles after 20 cycles of settling, as in the thd testbench. The sweep below is the study of Table 3 of the paper, at sf_85, the hot corner of the worst case below. C_IN and C_F are ideal capacitors at the ratio of 10, the devices and V_B are those of sizing.tcl, and the source amplitude is fixed at 5.709 mV, the one that gives about 102.5 mVpp out in the design.
+Written by `fesgate size specs/spike.tcl`. THD is Equation 1 of the PFGA paper (Section 6) up to the third harmonic, from the fundamental and harmonics of a transient at 1000 Hz over 10 whole cycles after 20 cycles of settling, as in the thd testbench, but with the solver's step held to 1/100 of a cycle against the testbench's 1/400. On the spike design that moved THD by 1 % of itself or less and took a third of the time. The sweep below is the study of Table 3 of the paper, at sf_85, the hot corner of the worst case below. C_IN and C_F are ideal capacitors at the ratio of 10, the devices and V_B are those of sizing.tcl, and the source amplitude is fixed at 5.709 mV, the one that gives about 102.5 mVpp out in the design.
 
 | C_IN (pF) | C_F (fF) | f_L (Hz) | fundamental (mVpp) | second (uV) | third (uV) | THD (%) |
 |---|---|---|---|---|---|---|
-| 0.01 | 1 | 721.5 | 3.04 | 3.05 | 0.03 | 0.201 |
-| 0.02 | 2 | 698 | 5.95 | 11.30 | 0.17 | 0.380 |
-| 0.05 | 5 | 631.4 | 13.92 | 56.49 | 2.00 | 0.812 |
-| 0.1 | 10 | 553 | 25.07 | 158.65 | 10.20 | 1.268 |
-| 0.2 | 20 | 439 | 41.52 | 337.31 | 36.92 | 1.635 |
-| 0.5 | 50 | 271.1 | 67.37 | 510.78 | 98.32 | 1.544 |
-| 1 | 100 | 165.2 | 84.13 | 455.61 | 118.24 | 1.119 |
-| 2 | 200 | 93.07 | 95.57 | 313.73 | 98.50 | 0.688 |
-| 5 | 500 | 40.03 | 103.72 | 153.76 | 54.93 | 0.315 |
-| 10 | 1000 | 20.62 | 106.66 | 86.38 | 30.72 | 0.172 |
-| 20 | 2000 | 10.46 | 108.14 | 58.67 | 17.94 | 0.113 |
+| 0.01 | 1 | 721.5 | 3.04 | 3.04 | 0.02 | 0.200 |
+| 0.02 | 2 | 698 | 5.95 | 11.28 | 0.17 | 0.379 |
+| 0.05 | 5 | 631.4 | 13.92 | 56.41 | 2.01 | 0.811 |
+| 0.1 | 10 | 553 | 25.06 | 158.44 | 10.28 | 1.267 |
+| 0.2 | 20 | 439 | 41.51 | 336.80 | 37.19 | 1.633 |
+| 0.5 | 50 | 271.1 | 67.35 | 509.75 | 99.03 | 1.542 |
+| 1 | 100 | 165.2 | 84.11 | 454.47 | 119.09 | 1.117 |
+| 2 | 200 | 93.07 | 95.54 | 312.81 | 99.20 | 0.687 |
+| 5 | 500 | 40.03 | 103.69 | 153.26 | 55.32 | 0.314 |
+| 10 | 1000 | 20.62 | 106.62 | 86.13 | 30.94 | 0.172 |
+| 20 | 2000 | 10.46 | 108.10 | 58.56 | 18.07 | 0.113 |
 
 THD rises to 1.63 % at C_IN = 0.2 pF, where f_L is 439 Hz, and falls beyond it, as f_L moves below the tone and the feedback's low-pass removes the buffer's current from node in.
 
@@ -439,14 +439,14 @@ With the design's own capacitors (20 and 2 MIM units of 10.0 x 10.0 um) at the s
 
 | tone (Hz) | fundamental (mVpp) | THD (%) |
 |---|---|---|
-| 10 | 20.98 | 3.666 |
-| 20 | 39.34 | 5.419 |
-| 50 | 72.27 | 5.064 |
-| 100 | 90.76 | 3.280 |
-| 200 | 99.07 | 1.798 |
-| 300 | 100.99 | 1.222 |
-| 500 | 102.04 | 0.742 |
-| 1000 | 102.50 | 0.374 |
+| 10 | 20.98 | 3.677 |
+| 20 | 39.34 | 5.434 |
+| 50 | 72.27 | 5.078 |
+| 100 | 90.75 | 3.288 |
+| 200 | 99.05 | 1.802 |
+| 300 | 100.97 | 1.224 |
+| 500 | 102.01 | 0.743 |
+| 1000 | 102.47 | 0.374 |
 
 The THD peak lies at 20 Hz, below the band's lower edge of 300 Hz.
 
@@ -454,21 +454,21 @@ At the test level, with the source set for about 102.5 mVpp out as in the thd te
 
 | corner | V_B = 0.030 V | V_B = 0.040 V | V_B = 0.050 V | V_B = 0.060 V | V_B = 0.070 V |
 |---|---|---|---|---|---|
-| tt_85 | 0.196 at 26.8 | 0.143 at 25.0 | 0.089 at 24.0 | 0.090 at 24.3 | 0.183 at 27.4 |
-| ff_85 | 0.131 at 40.4 | 0.197 at 42.2 | 0.324 at 46.8 | 0.500 at 55.5 | 0.726 at 69.1 |
-| ss_85 | 0.286 at 24.6 | 0.259 at 23.1 | 0.225 at 21.2 | 0.182 at 19.1 | 0.128 at 16.9 |
-| fs_85 | 0.299 at 27.8 | 0.292 at 26.9 | 0.284 at 25.8 | 0.279 at 24.7 | 0.282 at 23.7 |
-| sf_85 | 0.141 at 39.3 | 0.226 at 42.0 | 0.374 at 48.2 | 0.574 at 59.1 | 0.828 at 75.5 |
+| tt_85 | 0.199 at 26.8 | 0.146 at 25.0 | 0.091 at 24.0 | 0.090 at 24.3 | 0.182 at 27.4 |
+| ff_85 | 0.131 at 40.4 | 0.197 at 42.2 | 0.324 at 46.8 | 0.500 at 55.5 | 0.727 at 69.1 |
+| ss_85 | 0.290 at 24.6 | 0.263 at 23.1 | 0.229 at 21.2 | 0.186 at 19.1 | 0.131 at 16.9 |
+| fs_85 | 0.302 at 27.8 | 0.294 at 26.9 | 0.286 at 25.8 | 0.281 at 24.7 | 0.283 at 23.7 |
+| sf_85 | 0.141 at 39.3 | 0.225 at 42.0 | 0.374 at 48.2 | 0.574 at 59.1 | 0.829 at 75.5 |
 
 Each hot corner is then run with the MIM capacitors at the kit's nominal and low corners, and each of those with MN3's threshold 3 sigma low (8.93 mV, as a higher gate) and MN2's 3 sigma high or low (8.93 mV, a source in series with its gate). With the capacitors low MN3's threshold is also taken 3 sigma high, with MN2's either way. The worst of the 40 cases at each V_B:
 
 | V_B (V) | worst case THD (%) | case | worst hot f_L, nominal (Hz) | meets 0.8 % |
 |---|---|---|---|---|
-| 0.030 | 0.346 | ss_85, capacitors low, MN3 high and MN2 low | 40.4 | yes |
-| 0.040 | 0.411 | sf_85, capacitors low, MN3 low and MN2 high | 42.2 | yes |
+| 0.030 | 0.351 | ss_85, capacitors low, MN3 high and MN2 low | 40.4 | yes |
+| 0.040 | 0.410 | sf_85, capacitors low, MN3 low and MN2 high | 42.2 | yes |
 | 0.050 | 0.631 | sf_85, capacitors low, MN3 low and MN2 high | 48.2 | yes |
-| 0.060 | 0.912 | sf_85, capacitors low, MN3 low and MN2 high | 59.1 | no |
-| 0.070 | 1.266 | sf_85, capacitors low, MN3 low and MN2 high | 75.5 | no |
+| 0.060 | 0.913 | sf_85, capacitors low, MN3 low and MN2 high | 59.1 | no |
+| 0.070 | 1.268 | sf_85, capacitors low, MN3 low and MN2 high | 75.5 | no |
 
 The highest V_B whose worst case meets 0.8 of the THD limit is 0.050 V, and its worst hot f_L gives the ceiling of 48.2 Hz.
 
@@ -500,26 +500,26 @@ Each option below takes the highest V_B at which f_L meets the ceiling of 48.2 H
 | option | tie | MN2 W/L (um) | C_F units | MIM area (um2) | V_B (V) | card | bias (mV) | THD (%) | f_L (Hz) | f_H (kHz) | gain (dB) | p-well current at tt_85 (A) | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | g1 | 94.3 | not run | 48.4 | 132.0 | 19.19 to 19.42 | 7.89e-13 |  |
-| vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | g3 | 293.7 | 0.818 | 35.2 | 132.0 | 19.10 to 19.42 | 2.37e-12 | -0.958 |
+| vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | g3 | 293.7 | 0.836 | 35.2 | 132.0 | 19.10 to 19.42 | 2.37e-12 | -0.958 |
 | vdd_same_u2 | vdd | 0.42/8.0 | 2 | 2266 | 0.050 | b20v0 | 354.4 | not run | 47.1 | 132.0 | 18.52 to 19.42 | 6.38e-12 |  |
 | vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | g1 | 106.4 | not run | 43.1 | 109.0 | 19.31 to 19.53 | 7.89e-13 |  |
-| vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | g3 | 253.3 | 0.684 | 35.8 | 109.0 | 19.37 to 19.53 | 2.37e-12 | -0.688 |
+| vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | g3 | 253.3 | 0.686 | 35.8 | 109.0 | 19.37 to 19.53 | 2.37e-12 | -0.688 |
 | vdd_same_u4 | vdd | 0.42/8.0 | 4 | 4533 | 0.070 | b20v0 | 347.6 | not run | 21.3 | 109.0 | 18.92 to 19.53 | 6.38e-12 |  |
 | vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | g1 | 131.4 | not run | 50.9 | 131.0 | 19.32 to 19.51 | 3.93e-13 |  |
-| vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | g3 | 238.4 | 0.657 | 45.9 | 131.0 | 19.34 to 19.51 | 1.18e-12 | -0.59 |
+| vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | g3 | 238.4 | 0.656 | 45.9 | 131.0 | 19.34 to 19.51 | 1.18e-12 | -0.59 |
 | vdd_l2p0_u2 | vdd | 0.42/2.0 | 2 | 2266 | 0.040 | b20v0 | 319.0 | not run | 36.7 | 131.0 | 19.04 to 19.51 | 3.13e-12 |  |
 | vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | g1 | 101.9 | not run | 46.0 | 109.0 | 19.41 to 19.58 | 3.93e-13 |  |
-| vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | g3 | 101.9 | 0.794 | 42.3 | 109.0 | 19.42 to 19.58 | 1.18e-12 | 0.204 |
+| vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | g3 | 101.9 | 0.795 | 42.3 | 109.0 | 19.42 to 19.58 | 1.18e-12 | 0.204 |
 | vdd_l2p0_u4 | vdd | 0.42/2.0 | 4 | 4533 | 0.070 | b20v0 | 293.4 | not run | 33.9 | 109.0 | 19.35 to 19.58 | 3.13e-12 |  |
 | out_same_u2 | out | 0.42/8.0 | 2 | 2266 | 0.050 | g1 | 96.6 | 0.853 | 50.5 | 135.0 | 18.60 to 19.10 | 5.48e-13 | 0.147 |
 | out_same_u2 | out | 0.42/8.0 | 2 | 2266 | 0.050 | g3 | 92.6 | 0.631 | 48.2 | 135.0 | 18.63 to 19.10 | 1.21e-12 | 0.311 | taken
-| out_same_u2 | out | 0.42/8.0 | 2 | 2266 | 0.050 | b20v0 | 93.2 | 0.954 | 62.2 | 135.0 | 18.85 to 19.07 | 1.63e-12 | 0.046 |
+| out_same_u2 | out | 0.42/8.0 | 2 | 2266 | 0.050 | b20v0 | 93.2 | 0.964 | 62.2 | 135.0 | 18.85 to 19.07 | 1.63e-12 | 0.036 |
 | out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | g1 | 107.9 | not run | 43.4 | 110.0 | 19.01 to 19.37 | 6.68e-13 |  |
-| out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | g3 | 88.2 | 0.658 | 38.9 | 110.0 | 19.05 to 19.36 | 1.8e-12 | 0.252 |
+| out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | g3 | 88.2 | 0.659 | 38.9 | 110.0 | 19.05 to 19.36 | 1.8e-12 | 0.252 |
 | out_same_u4 | out | 0.42/8.0 | 4 | 4533 | 0.070 | b20v0 | 73.0 | not run | 34.0 | 110.0 | 19.19 to 19.35 | 3e-12 |  |
 | out_l2p0_u2 | out | 0.42/2.0 | 2 | 2266 | none | | | | 59.0 at V_B = 0 | | | | |
 | out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | g1 | 111.7 | not run | 38.5 | 109.0 | 19.26 to 19.49 | 1.39e-13 |  |
-| out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | g3 | 111.7 | 0.578 | 40.2 | 109.0 | 19.27 to 19.49 | 3.54e-13 | 0.224 |
+| out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | g3 | 111.7 | 0.579 | 40.2 | 109.0 | 19.27 to 19.49 | 3.54e-13 | 0.224 |
 | out_l2p0_u4 | out | 0.42/2.0 | 4 | 4533 | 0.060 | b20v0 | 111.8 | not run | 47.5 | 109.0 | 19.33 to 19.48 | 6.55e-13 |  |
 
 The cards are g1 (the card of record), g3 (3 times its js and jsw) and b20v0 (the pfet_20v0 card). The p-well current is positive into node in. THD, and with it the margin, is run at the other cards for the option taken only.
@@ -532,10 +532,10 @@ Its rows against the leakage of the card of record, at the same V_B:
 |---|---|---|---|---|---|
 | 1 | 96.6 (fs_85) | 0.853 (sf_85, MN3 high, MN2 high) | 50.5 (sf_85) | 135.0 | 18.60 to 19.10 |
 | 3 | 92.6 (sf_m20) | 0.631 (sf_85, MN3 high, MN2 high) | 48.2 (sf_85) | 135.0 | 18.63 to 19.10 |
-| 5 | 92.6 (sf_m20) | 0.541 (ss_85, MN3 low, MN2 low) | 50.5 (sf_85) | 135.0 | 18.64 to 19.10 |
-| 10 | 92.6 (sf_m20) | 1.174 (ss_85, MN3 low, MN2 low) | 76.2 (ss_85) | 135.0 | 18.66 to 19.10 |
-| 30 | 92.6 (sf_m20) | 3.676 (ss_85, MN3 low, MN2 low) | 237.5 (ss_85) | 135.0 | 18.66 to 19.10 |
-| 100 | 94.9 (sf_85) | 11.138 (ss_85, MN3 low, MN2 high) | 797.9 (ss_85) | 135.0 | 18.66 to 19.10 |
+| 5 | 92.6 (sf_m20) | 0.546 (ss_85, MN3 low, MN2 low) | 50.5 (sf_85) | 135.0 | 18.64 to 19.10 |
+| 10 | 92.6 (sf_m20) | 1.182 (ss_85, MN3 low, MN2 low) | 76.2 (ss_85) | 135.0 | 18.66 to 19.10 |
+| 30 | 92.6 (sf_m20) | 3.690 (ss_85, MN3 low, MN2 low) | 237.5 (ss_85) | 135.0 | 18.66 to 19.10 |
+| 100 | 94.9 (sf_85) | 11.178 (ss_85, MN3 low, MN2 high) | 797.9 (ss_85) | 135.0 | 18.66 to 19.10 |
 
 | row | first fails at (x) |
 |---|---|
@@ -551,30 +551,30 @@ Written by `fesgate size specs/spike.tcl`. The inverter is self-biased at its sw
 
 | L (um) | MP1 W/L | MN1 W (um) | MP1 W (um) | gate area (um2) | worst supply (uA) | noise at tt_27 (uVrms) | worst noise (uVrms) | NEF at tt_27 | gain (dB) | least f_H (kHz) | THD at fs_85 (%) | layout (um2) | misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4.0 | 0.42 | 0.5 | 1.68 | 9 | 0.734 (ff_85) | 12.17 | 17.46 (fs_85) | 3.12 | 18.15 to 19.02 | 26.9 (ss_m20) | 1.000 | 6250 | thd |
-| 4.0 | 0.84 | 1.01 | 3.36 | 17 | 1.423 (ff_85) | 8.37 | 12.06 (fs_85) | 3.03 | 18.24 to 19.03 | 56.0 (ss_m20) | 0.820 | 6323 | thd |
-| 4.0 | 1.26 | 1.51 | 5.04 | 26 | 2.110 (ff_85) | 6.78 | 9.83 (fs_85) | 3.00 | 18.38 to 19.04 | 83.0 (sf_m20) | 0.627 | 6456 | none |
-| 4.0 | 1.68 | 2.02 | 6.72 | 35 | 2.825 (ff_85) | 5.83 | 8.53 (fs_85) | 2.97 | 18.41 to 19.02 | 107.0 (sf_m20) | 0.562 | 6588 | none |
-| 4.0 | 2.10 | 2.52 | 8.4 | 44 | 3.542 (ff_85) | 5.25 | 7.73 (ff_85) | 3.00 | 18.40 to 19.02 | 133.0 (sf_m20) | 0.556 | 6720 | none |
-| 4.0 | 2.52 | 3.02 | 10.08 | 52 | 4.263 (ff_85) | 4.83 | 7.19 (ff_85) | 3.03 | 18.40 to 19.02 | 161.0 (sf_m20) | 0.559 | 6852 | supply_current |
-| 8.0 | 0.42 | 1.01 | 3.36 | 35 | 0.699 (ff_85) | 7.69 | 9.89 (fs_85) | 1.94 | 18.49 to 19.08 | 26.5 (sf_m20) | 0.529 | 6967 | none |
-| 8.0 | 0.84 | 2.02 | 6.72 | 70 | 1.368 (ff_85) | 5.53 | 7.21 (ff_85) | 1.96 | 18.65 to 19.09 | 50.1 (sf_m20) | 0.294 | 7258 | none |
-| 8.0 | 1.26 | 3.02 | 10.08 | 105 | 2.061 (ff_85) | 4.64 | 6.25 (ff_85) | 2.03 | 18.64 to 19.08 | 73.9 (sf_m20) | 0.287 | 7549 | none |
-| 8.0 | 1.68 | 4.03 | 13.44 | 140 | 2.763 (ff_85) | 4.12 | 5.72 (ff_85) | 2.09 | 18.61 to 19.07 | 99.3 (sf_m20) | 0.299 | 7840 | none |
-| 8.0 | 2.10 | 5.04 | 16.8 | 175 | 3.470 (ff_85) | 3.78 | 5.38 (ff_85) | 2.16 | 18.59 to 19.06 | 123.0 (sf_m20) | 0.310 | 8131 | none, taken |
-| 8.0 | 2.52 | 6.05 | 20.16 | 210 | 4.234 (fs_85) | 3.56 | 5.15 (ff_85) | 2.25 | 18.61 to 19.10 | 148.0 (sf_m20) | 0.316 | 8422 | supply_current |
-| 12.0 | 0.42 | 1.51 | 5.04 | 79 | 0.692 (ff_85) | 6.80 | 8.05 (fs_85) | 1.73 | 18.56 to 19.10 | 26.3 (sf_m20) | 0.433 | 7769 | none |
-| 12.0 | 0.84 | 3.02 | 10.08 | 157 | 1.380 (ff_85) | 5.10 | 6.29 (ff_85) | 1.83 | 18.61 to 19.07 | 48.7 (sf_m20) | 0.298 | 8246 | none |
-| 12.0 | 1.26 | 4.54 | 15.12 | 236 | 2.085 (fs_85) | 4.38 | 5.64 (ff_85) | 1.94 | 18.56 to 19.05 | 71.0 (sf_m20) | 0.323 | 8723 | none |
-| 12.0 | 1.68 | 6.05 | 20.16 | 315 | 2.836 (fs_85) | 4.02 | 5.31 (ff_85) | 2.09 | 18.55 to 19.08 | 94.6 (sf_m20) | 0.342 | 9200 | none |
-| 12.0 | 2.10 | 7.56 | 25.2 | 393 | 3.587 (fs_85) | 3.81 | 5.12 (ff_85) | 2.23 | 18.53 to 19.09 | 115.0 (sf_m20) | 0.362 | 9677 | none |
-| 12.0 | 2.52 | 9.07 | 30.24 | 472 | 4.308 (fs_85) | 3.67 | 5.01 (ff_85) | 2.35 | 18.47 to 19.06 | 133.0 (sf_m20) | 0.385 | 10154 | supply_current |
-| 16.0 | 0.42 | 2.02 | 6.72 | 140 | 0.689 (ff_85) | 6.65 | 8.10 (sf_m20) | 1.68 | 18.62 to 19.08 | 24.6 (sf_m20) | 0.309 | 8598 | none |
-| 16.0 | 0.84 | 4.03 | 13.44 | 280 | 1.389 (fs_85) | 5.18 | 6.33 (sf_85) | 1.88 | 18.53 to 19.03 | 46.7 (sf_m20) | 0.333 | 9288 | none |
-| 16.0 | 1.26 | 6.05 | 20.16 | 419 | 2.132 (fs_85) | 4.64 | 5.77 (sf_85) | 2.09 | 18.49 to 19.05 | 67.7 (sf_m20) | 0.371 | 9978 | none |
-| 16.0 | 1.68 | 8.06 | 26.88 | 559 | 2.877 (fs_85) | 4.41 | 5.54 (ff_85) | 2.31 | 18.43 to 19.05 | 85.7 (sf_m20) | 0.408 | 10667 | none |
-| 16.0 | 2.10 | 10.08 | 33.6 | 699 | 3.602 (fs_85) | 4.29 | 5.46 (ff_85) | 2.52 | 18.34 to 19.00 | 101.0 (sf_m20) | 0.448 | 11357 | none |
-| 16.0 | 2.52 | 12.1 | 40.32 | 839 | 4.327 (fs_85) | 4.23 | 5.43 (ff_85) | 2.72 | 18.25 to 18.95 | 114.0 (sf_m20) | 0.488 | 12047 | supply_current |
+| 4.0 | 0.42 | 0.5 | 1.68 | 9 | 0.734 (ff_85) | 12.17 | 17.46 (fs_85) | 3.12 | 18.15 to 19.02 | 26.9 (ss_m20) | 1.003 | 6250 | thd |
+| 4.0 | 0.84 | 1.01 | 3.36 | 17 | 1.423 (ff_85) | 8.37 | 12.06 (fs_85) | 3.03 | 18.24 to 19.03 | 56.0 (ss_m20) | 0.822 | 6323 | thd |
+| 4.0 | 1.26 | 1.51 | 5.04 | 26 | 2.110 (ff_85) | 6.78 | 9.83 (fs_85) | 3.00 | 18.38 to 19.04 | 83.0 (sf_m20) | 0.629 | 6456 | none |
+| 4.0 | 1.68 | 2.02 | 6.72 | 35 | 2.825 (ff_85) | 5.83 | 8.53 (fs_85) | 2.97 | 18.41 to 19.02 | 107.0 (sf_m20) | 0.564 | 6588 | none |
+| 4.0 | 2.10 | 2.52 | 8.4 | 44 | 3.542 (ff_85) | 5.25 | 7.73 (ff_85) | 3.00 | 18.40 to 19.02 | 133.0 (sf_m20) | 0.558 | 6720 | none |
+| 4.0 | 2.52 | 3.02 | 10.08 | 52 | 4.263 (ff_85) | 4.83 | 7.19 (ff_85) | 3.03 | 18.40 to 19.02 | 161.0 (sf_m20) | 0.561 | 6852 | supply_current |
+| 8.0 | 0.42 | 1.01 | 3.36 | 35 | 0.699 (ff_85) | 7.69 | 9.89 (fs_85) | 1.94 | 18.49 to 19.08 | 26.5 (sf_m20) | 0.531 | 6967 | none |
+| 8.0 | 0.84 | 2.02 | 6.72 | 70 | 1.368 (ff_85) | 5.53 | 7.21 (ff_85) | 1.96 | 18.65 to 19.09 | 50.1 (sf_m20) | 0.296 | 7258 | none |
+| 8.0 | 1.26 | 3.02 | 10.08 | 105 | 2.061 (ff_85) | 4.64 | 6.25 (ff_85) | 2.03 | 18.64 to 19.08 | 73.9 (sf_m20) | 0.289 | 7549 | none |
+| 8.0 | 1.68 | 4.03 | 13.44 | 140 | 2.763 (ff_85) | 4.12 | 5.72 (ff_85) | 2.09 | 18.61 to 19.07 | 99.3 (sf_m20) | 0.301 | 7840 | none |
+| 8.0 | 2.10 | 5.04 | 16.8 | 175 | 3.470 (ff_85) | 3.78 | 5.38 (ff_85) | 2.16 | 18.59 to 19.06 | 123.0 (sf_m20) | 0.312 | 8131 | none, taken |
+| 8.0 | 2.52 | 6.05 | 20.16 | 210 | 4.234 (fs_85) | 3.56 | 5.15 (ff_85) | 2.25 | 18.61 to 19.10 | 148.0 (sf_m20) | 0.318 | 8422 | supply_current |
+| 12.0 | 0.42 | 1.51 | 5.04 | 79 | 0.692 (ff_85) | 6.80 | 8.05 (fs_85) | 1.73 | 18.56 to 19.10 | 26.3 (sf_m20) | 0.435 | 7769 | none |
+| 12.0 | 0.84 | 3.02 | 10.08 | 157 | 1.380 (ff_85) | 5.10 | 6.29 (ff_85) | 1.83 | 18.61 to 19.07 | 48.7 (sf_m20) | 0.300 | 8246 | none |
+| 12.0 | 1.26 | 4.54 | 15.12 | 236 | 2.085 (fs_85) | 4.38 | 5.64 (ff_85) | 1.94 | 18.56 to 19.05 | 71.0 (sf_m20) | 0.325 | 8723 | none |
+| 12.0 | 1.68 | 6.05 | 20.16 | 315 | 2.836 (fs_85) | 4.02 | 5.31 (ff_85) | 2.09 | 18.55 to 19.08 | 94.6 (sf_m20) | 0.344 | 9200 | none |
+| 12.0 | 2.10 | 7.56 | 25.2 | 393 | 3.587 (fs_85) | 3.81 | 5.12 (ff_85) | 2.23 | 18.53 to 19.09 | 115.0 (sf_m20) | 0.364 | 9677 | none |
+| 12.0 | 2.52 | 9.07 | 30.24 | 472 | 4.308 (fs_85) | 3.67 | 5.01 (ff_85) | 2.35 | 18.47 to 19.06 | 133.0 (sf_m20) | 0.386 | 10154 | supply_current |
+| 16.0 | 0.42 | 2.02 | 6.72 | 140 | 0.689 (ff_85) | 6.65 | 8.10 (sf_m20) | 1.68 | 18.62 to 19.08 | 24.6 (sf_m20) | 0.311 | 8598 | none |
+| 16.0 | 0.84 | 4.03 | 13.44 | 280 | 1.389 (fs_85) | 5.18 | 6.33 (sf_85) | 1.88 | 18.53 to 19.03 | 46.7 (sf_m20) | 0.335 | 9288 | none |
+| 16.0 | 1.26 | 6.05 | 20.16 | 419 | 2.132 (fs_85) | 4.64 | 5.77 (sf_85) | 2.09 | 18.49 to 19.05 | 67.7 (sf_m20) | 0.372 | 9978 | none |
+| 16.0 | 1.68 | 8.06 | 26.88 | 559 | 2.877 (fs_85) | 4.41 | 5.54 (ff_85) | 2.31 | 18.43 to 19.05 | 85.7 (sf_m20) | 0.410 | 10667 | none |
+| 16.0 | 2.10 | 10.08 | 33.6 | 699 | 3.602 (fs_85) | 4.29 | 5.46 (ff_85) | 2.52 | 18.34 to 19.00 | 101.0 (sf_m20) | 0.450 | 11357 | none |
+| 16.0 | 2.52 | 12.1 | 40.32 | 839 | 4.327 (fs_85) | 4.23 | 5.43 (ff_85) | 2.72 | 18.25 to 18.95 | 114.0 (sf_m20) | 0.489 | 12047 | supply_current |
 
 The point taken has MP1 at 16.8/8.0 um, with MN1 at 5.04/8.0 um in the sweep, and 3.78 uVrms at tt_27. Its input-referred density there is 104 nV/rtHz at 300 Hz and 37 nV/rtHz at 7000 Hz, so it still falls across the band as flicker noise does. A longer inverter of the same W/L has less flicker noise but more gate capacitance at node in, which divides the signal by C_IN / (C_IN + C_F + C_G), and a wider one draws more current against the supply row.
 
