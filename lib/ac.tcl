@@ -22,7 +22,8 @@ proc ac::first_frequency {predicted} {
 # The top cell driven at inp with the spec's load on out. Ground is moved to the level of node in
 # after a first .op, as in the op testbench, because the round-off of in's wiring resistors read
 # near 0.5 V moves the cold-corner bias by a few mV.
-# Control lines that echo the gain of the last .ac as points frequency_K and gain_K
+# Control lines that echo the frequency and gain of the last .ac whole, which sim::parse reads as
+# the points frequency_K and gain_K
 proc ac::curve_lines {} {
     return "let gain = db(v(out))
 let points = length(frequency)

@@ -312,29 +312,56 @@ proc datasheet::echoed {path pattern} {
     return $figures
 }
 
-# The points {frequency gain} that the ac bench echoes
+# A vector that a bench echoes whole on one line, `vector NAME = v0 v1 ...`, as a list. A value
+# that is not a number, a vector without values, or a name that comes twice is refused.
+proc datasheet::vector {path name} {
+    set found {}
+    set number 0
+    foreach line [split [contents $path] \n] {
+        incr number
+        if {![regexp "^vector $name = (.*)\$" $line -> text]} continue
+        if {[llength $found] > 0} {
+            error "datasheet: $path line $number gives the vector $name a second time"
+        }
+        set values [regexp -all -inline {\S+} $text]
+        if {[llength $values] == 0} {
+            error "datasheet: $path line $number gives the vector $name no values"
+        }
+        foreach value $values {
+            if {![number $value]} {
+                error "datasheet: $path line $number holds '$value' in the vector $name, which is not a number"
+            }
+        }
+        set found [list $values]
+    }
+    if {[llength $found] == 0} {
+        error "datasheet: $path has no vector $name"
+    }
+    return [lindex $found 0]
+}
+
+# The points {frequency gain} that the ac bench echoes: its count, then both vectors whole
 proc datasheet::ac_curve {path} {
-    set figures [echoed $path {points|frequency_\d+|gain_\d+}]
+    set figures [echoed $path points]
     if {![dict exists $figures points] || ![string is integer -strict [dict get $figures points]]
             || [dict get $figures points] < 2} {
         error "datasheet: $path gives no count of points of at least 2"
     }
-    set curve {}
-    for {set k 0} {$k < [dict get $figures points]} {incr k} {
-        foreach key [list frequency_$k gain_$k] {
-            if {![dict exists $figures $key]} {
-                error "datasheet: $path has no $key"
-            }
+    set points [dict get $figures points]
+    set frequencies [vector $path frequency]
+    set gains [vector $path gain]
+    foreach values [list $frequencies $gains] name {frequency gain} {
+        if {[llength $values] != $points} {
+            error "datasheet: $path holds [llength $values] values of $name against its count of $points points"
         }
-        lappend curve [list [dict get $figures frequency_$k] [dict get $figures gain_$k]]
     }
-    if {[dict size $figures] != 2 * [llength $curve] + 1} {
-        error "datasheet: $path holds more points than its count of [llength $curve]"
+    set curve {}
+    foreach frequency $frequencies gain $gains {
+        lappend curve [list $frequency $gain]
     }
     return $curve
 }
 
-# The input-referred density that the noise bench writes with wrdata
 proc datasheet::density {path} {
     variable density_columns
     set lines [split [string trim [contents $path]] \n]

@@ -164,18 +164,29 @@ test datasheet-3.4 {a missing bench output fails, names the file, and leaves no 
     set results
 } -result {1 1 1 0 1 1 1 0 1 1 1 0}
 
-test datasheet-3.5 {an echoed gain that is not a number, or a point left out, fails and names the file} -body {
-    set copy [fresh ac_garbled]
-    set out [file join $copy run ac tt_27 ac ngspice.out]
-    replace_line $out "gain_4 = 18.7983" "gain_4 = nan"
-    catch {write_case $copy} garbled
-    set copy [fresh ac_short]
-    set out [file join $copy run ac tt_27 ac ngspice.out]
-    replace_line $out "gain_4 = 18.7983\n" ""
-    catch {write_case $copy} short
-    list [string match "datasheet: *tt_27/ac/ngspice.out line 15 holds 'gain_4 = nan', and 'nan' is not a number" $garbled] \
-        [string match "datasheet: *tt_27/ac/ngspice.out has no gain_4" $short]
-} -result {1 1}
+test datasheet-3.5 {an echoed gain that is not a number, a point left out, a vector twice or none fails and names the file} -body {
+    set results {}
+    set ones {}
+    foreach {case old new} {
+        ac_garbled "18.7983 18.7999" "nan 18.7999"
+        ac_short "18.7983 18.7999" "18.7999"
+        ac_twice "vector gain = " "vector gain = 1 2 3 4 5 6 7 8 9 10\nvector gain = "
+        ac_none "vector gain = " "vector gains = "
+        ac_empty "vector gain = -27.2207 -7.23144 11.8103 18.6297 18.7983 18.7999 18.7952 18.3424 7.96816 -11.6615" "vector gain = "
+    } {
+        set copy [fresh $case]
+        set out [file join $copy run ac tt_27 ac ngspice.out]
+        replace_line $out $old $new
+        catch {write_case $copy} message
+        lappend ones [one_line $message]
+        lappend results $message
+    }
+    list $ones [string match "datasheet: *tt_27/ac/ngspice.out line 7 holds 'nan' in the vector gain, which is not a number" [lindex $results 0]] \
+        [string match "datasheet: *tt_27/ac/ngspice.out holds 9 values of gain against its count of 10 points" [lindex $results 1]] \
+        [string match "datasheet: *tt_27/ac/ngspice.out line 8 gives the vector gain a second time" [lindex $results 2]] \
+        [string match "datasheet: *tt_27/ac/ngspice.out has no vector gain" [lindex $results 3]] \
+        [string match "datasheet: *tt_27/ac/ngspice.out line 7 gives the vector gain no values" [lindex $results 4]]
+} -result {{1 1 1 1 1} 1 1 1 1 1}
 
 test datasheet-3.6 {a density with no points, or with a falling frequency, fails and names the file} -body {
     set copy [fresh density]

@@ -23,10 +23,10 @@ Least and greatest run over every corner and sample of a row, and typical is its
 | f_high | upper -3 dB frequency from .ac | at least 7000 | 1.269e+05 | 3.427e+05 | 5.087e+05 | Hz | sf_m20_cap_high | 1.199e+05 | met |
 | thd | THD up to the third harmonic at 1 kHz, coherent FFT, the PFGA paper, Section 6, Equation 1 | at most 1 | 0.01013 | 0.09280 | 0.6048 | % | sf_85_cap_low | 0.3952 | met |
 | thd_level | test condition of the thd row, the output fundamental at least 100 mVpp | at least 100 | 102.3 | 102.4 | 102.5 | mV | fs_85_leak3 | 2.291 | met |
-| thd_agreement | THD by Equation 1 against an independent numpy coherent FFT of the same waveform, difference in percentage points | at most 0.05 | 2.053e-11 | 1.478e-10 | 1.327e-09 | % | fs_85_cap_low | 0.05000 | met |
-| bias | \|Vout - VDD/2\| at the settled bias point | at most 150 | 0.04906 | 2.607 | 96.61 | mV | fs_85 | 53.39 | met |
+| thd_agreement | THD by Equation 1 against an independent numpy coherent FFT of the same waveform, difference in percentage points | at most 0.05 | 1.050e-10 | 1.246e-10 | 1.136e-09 | % | fs_85_cap_low | 0.05000 | met |
+| bias | \|Vout - VDD/2\| at the settled bias point | at most 150 | 0.04920 | 2.607 | 96.61 | mV | fs_85 | 53.39 | met |
 | supply_current | current drawn from VDD at the bias point | at most 5 | 0.3470 | 1.624 | 3.796 | uA | ff_85 | 1.204 | met |
-| startup_match | worst distance, over the starts Vin=0 Vout=VDD and Vin=VDD Vout=0, between the settled transient and the bias point solved from the two VTCs | at most 20 | 0.01194 | 0.7874 | 1.348 | mV | fs_m20 | 18.65 | met |
+| startup_match | worst distance, over the starts Vin=0 Vout=VDD and Vin=VDD Vout=0, between the settled transient and the bias point solved from the two VTCs | at most 20 | 0.01174 | 0.7875 | 1.347 | mV | fs_m20 | 18.65 | met |
 | f_low_prediction | max(predicted/simulated, simulated/predicted) for f_L, predicted from DC runs, simulated by .ac | at most 1.5 | 1.028 | 1.067 | 1.204 | x | fs_m20_cap_high | 0.2964 | met |
 | noise | input-referred noise integrated from 300 Hz to 7 kHz | at most 10 | 3.222 | 3.589 | 5.032 | uVrms | ff_85_leak3 | 4.968 | met (stretch) |
 | area | 0.04 mm2 | at most 40000 | 8165 |  | 8165 | um2 | the bounding box of pfga_spike | 3.184e+04 | met (stretch) |
