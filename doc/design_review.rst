@@ -119,7 +119,9 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
        against its margin: at fs_85 +53.7 mV against 53.7 mV, and the other corners well inside.
        The fault nmos_half_width is planted in every signoff run. In the run of the guard-ring
        change with parasitics "rc" it moved the bias at fs_85 to 150.02 mV, past the 150 mV limit by 0.02 mV,
-       so it is caught, but by a hair.
+       so it is caught, but by a hair. The LFP amplifier's nmos_half_width_lfp halves MN1's width
+       instead, since its doubled length of 32 um lies past the lvt bins. In the faults run that
+       added it, on the schematic, it moved the bias at fs_85 to 150.8 mV, again a thin catch.
    * - R10
      - medium
      - Every deck runs with the gmin of sim::gmin, which signoff/pfga_spike.toml repeats. At the

@@ -10,6 +10,8 @@ from a spec file and a sizing file.
     make test     # unit tests, then the same build and signoff run, the datasheet against the committed one,
                   # and the LFP amplifier's sizing, views and schematic-level signoff run
     make update   # sizing and views rebuilt and copied into designs/NAME for a commit
+                  # (SPEC=specs/lfp.tcl NAME=pfga_lfp for the LFP amplifier)
+    make update-views  # the views of the committed sizing.tcl copied into designs/NAME, after an edit by hand
 
 `signoff` is a tool the project needs and does not ship. Only a signoff run whose last line is
 SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which CI
