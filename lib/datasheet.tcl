@@ -3,6 +3,7 @@ package provide fesgate::datasheet 1.0
 namespace eval datasheet {
     variable gnuplot gnuplot
     variable digits 4                       ;# significant digits of every figure written
+    variable agreement 1e-3                 ;# two runs agree within this share of a line's scale
     variable typical tt_27
     variable gain_corners {ss_m20 tt_27 ff_85}
     variable bias_row bias
@@ -215,9 +216,15 @@ proc datasheet::read_table {path} {
 # ROWS
 # Least, typical and greatest of a row's points, the place of its worst point and its margin to
 # the limit, the nearer side of a two-sided one. Of equal values the first in the file is taken.
+# The worst place is the first point in the file whose margin lies within the datasheet's agreement
+# (a thousandth of the row's largest limit or value) of the worst margin: two runs of one design
+# differ by that much (datasheet::compare), so a nearer tie would name a place that moves from run
+# to run. The margin and the worst value stay those of the worst point itself.
 proc datasheet::summary {points limit} {
     variable typical
+    variable agreement
     set summary [dict create typical "" worst_at "" margin ""]
+    set margins {}
     set first 1
     foreach point $points {
         lassign $point where value
@@ -242,11 +249,24 @@ proc datasheet::summary {points limit} {
             }
             if {$first || $margin < [dict get $summary margin]} {
                 dict set summary margin $margin
-                dict set summary worst_at $where
                 dict set summary worst $value
             }
+            lappend margins $where $margin
         }
         set first 0
+    }
+    if {[llength $margins] > 0} {
+        set scale [expr {max(abs([dict get $summary least]), abs([dict get $summary greatest]))}]
+        foreach bound [dict values $limit] {
+            set scale [expr {max($scale, abs($bound))}]
+        }
+        set tie [expr {$agreement * $scale}]
+        foreach {where margin} $margins {
+            if {$margin <= [dict get $summary margin] + $tie} {
+                dict set summary worst_at $where
+                break
+            }
+        }
     }
     return $summary
 }
@@ -816,7 +836,9 @@ from that run and from sizing.md.\n\n"
     append text "\n## Specification\n\n"
     append text "Least and greatest run over every corner and sample of a row, and typical is its value\
 at $typical. The margin is the distance from the worst value to the limit in the row's unit, to the\
-nearer side of a two-sided limit, and it is negative where the limit is missed.\n\n"
+nearer side of a two-sided limit, and it is negative where the limit is missed. Worst at names the\
+first corner, in the order of the signoff run, whose margin lies within a thousandth of the row's\
+largest limit or value of the worst margin, since two runs differ by that much.\n\n"
     append text "| row | description | limit | least | typical | greatest | unit | worst at | margin | status |\n"
     append text "|---|---|---|---|---|---|---|---|---|---|\n"
     foreach row $rows {
@@ -868,10 +890,6 @@ proc datasheet::load {text} {
 # The extraction numbers the pieces of a net anew in every run, which moves the last digits of a
 # simulation, so two runs of one design can differ past the figures' fourth digit. Words must
 # match exactly, and two numbers agree within a thousandth of the largest number on their line.
-namespace eval datasheet {
-    variable agreement 1e-3
-}
-
 proc datasheet::tokens {line} {
     return [regexp -all -inline {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|[^-+.0-9]+|[-+.]} $line]
 }

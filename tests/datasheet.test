@@ -114,6 +114,34 @@ test datasheet-2.5 {a value just past its limit gives a negative margin on eithe
         [datasheet::figure [dict get [datasheet::summary {{a 15.99} {b 18.0}} {min 16 max 20.5}] margin]]
 } -result {-0.01000 -0.5000 -0.01000}
 
+test datasheet-2.8 {of two margins within a thousandth of the row's scale, the first in the file names the worst place} -body {
+    # upper limit 150: the tie is 0.15 mV; 120.00 against 120.14 is a tie, 120.00 against 120.16 not
+    set result {}
+    foreach points {{{a 120.00} {b 120.14}} {{a 120.00} {b 120.16}}} {
+        foreach order [list $points [lreverse $points]] {
+            set summary [datasheet::summary $order {max 150}]
+            lappend result [dict get $summary worst_at] [datasheet::figure [dict get $summary margin]]
+        }
+    }
+    set result
+} -result {a 29.86 b 29.86 b 29.84 b 29.84}
+
+test datasheet-2.9 {a near tie on a lower limit, and points far inside an upper limit, name the first in the file} -body {
+    # lower limit 7000 with values near 126900: the tie is 126.9; 126800 is a tie, 126700 not.
+    # Values near 1e-9 under a limit of 0.05 all tie, as the rows of a numerical difference do.
+    set result {}
+    foreach points {{{a 126900.0} {b 126800.0}} {{a 126900.0} {b 126700.0}}} {
+        foreach order [list $points [lreverse $points]] {
+            lappend result [dict get [datasheet::summary $order {min 7000}] worst_at]
+        }
+    }
+    set points {{fs_85_cap_low 1.136e-09} {fs_85 1.212e-09}}
+    foreach order [list $points [lreverse $points]] {
+        lappend result [dict get [datasheet::summary $order {max 0.05}] worst_at]
+    }
+    set result
+} -result {a b b b fs_85_cap_low fs_85}
+
 test datasheet-2.6 {a row without a limit has no margin and no worst place} -body {
     set summary [datasheet::summary {{tt_27 2.15} {ss_m20 1.9}} {}]
     list [dict get $summary margin] [dict get $summary worst_at] [dict get $summary least]
