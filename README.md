@@ -111,18 +111,22 @@ worker and with all of them, and of step 2 with all of them.
 
 `make test` runs the unit tests (tests/all.tcl, the files over the cores), `fesgate size`, the
 views, the layout, the model, the guard-ring and junction checks, `signoff run` and
-`make check-datasheet`. make prints the time of the unit tests, of `fesgate size` and of
-`signoff run`, and .ci/run the whole. `bash .ci/run` on a clean clone took these times:
+`make check-datasheet` for pfga_spike, then `fesgate size`, the views and `signoff run` for
+pfga_lfp at schematic level. make prints the time of the unit tests, of each `fesgate size` and of
+each `signoff run`, and .ci/run the whole. `bash .ci/run` on a clean clone took these times (where
+two figures stand, pfga_spike's comes first and pfga_lfp's second):
 
 | machine | commit | unit tests | `fesgate size` | `signoff run` | .ci/run |
 |---|---|---|---|---|---|
+| 2 cores (`taskset -c 0,1`) | 008f419 | 118 s | 182 s, 162 s | 423 s, 218 s | 1171 s |
 | 2 cores (`taskset -c 0,1`) | 0df7bd3 | 254 s | 532 s | 451 s | 1323 s |
 | 2 cores (`taskset -c 0,1`) | 4e823e7 | 63 s | 514 s | 429 s | 1011 s |
 | 8 cores | 4e823e7 | 27 s | 229 s | 266 s | 526 s |
 
-Commit 4e823e7 came before the model, the datasheet and the starting rules. The unit tests of
-0df7bd3 include start-8.1, which sizes a three-corner design from its spec alone. The 8-core run
-shared the machine with a job on up to three other cores.
+Commit 4e823e7 came before the model, the datasheet and the starting rules, and 0df7bd3 before
+pfga_lfp joined CI. The unit tests of 0df7bd3 and 008f419 include start-8.1, which sizes a
+three-corner design from its spec alone. The 8-core run shared the machine with a job on up to
+three other cores.
 
 ## Tools
 
