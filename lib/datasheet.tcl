@@ -382,6 +382,7 @@ proc datasheet::ac_curve {path} {
     return $curve
 }
 
+# The input-referred density that the noise bench writes with wrdata
 proc datasheet::density {path} {
     variable density_columns
     set lines [split [string trim [contents $path]] \n]
