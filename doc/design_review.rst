@@ -90,8 +90,8 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
      - high
      - The LFP specification has the band 20 Hz to 300 Hz.
      - The locked pfga_lfp limits, judged by signoff/pfga_lfp.toml on the schematic of
-       designs/pfga_lfp at 21 corners. In the schematic-level signoff run that added that file,
-       f_H was at least 42.2 kHz (sf_m20_cap_high) and f_L at most 6.58 Hz (sf_85_cap_low), with
+       designs/pfga_lfp at 21 corners. In the 2-core CI run on commit 008f419, f_H was at
+       least 42.2 kHz (sf_m20_cap_high) and f_L at most 6.58 Hz (sf_85_cap_low), with
        every other binding row met on the schematic; the rows stand in signoff/pending for want of
        the layout.
    * - R7
@@ -120,8 +120,9 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
        The fault nmos_half_width is planted in every signoff run. In the run of the guard-ring
        change with parasitics "rc" it moved the bias at fs_85 to 150.02 mV, past the 150 mV limit by 0.02 mV,
        so it is caught, but by a hair. The LFP amplifier's nmos_half_width_lfp halves MN1's width
-       instead, since its doubled length of 32 um lies past the lvt bins. In the faults run that
-       added it, on the schematic, it moved the bias at fs_85 to 150.8 mV, again a thin catch.
+       instead, since its doubled length of 32 um lies past the lvt bins. In the faults check of the
+       2-core CI run on commit 65143d5, on the schematic, it moved the bias at fs_85 to 150.81 mV,
+       again a thin catch.
    * - R10
      - medium
      - Every deck runs with the gmin of sim::gmin, which signoff/pfga_spike.toml repeats. At the
