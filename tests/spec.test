@@ -156,4 +156,11 @@ foreach case {spec_supply_unit.tcl spec_kit_nokit.tcl spec_corner_process.tcl} k
     }
 }
 
+# FESGATE'S COMMANDS
+test spec-6.1 {a command that fesgate does not have is refused in one line, and usage names only the six it has} -body {
+    set code [catch {exec tclsh [file join $root bin fesgate] crosscheck [file join $root specs spike.tcl]} output]
+    set usage [catch {exec tclsh [file join $root bin fesgate]} message]
+    list $code $output $usage $message
+} -result {1 {fesgate: unknown command 'crosscheck'} 1 {fesgate: usage: fesgate size|views|layout|junction|model|datasheet SPEC}}
+
 cleanupTests

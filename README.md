@@ -34,7 +34,6 @@ prints.
 | `make check-datasheet` | the datasheet built from the last signoff run against designs/NAME/datasheet.md and plots/ (checks/datasheet.tcl). Words must match, and figures within a thousandth of the largest number on their line, because the extraction numbers the pieces of a net anew in each run and moves a simulation's last digits. `make update-datasheet` copies a new one in |
 | `bin/fesgate model specs/spike.tcl` | the Verilog-A model of the top cell after the large-signal model of the PFGA paper (Section 6), build/NAME/model/NAME.va, with one .model card a signoff corner in NAME_model.inc and the fit and its residuals in fit.md. It extracts the layout with `signoff extract` and fits every card from DC runs of that netlist: the inverter's curve and output conductance, the exponential currents of MN2, MN3 and MP2 and the p-well junction into in, and the capacitances at the closed-loop point. `make update-model` copies the model and its cards into designs/NAME |
 | `bin/model specs/spike.tcl` | the model testbench, which signoff runs at each corner: the model, compiled with openvaf, against the extracted netlist at the same corner in Vout, midband gain, f_L, f_H and THD at 1 kHz, and the ratio of their transient times |
-| `bin/fesgate crosscheck` | not built yet |
 
 MN2's body is its source, so its isolated p-well is part of node in, and the junction of that
 p-well to the deep n-well leaks into in. Magic extracts no device for it. Every deck that simulates
