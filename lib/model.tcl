@@ -423,6 +423,9 @@ proc model::floor {junction} {
 # The value of a curve at x, interpolated between its two nearest points
 proc model::value_at {xs ys x} {
     set count [llength $xs]
+    if {$count < 2 || $x < [lindex $xs 0]} {
+        error "model: [format %.6f $x] V lies outside the sweep"
+    }
     for {set k 1} {$k < $count} {incr k} {
         set x1 [lindex $xs $k]
         if {$x1 >= $x} {

@@ -336,11 +336,29 @@ proc startup::predict {spec sizes folder header netlist_path seed corner supply}
         exposed $exposed]
 }
 
+# SETTLING
+# The larger distance of either start's end from the solved point, and the later settling time as
+# {error settle}. A start that ends outside the window has not settled, so it counts the stop time.
+proc startup::settling {figures vin vout stop} {
+    variable window
+    set error 0.0
+    set settle 0.0
+    foreach start {low high} {
+        set distance [expr {max(abs([dict get $figures out_end_$start] - $vout), abs([dict get $figures in_end_$start] - $vin))}]
+        set error [expr {max($error, $distance)}]
+        set time [dict get $figures settled_$start]
+        if {$distance > $window} {
+            set time $stop
+        }
+        set settle [expr {max($settle, $time)}]
+    }
+    return [list $error $settle]
+}
+
 # BENCH
 # Figures in mV, ms and Hz, printed as name = number for signoff
 proc startup::run {spec sizes folder header netlist_path seed} {
     variable time_constants
-    variable window
     set name [dict get $spec name]
     set supply $::env(SIGNOFF_VDD)
     set corner $::env(SIGNOFF_CORNER)
@@ -373,17 +391,7 @@ proc startup::run {spec sizes folder header netlist_path seed} {
     }
     set figures [sim::run [file join $folder transient] \
         [transient_deck $header $exposed $name $vb $supply $stop $vout] $seed $expected]
-    set error 0.0
-    set settle 0.0
-    foreach start {low high} {
-        set distance [expr {max(abs([dict get $figures out_end_$start] - $vout), abs([dict get $figures in_end_$start] - $vin))}]
-        set error [expr {max($error, $distance)}]
-        set time [dict get $figures settled_$start]
-        if {$distance > $window} {
-            set time $stop
-        }
-        set settle [expr {max($settle, $time)}]
-    }
+    lassign [settling $figures $vin $vout $stop] error settle
     return [dict create err_mv [expr {$error * 1000}] t_settle_ms [expr {$settle * 1000}] \
         vin_solved_mv [expr {$vin * 1000}] vout_solved_mv [expr {$vout * 1000}] \
         vin_loop_mv [expr {[dict get $loop vin] * 1000}] vout_loop_mv [expr {[dict get $loop vout] * 1000}] \

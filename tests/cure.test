@@ -232,4 +232,43 @@ test cure-5.4 {the run's junction settings hold no tie} -body {
     dict exists $sizing::junction tie
 } -result 0
 
+# REPORT
+# One option at two cards and a scan of two factors, with f_H of 12345 Hz in the option's table and
+# 23456 and 8765 Hz in the scan, which the report gives in kHz as 12.3, 23.5 and 8.8
+proc study_rows {fh} {
+    return [dict create bias {40.0 fs_m20} fl {120.0 sf_85} fh [list $fh ss_m20] \
+        gain_low {18.9 ss_m20} gain_high {19.4 ff_85}]
+}
+
+proc report_study {} {
+    set option [dict create units {20 2} tie out changes [dict create mn2 {0.42 2.0} pw_tie out]]
+    set rows [dict create]
+    foreach card [dict keys [sizing::cure_cards]] {
+        dict set rows vdd_same_u1_$card [dict create rows [study_rows 12345.0] thd {0.5 sf_85} \
+            margin 0.2 j_pw 1e-13 i_mn3 1e-12]
+    }
+    set scan [dict create 1 [dict create rows [study_rows 23456.0] thd {0.5 sf_85}] \
+        3 [dict create rows [study_rows 8765.0] thd {0.6 sf_85}]]
+    return [dict create options [dict create vdd_same_u1 $option] \
+        found [dict create vdd_same_u1 [dict create vb 0.050 floor 10.0]] cards [sizing::cure_cards] \
+        rows $rows taken vdd_same_u1 scan $scan]
+}
+
+# The cells of the table row that starts with head
+proc report_cells {text head} {
+    set line [lsearch -inline -glob [split $text \n] "$head*"]
+    return [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+}
+
+test cure-6.1 {the report gives f_H in kHz, in the options' table and in the leakage scan} -body {
+    # the report takes the island's margin from layout/core.tcl, which junction::island loads
+    junction::island [dict create mn2_w 0.42 mn2_l 2.0]
+    set spec [spec::read [file join $root specs spike.tcl]]
+    set sizes [dict create cap_w 25.0 cap_l 25.0 fl_ceiling 48.2]
+    set text [sizing::cure_report $spec $sizes [report_study]]
+    list [lindex [report_cells $text "| vdd_same_u1 | out |"] 10] \
+        [lindex [report_cells $text "| 1 |"] 4] [lindex [report_cells $text "| 3 |"] 4] \
+        [string match {*| f_H (kHz) |*} $text]
+} -result {12.3 23.5 8.8 1}
+
 cleanupTests

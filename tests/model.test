@@ -363,4 +363,20 @@ test model-5.1 {THD of the model at sf_85 with the junction at 3 rises and falls
     list $rises $falls [expr {$ratio <= 2 && $ratio >= 0.5}]
 } -result {1 1 1}
 
+# INTERPOLATION
+# By hand on the segment from (0.2, 1.0) to (0.4, 3.0): 1.0 + 2.0 (0.3 - 0.2) / 0.2 = 2.0, and on the
+# next one 3.0 + 1.0 (0.5 - 0.4) / 0.2 = 3.5. Neither segment starts at 0 V.
+test model-6.1 {a curve is read between its two nearest points, on segments that start away from 0 V} -body {
+    lmap x {0.3 0.5 0.6} {format %.6f [model::value_at {0.2 0.4 0.6} {1.0 3.0 4.0} $x]}
+} -result {2.000000 3.500000 4.000000}
+
+test model-6.2 {a point just above or just below the sweep is an error} -body {
+    list [catch {model::value_at {0.2 0.4 0.6} {1.0 3.0 4.0} 0.61} message] $message \
+        [catch {model::value_at {0.2 0.4 0.6} {1.0 3.0 4.0} 0.19} message] $message
+} -result {1 {model: 0.610000 V lies outside the sweep} 1 {model: 0.190000 V lies outside the sweep}}
+
+test model-6.3 {a curve of one point or none is an error} -body {
+    list [catch {model::value_at {0.2} {1.0} 0.2} message] $message [catch {model::value_at {} {} 0.2} message] $message
+} -result {1 {model: 0.200000 V lies outside the sweep} 1 {model: 0.200000 V lies outside the sweep}}
+
 cleanupTests

@@ -233,6 +233,55 @@ test startup-8.4 {with a solved point outside the supply, a transient that fails
     list $status [string match "*sim: ngspice exited with 1 on */transient/deck.sp*" $output]
 } -result {1 1}
 
+# SETTLING
+# The transient deck on a first-order cell (tests/cases/startup/rc_cell.spice): out moves from the
+# rail towards vb = 0.4 V with tau = 1 ms, so it enters the 20 mV window after tau ln(0.8 / 0.02)
+# = 3.689 ms from 1.2 V and tau ln(0.4 / 0.02) = 2.996 ms from 0 V. The deck steps at most 5 us of
+# its 10 ms, so each time lies within 0.5 % of the hand value.
+set rc_folder [file join $root build test startup_rc]
+file delete -force $rc_folder
+file mkdir $rc_folder
+set rc_header [file join $rc_folder header.spice]
+set channel [open $rc_header w]
+puts $channel "* the cell holds ideal elements only"
+close $channel
+
+test startup-9.1 {on a first-order cell each start settles within 0.5 % of tau ln(distance / window)} -body {
+    set names {}
+    foreach start {low high} {lappend names settled_$start out_end_$start in_end_$start}
+    set deck [startup::transient_deck $rc_header [file join $root tests cases startup rc_cell.spice] rc_cell \
+        0.4 1.2 0.01 0.4]
+    set figures [sim::run [file join $rc_folder transient] $deck 1 $names]
+    set low [expr {1e-3 * log(0.8 / 0.02)}]
+    set high [expr {1e-3 * log(0.4 / 0.02)}]
+    list [expr {abs([dict get $figures settled_low] - $low) <= 0.005 * $low}] \
+        [expr {abs([dict get $figures settled_high] - $high) <= 0.005 * $high}]
+} -result {1 1}
+
+# Ends of both starts about a solved point of Vin = 0.5 V and Vout = 0.6 V, with a stop time of 10 s
+proc ends {low_distance low_time high_distance high_time} {
+    return [dict create out_end_low [expr {0.6 + $low_distance}] in_end_low 0.5 settled_low $low_time \
+        out_end_high 0.6 in_end_high [expr {0.5 - $high_distance}] settled_high $high_time]
+}
+
+proc settled {figures} {
+    lassign [startup::settling $figures 0.5 0.6 10.0] error settle
+    return [list [format %.4f $error] [format %g $settle]]
+}
+
+test startup-9.2 {a start that ends 20.1 mV off counts the stop time, one 19.9 mV off its own time} -body {
+    list [settled [ends 0.0201 2.0 0.001 1.0]] [settled [ends 0.0199 2.0 0.001 1.0]] \
+        [settled [ends 0.001 1.0 0.0201 2.0]] [settled [ends 0.001 1.0 0.0199 2.0]]
+} -result {{0.0201 10} {0.0199 2} {0.0201 10} {0.0199 2}}
+
+test startup-9.3 {the larger distance and the later time are taken, in either order of the starts} -body {
+    list [settled [ends 0.005 3.0 0.002 1.0]] [settled [ends 0.002 1.0 0.005 3.0]]
+} -result {{0.0050 3} {0.0050 3}}
+
+test startup-9.4 {a start without its end figure is an error} -body {
+    startup::settling [dict remove [ends 0.001 1.0 0.001 1.0] in_end_high] 0.5 0.6 10.0
+} -returnCodes error -match glob -result {*in_end_high*}
+
 # PREDICTED F_L
 # The formula sits inside startup::predict behind the ngspice runs, so sim::run is replaced here by
 # one that gives chosen figures: an inverter of gain 50 through Vin = 0.5 V and Vout = 0.6 V, a

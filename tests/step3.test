@@ -50,6 +50,28 @@ test step3-1.4 {a top cell without a core, or no cell at all, is an error} -body
         [catch {sizing::top_with "* nothing" top_a core_a} message] $message
 } -result {1 {sizing: the top cell pfga_spike has no XCORE of pfga_core} 1 {sizing: the top netlist holds no subcircuit}}
 
+# MN2 APART FROM MN3
+# MN2 is sized apart where its width or its length differs from MN3's, and only then keeps its own
+# length over the candidates' buffer lengths
+proc apart {mn2 mn3} {
+    lassign $mn2 mn2_w mn2_l
+    lassign $mn3 mn3_w mn3_l
+    return [sizing::mn2_apart [dict create mn2_w $mn2_w mn2_l $mn2_l mn3_w $mn3_w mn3_l $mn3_l]]
+}
+
+test step3-1.5 {MN2 at MN3's width and another length is apart, as is MN2 at its length and another width} -body {
+    list [apart {0.42 0.5} {0.42 8.0}] [apart {0.42 8.0} {0.42 0.5}] [apart {1.0 8.0} {0.42 8.0}] \
+        [apart {0.42 8.0} {1.0 8.0}] [apart {0.42 8.0} {0.42 8.0}]
+} -result {1 1 1 1 0}
+
+test step3-1.6 {MN2 at MN3's width and 0.5 um keeps its length in every candidate, and at MN3's size it follows the buffer} -body {
+    set sizes [dict create mn2_w 0.42 mn2_l 0.5 mn3_w 0.42 mn3_l 8.0 mp2_w 0.42 pw_tie out]
+    set kept [lsort -unique [lmap candidate [sizing::candidates $sizes] {lindex [dict get [lindex $candidate 1] mn2] 1}]]
+    dict set sizes mn2_l 8.0
+    set followed [lsort -unique -real [lmap candidate [sizing::candidates $sizes] {lindex [dict get [lindex $candidate 1] mn2] 1}]]
+    list $kept $followed
+} -result {0.5 {0.5 1.0 2.0 4.0 8.0}}
+
 # HOT CORNERS
 test step3-2.1 {the hot corners are those at the highest temperature} -body {
     sizing::hot_corners {tt_27 ff_85 ss_m20 sf_85 fs_27}

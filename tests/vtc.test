@@ -77,6 +77,22 @@ test vtc-1.5 {a crossing in the last step of the grid is taken from the quadrati
     list [within [dict get $solution vin] 0.35 1e-9] [within [dict get $solution other] 0.05 1e-9]
 } -result {1 1}
 
+# The third point is the nearer of k-1 and k+2 to the straight-line root. Here d = (x - 0.28)(x - 0.6)
+# at 0.2, 0.3 and 0.4 V, with the point at 0.1 V moved off that parabola (0.06 against 0.09). The
+# line through the bracket crosses at 0.2842 V, nearer 0.4 than 0.1, so the quadratic through the
+# last three points gives 0.28 V exactly; taking the bent point at 0.1 V gives 0.2858 V.
+test vtc-1.6 {the third point is the one after the bracket where that lies nearer the straight-line root} -body {
+    set solution [vtc::crossing {{0.1 0.06} {0.2 0.032} {0.3 -0.006} {0.4 -0.024}} 1]
+    list [within [dict get $solution vin] 0.28 1e-9] [within [dict get $solution other] 0.6 1e-9]
+} -result {1 1}
+
+# The mirror case: d = (x - 0.22)(x - 0.6) at 0.1, 0.2 and 0.3 V, with the point at 0.4 V moved off
+# the parabola (-0.06 against -0.036). The line crosses at 0.225 V, nearer 0.1 than 0.4.
+test vtc-1.7 {the third point is the one before the bracket where that lies nearer the straight-line root} -body {
+    set solution [vtc::crossing {{0.1 0.06} {0.2 0.008} {0.3 -0.024} {0.4 -0.06}} 1]
+    list [within [dict get $solution vin] 0.22 1e-9] [within [dict get $solution other] 0.6 1e-9]
+} -result {1 1}
+
 # SEVERAL BRACKETS
 # At 10 mV steps the curves are straight between samples, which moves these crossings by up to
 # 0.01 mV.
