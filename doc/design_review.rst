@@ -8,8 +8,10 @@ reading alone. W1 and W2 come from the review of the first block and its bias so
 come from the second round of "Design review of the fesgate plan", on steps 3 and 4, the noise
 sizing, the buffer curve and RC extraction. U1 to U6 come from its third round, on node in's
 whole current budget. V1 to V4 come from its fourth round, on the landed design against its
-faults and budgets. Where a part is not built yet, the row says which part will carry the test,
-and the case stands in signoff/pending.
+faults and budgets. Its fifth round, on the stimulator and the bias block of the next release,
+reuses the letter W, so its cases stand here as 5W1 to 5W6, and X1 to X3 come from its sixth
+round, on the stimulator's steps. Where a part is not built yet, the row says which part will
+carry the test, and the case stands in signoff/pending.
 
 The runs named in S2, S3, W1, R4 and U2 are decks in doc/runs, run with ``ngspice -b`` from that folder,
 and the .tcl runs there are run with ``tclsh`` from the project's root, except
@@ -385,6 +387,59 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
        .lib line), sim-5.4 to 5.8 (a section that the library lacks, one never closed, a foreign
        line, a missing library, a wrong capacitor corner and a section without the nominal
        capacitor file each fail, naming the file and the section).
+   * - 5W1
+     - high
+     - The stimulator's reference lives in the vddh domain: bias8 sinks 25 nA per stimulator
+       through a g5v0d10v5 device and the stimulator mirrors it up from vddh.
+     - Not built yet: the stimulator's full_scale row at the eleven corners from 25 nA (its first
+       part) and the tile's stim_gain row with bias8's netlist (the bias block) will cover it. The
+       rows fesgate:stim and fesgate:bias8 of signoff/pending name the missing blocks.
+   * - 5W2
+     - high
+     - 25 nA per stimulator, 200 nA for eight from bias8, multiplied up only while the
+       stimulator is enabled, a counted lead of clocks ahead of the cathodic phase.
+     - Not built yet: bias8's supply_current row and the stimulator's idle_current and rise_time
+       rows will cover it (fesgate:stim and fesgate:bias8 in signoff/pending).
+   * - 5W3
+     - high
+     - bias8's upward V_B error at the hot corners is budgeted against THD, V_B must not rise with
+       temperature, and a channel crossing takes bias8's V_B 3 sigma high at the worst hot corner.
+     - Not built yet: bias8's vb_error row and that crossing will cover it (fesgate:bias8).
+   * - 5W4
+     - medium
+     - The cut of the anodic phase is judged on phase_mismatch, and both stimulator testbenches
+       read one control file with the clock stated.
+     - Not built yet: the fault on phase_mismatch in the stimulator's pulse testbench (its second
+       part) will cover it (fesgate:stim).
+   * - 5W5
+     - medium
+     - bias8's start-up testbench ramps vdd from 0 V in the transient, with no .op at full supply
+       and no .ic or .nodeset on the block.
+     - Not built yet: bias8's start-up fault and a test that its copy stays at zero at every
+       corner will cover it (fesgate:bias8).
+   * - 5W6
+     - medium
+     - The bias block's study gives the trade between the f_L spread and the bias row per corner.
+     - Not built yet: the study's table and the f_low_spread stretch row of the bias block will
+       cover it (fesgate:bias8).
+   * - X1
+     - high
+     - The tile bench holds the gain i_fs / iref (3,875 within 3 %), bias8 gets an iref accuracy
+       row of its own, and the enable's lead is sized at the lowest iref that bias8 delivers.
+     - Not built yet: the tile's stim_gain row and bias8's iref row will cover it (fesgate:stim
+       and fesgate:bias8).
+   * - X2
+     - high
+     - The locked full_scale_mc row holds every one of 40 samples at tt_27 within 3 %, step 5 of
+       the stimulator's sizing sizes the mirror's gate area for a sigma near 1 %, and the
+       enable's lead follows that mirror's wake-up.
+     - Not built yet: full_scale_mc and the rise_time row at the slowest corner will cover it
+       (fesgate:stim).
+   * - X3
+     - medium
+     - Step 5 of the stimulator's sizing cascodes the mirror's copy or holds its V_SD at the
+       diode's, and the cascode's bias node counts in the wake-up time.
+     - Not built yet: full_scale at the eleven corners will cover it (fesgate:stim).
    * - make
      - high
      - ``make`` on a fresh clone ran signoff before the sizing that the rebuilt check reads, and
