@@ -309,7 +309,7 @@ record is the kit's generic isolated p-well card with rs = 0 (models/pw2dn.spice
 every row with its js and jsw at $::junction::design_leak times. The 20 V pfet's drain card (models/pw2dn_pfet_20v0.spice),\
 with 150 times the js and an eg of 0.65 eV, is the pessimistic bound. The island is predicted from MN2's\
 size with the geometry that layout/core.tcl draws, as a tap ring of (L + $::junction::ring_over_l) by\
-(W + $::junction::ring_over_w) um and a p-well [format %.2f [expr {$::core::island_margin - $::junction::nwell_inside}]] um\
+(W + $::junction::ring_over_w) um and a p-well [format %.2f [junction::margin]] um\
 past it on every side.\n\n"
     append text "Each option below takes the highest V_B at which f_L meets the ceiling of\
 [format %g [dict get $sizes fl_ceiling]] Hz at every hot corner with the junction at $::junction::design_leak times the\

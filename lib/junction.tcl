@@ -29,17 +29,23 @@ proc junction::model_lines {} {
 }
 
 # ISLAND
-# The p-well that layout/core.tcl draws around MN2: the deep n-well lies island_margin outside
-# the tap ring, and the kit's n-well ring takes nwell_inside of that back.
-proc junction::island {sizes} {
+# The p-well that layout/core.tcl draws around MN2, in um past the tap ring on every side: the deep
+# n-well lies island_margin outside the tap ring, and the kit's n-well ring takes nwell_inside of
+# that back.
+proc junction::margin {} {
     variable root
-    variable ring_over_l
-    variable ring_over_w
     variable nwell_inside
     if {![info exists ::core::island_margin]} {
         uplevel #0 [list source [file join $root layout core.tcl]]
     }
-    set margin [expr {$::core::island_margin - $nwell_inside}]
+    return [expr {$::core::island_margin - $nwell_inside}]
+}
+
+# The island's area and edge from MN2's size
+proc junction::island {sizes} {
+    variable ring_over_l
+    variable ring_over_w
+    set margin [margin]
     set x [expr {[dict get $sizes mn2_l] + $ring_over_l + 2 * $margin}]
     set y [expr {[dict get $sizes mn2_w] + $ring_over_w + 2 * $margin}]
     return [dict create area [expr {$x * $y}] perim [expr {2 * ($x + $y)}]]

@@ -261,8 +261,6 @@ proc report_cells {text head} {
 }
 
 test cure-6.1 {the report gives f_H in kHz, in the options' table and in the leakage scan} -body {
-    # the report takes the island's margin from layout/core.tcl, which junction::island loads
-    junction::island [dict create mn2_w 0.42 mn2_l 2.0]
     set spec [spec::read [file join $root specs spike.tcl]]
     set sizes [dict create cap_w 25.0 cap_l 25.0 fl_ceiling 48.2]
     set text [sizing::cure_report $spec $sizes [report_study]]
