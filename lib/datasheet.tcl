@@ -642,6 +642,12 @@ NaN with lines dashtype 2 linecolor \"black\" title \"VDD/2 +/- $window mV\"\n"
 $row sets."]
 }
 
+# The centre of the bar of one corner in a bin, where count corners stand side by side in each bin
+# of width step, the first on the left
+proc datasheet::bar_centre {bin column count step} {
+    return [expr {($bin + 0.5 + ($column - ($count - 1) / 2.0) / $count) * $step}]
+}
+
 # The samples of each corner side by side in bins common to all
 proc datasheet::mismatch_plot {out samples unit limit row run_name} {
     set all [concat {*}[dict values $samples]]
@@ -660,8 +666,7 @@ proc datasheet::mismatch_plot {out samples unit limit row run_name} {
         }
         set bars {}
         foreach bin [lsort -integer [dict keys $bins]] {
-            set centre [expr {($bin + 0.5 + ($column - ($count - 1) / 2.0) / $count) * $step}]
-            lappend bars [list $centre [dict get $bins $bin] [expr {$step / $count}]]
+            lappend bars [list [bar_centre $bin $column $count $step] [dict get $bins $bin] [expr {$step / $count}]]
             set tallest [expr {max($tallest, [dict get $bins $bin])}]
             set lowest [expr {min($lowest, $bin * $step)}]
             set highest [expr {max($highest, ($bin + 1) * $step)}]

@@ -1124,24 +1124,28 @@ proc model::misses {figures} {
     return $missed
 }
 
-# The model bench at one corner: both runs, then the differences, with the model's and the netlist's
-# own figures beside them
-proc model::bench {spec sizes root folder header netlist_path seed corner supply leak} {
-    set name [dict get $spec name]
-    set card [read_card [file join $root designs $name ${name}_model.inc] $name $corner]
-
-    # The card must have been fitted where signoff runs it
+# The corner of the card, which must have been fitted where signoff runs the bench
+proc model::fitted_corner {spec toml corner supply leak} {
     set fitted ""
-    foreach candidate [corners $spec [file join $root signoff $name.toml]] {
+    foreach candidate [corners $spec $toml] {
         if {[dict get $candidate name] eq $corner} {set fitted $candidate}
     }
     if {$fitted eq ""} {
-        error "model: corner $corner is neither the spec's nor a crossing of signoff/$name.toml"
+        error "model: corner $corner is neither the spec's nor a crossing of $toml"
     }
     if {abs([dict get $fitted leak] - $leak) > 1e-9 || abs([dict get $fitted vdd] - $supply) > 1e-9} {
         error "model: the card of $corner is fitted at pw2dn_leak = [dict get $fitted leak] and VDD = [dict get $fitted vdd] V,\
             but the bench runs at $leak and $supply V"
     }
+    return $fitted
+}
+
+# The model bench at one corner: both runs, then the differences, with the model's and the netlist's
+# own figures beside them
+proc model::bench {spec sizes root folder header netlist_path seed corner supply leak} {
+    set name [dict get $spec name]
+    set card [read_card [file join $root designs $name ${name}_model.inc] $name $corner]
+    fitted_corner $spec [file join $root signoff $name.toml] $corner $supply $leak
     set osdi [compile [file join $root designs $name $name.va] [file join $folder $name.osdi]]
     set vb [dict get $sizes vb]
     set load [dict get $spec load]

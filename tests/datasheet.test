@@ -173,6 +173,17 @@ test datasheet-3.2 {an unclosed quote or a short line in values.csv fails and na
     set results
 } -result {1 1 1 1}
 
+test datasheet-3.12 {a doubled quote inside a quoted field is one quote, and the field goes on after it} -body {
+    lmap line {{bias,"tt_27 ""a"", b",2.607} {"""",x} {"a""b""c",d}} {
+        join [datasheet::csv_fields $line] |
+    }
+} -result [list {bias|tt_27 "a", b|2.607} {"|x} {a"b"c|d}]
+
+test datasheet-3.13 {a quote left open is an error, also after a doubled one} -body {
+    list [catch {datasheet::csv_fields {bias,"tt_27,2.607}} message] $message \
+        [catch {datasheet::csv_fields {bias,"tt_27 ""a,2.607}} message] $message
+} -result {1 {a quote is not closed} 1 {a quote is not closed}}
+
 test datasheet-3.3 {a missing table.md fails with one line that names it} -body {
     set copy [fresh no_table]
     file delete [file join $copy run table.md]
@@ -290,6 +301,15 @@ test datasheet-4.2 {a plot whose data gnuplot cannot draw fails rather than leav
     list [catch {datasheet::plot $copy empty $script} message] [string match "datasheet: gnuplot on *empty.gp: *" $message] \
         [file exists [file join $copy plots empty.svg]]
 } -result {1 1 0}
+
+# BARS OF THE MONTE CARLO PLOT
+# By hand, two corners in bins 10 mV wide: each bar is 5 mV wide, and in bin 3 (30 to 40 mV) the first
+# stands at 30 + 2.5 = 32.5 mV and the second at 37.5 mV, so the two fill the bin side by side. Three
+# corners in bin 0 stand at 10/6, 5 and 50/6 mV.
+test datasheet-4.3 {the bars of two or three corners fill their bin side by side} -body {
+    list [datasheet::bar_centre 3 0 2 10.0] [datasheet::bar_centre 3 1 2 10.0] \
+        [lmap column {0 1 2} {format %.4f [datasheet::bar_centre 0 $column 3 10.0]}]
+} -result {32.5 37.5 {1.6667 5.0000 8.3333}}
 
 # THE WHOLE DATASHEET
 # By hand, row f_low of the case: 1.682 Hz at tt_27, 0.031 at ss_m20 and 45.6 at ff_85 against at

@@ -110,6 +110,25 @@ test model-2.11 {the bench refuses a card fitted at another leakage than the cor
     model::bench $spec $sizes $root $work header.spice netlist.spice 1 tt_85_leak3 1.2 1
 } -returnCodes error -match glob -result {*card of tt_85_leak3 is fitted at pw2dn_leak = 3 and VDD = 1.2 V, but the bench runs at 1 and 1.2 V}
 
+test model-2.12 {the bench takes a card at its own supply, or within 1 nV of it, and refuses one just past that either way} -body {
+    set spec [spec::read [file join $root specs spike.tcl]]
+    set toml [file join $root signoff pfga_spike.toml]
+    set results {}
+    foreach supply {1.2 1.2000000005 1.2000000015 1.1999999985} {
+        if {[catch {model::fitted_corner $spec $toml tt_27 $supply 1} fitted]} {
+            lappend results [string match "*card of tt_27 is fitted at pw2dn_leak = 1 and VDD = 1.2 V,*" $fitted]
+        } else {
+            lappend results [dict get $fitted name]
+        }
+    }
+    set results
+} -result {tt_27 tt_27 1 1}
+
+test model-2.13 {a corner that is neither the spec's nor a crossing is refused} -body {
+    model::fitted_corner [spec::read [file join $root specs spike.tcl]] [file join $root signoff pfga_spike.toml] \
+        tt_85_cap_low 1.2 1
+} -returnCodes error -match glob -result {model: corner tt_85_cap_low is neither the spec's nor a crossing of *pfga_spike.toml}
+
 # CORNERS
 test model-3.1 {the signoff configuration gives ten crossings, five with the junction at 3} -body {
     set crossings [model::crossings [file join $root signoff pfga_spike.toml]]

@@ -209,25 +209,37 @@ proc weak_rows {corners} {
     return $rows
 }
 
-proc check_run {shares jobs {count ""}} {
-    set fixed {vin 0.55 vout 0.6 i_mn3 1e-9 i_mn2 1e-9 i_mp2 2e-11 j_mn3 1e-13 j_mn2 1e-13 j_mp2 1e-13
-        j_pw 1e-13 g_pw 1e-12 g_mn2 2e-8 g_mn3 1e-10 g_mp2 1e-12 idd 2e-6 fl 40.0 fh 1e5 peak 19.0}
-    set figures [dict create]
+# figures maps a candidate label to the figures at each corner that differ from the fixed ones
+proc check_run {figures jobs {count ""}} {
+    set fixed {vin 0.55 vout 0.6 i_mn3 1e-9 gm_mn3 2.5e-8 i_mn2 1e-9 i_mp2 2e-11 j_mn3 1e-13 j_mn2 1e-13
+        j_mp2 1e-13 j_pw 1e-13 g_pw 1e-12 g_mn2 2e-8 g_mn3 1e-10 g_mp2 1e-12 idd 2e-6 fl 40.0 fh 1e5 peak 19.0}
+    set answers [dict create]
     foreach job $jobs {
         lassign $job key - deck
         set corner [string range $key [string length check_] end]
-        set values [dict create]
+        set echoed [dict create]
         foreach {- label figure} [regexp -all -inline {echo "(\S+)_0_(\w+) = } $deck] {
-            set value [expr {$figure eq "gm_mn3" ? 25.0 * 1e-9 * [dict get $shares $label $corner] : [dict get $fixed $figure]}]
-            dict set values ${label}_0_$figure $value
+            set values [dict merge $fixed [dict get $figures $label $corner]]
+            dict set echoed ${label}_0_$figure [dict get $values $figure]
         }
-        dict set figures $key $values
+        dict set answers $key $echoed
     }
-    return $figures
+    return $answers
 }
 
 # shares maps a candidate label to its gm/ID share at each corner
 proc canned_checks {shares} {
+    set figures [dict create]
+    dict for {label corners} $shares {
+        dict for {corner share} $corners {
+            dict set figures $label $corner gm_mn3 [expr {25.0 * 1e-9 * $share}]
+        }
+    }
+    return [canned_figures $figures]
+}
+
+# figures maps a candidate label to its figures at each corner, as check_run takes them
+proc canned_figures {figures} {
     global root
     set corners {tt_27 ff_85}
     set spec [dict replace [spec::read [file join $root specs spike.tcl]] corners $corners]
@@ -238,14 +250,14 @@ proc canned_checks {shares} {
     set found [dict create]
     set lengths [dict create]
     set tops [dict create]
-    foreach label [dict keys $shares] {
+    foreach label [dict keys $figures] {
         lappend changes $label [sizing::device_sizes $design]
         dict set found $label [dict create vb 0.050 floor 10.0]
         dict set lengths $label 8.0
         dict set tops $label [sizing::units_of $design]
     }
     rename ::pool::run ::pool::ngspice_run
-    proc ::pool::run {jobs {count ""}} "check_run [list $shares] \$jobs"
+    proc ::pool::run {jobs {count ""}} "check_run [list $figures] \$jobs"
     try {
         return [sizing::corner_checks $spec $core $top $changes $tops $found $lengths [weak_rows $corners] \
             [file join $root build test step3 canned]]
@@ -263,6 +275,26 @@ test step3-7.1 {MN3 passes as weak only where its least gm/ID share over the cor
         list [lindex [dict get $checks $label passes] 0] [format %.3f $share] $corner
     }
 } -result {{0 0.700 tt_27} {0 0.700 ff_85} {1 0.850 tt_27} {1 0.850 ff_85}}
+
+# MN3 carries 1 nA at both corners, so a share is a current over 1 nA. The leakage share adds 0.3 pA
+# of source and drain junctions to the p-well's current. A share of 0.11 is past the limit of 0.1 and
+# one of 0.09 within it.
+test step3-7.2 {the worst MP2 and leakage shares are the greatest over the corners, greatest in either order} -body {
+    set checks [canned_figures {
+        mp2_cold {tt_27 {i_mp2 1.1e-10} ff_85 {i_mp2 2e-11}}
+        mp2_hot {tt_27 {i_mp2 2e-11} ff_85 {i_mp2 1.1e-10}}
+        mp2_within {tt_27 {i_mp2 9e-11} ff_85 {i_mp2 2e-11}}
+        pw_cold {tt_27 {j_pw 1.097e-10} ff_85 {j_pw 1e-13}}
+        pw_hot {tt_27 {j_pw 1e-13} ff_85 {j_pw 1.097e-10}}
+        pw_within {tt_27 {j_pw 1e-13} ff_85 {j_pw 8.97e-11}}}]
+    lmap label {mp2_cold mp2_hot mp2_within pw_cold pw_hot pw_within} {
+        lassign [dict get $checks $label worst mp2] mp2 mp2_corner
+        lassign [dict get $checks $label worst leakage] leakage leakage_corner
+        list [format %.4f $mp2] $mp2_corner [format %.4f $leakage] $leakage_corner \
+            {*}[lrange [dict get $checks $label passes] 1 2]
+    }
+} -result {{0.1100 tt_27 0.0004 tt_27 0 1} {0.1100 ff_85 0.0004 tt_27 0 1} {0.0900 tt_27 0.0004 tt_27 1 1}\
+    {0.0200 tt_27 0.1100 tt_27 1 0} {0.0200 tt_27 0.1100 ff_85 1 0} {0.0200 tt_27 0.0900 ff_85 1 1}}
 
 # REPORT
 # Two corners of a final run, with Vout 612 mV at tt_27 and 705 mV at ff_85
