@@ -10,7 +10,8 @@ sizing, the buffer curve and RC extraction. U1 to U6 come from its third round, 
 whole current budget. V1 to V4 come from its fourth round, on the landed design against its
 faults and budgets. Its fifth round, on the stimulator and the bias block of the next release,
 reuses the letter W, so its cases stand here as 5W1 to 5W6, and X1 to X3 come from its sixth
-round, on the stimulator's steps. Where a part is not built yet, the row says which part will
+round, on the stimulator's steps. Y1 to Y5 come from its seventh round, on the bias block's
+specification and the four steps that build it. Where a part is not built yet, the row says which part will
 carry the test, and the case stands in signoff/pending.
 
 The runs named in S2, S3, W1, R4 and U2 are decks in doc/runs, run with ``ngspice -b`` from that folder,
@@ -440,6 +441,37 @@ in_out_coupling.tcl, a Magic script whose first lines give its command.
      - Step 5 of the stimulator's sizing cascodes the mirror's copy or holds its V_SD at the
        diode's, and the cascode's bias node counts in the wake-up time.
      - Not built yet: full_scale at the eleven corners will cover it (fesgate:stim).
+   * - Y1
+     - high
+     - The locked row powerup_level holds each iref at the end of bias8's power-up transient within
+       20 to 30 nA, and startup_us is printed only when every end current lies there.
+     - Not built yet: powerup_level and the fault that removes the start-up circuit will cover it
+       (fesgate:bias8).
+   * - Y2
+     - high
+     - Every channel instance of a tile deck carries its own line of MN2's p-well junction, and
+       bias8's signoff file carries the amplifier's gmin and junction card, with the channel rows
+       also at the five hot corners with the junction at three times its card.
+     - Not built yet: a test that counts the junction lines of the tile decks, and the channel rows
+       at those corners, will cover it (fesgate:bias8).
+   * - Y3
+     - high
+     - The tile's ac and thd decks hold one extracted channel with the other seven as their load on
+       vb, and only the op and crosstalk decks hold all eight.
+     - Not built yet: the 2-core CI time of the bias block's issues against the Budgets will cover
+       it (fesgate:bias8).
+   * - Y4
+     - medium
+     - bias8's sinks and their diode are cascoded alike, the cascode's gate bias is shown inside
+       1.2 V at fs_m20, and the bench holds the sinks' drains at 3.5 and 4.7 V.
+     - Not built yet: the iref and iref_mc rows at both drain voltages will cover it
+       (fesgate:bias8).
+   * - Y5
+     - medium
+     - vb_hot_mc judges the mean of V_B over 40 samples plus three sigmas against the 68 mV
+       limit, and vb_hot holds the nominal at the nine 85 C corners.
+     - Not built yet: the vb_hot and vb_hot_mc rows, locked in the bias block's specification,
+       will cover it (fesgate:bias8).
    * - make
      - high
      - ``make`` on a fresh clone ran signoff before the sizing that the rebuilt check reads, and
