@@ -202,11 +202,12 @@ proc sizing::top_with {top_text name core {units ""}} {
     if {$units eq ""} {
         return $cell
     }
-    if {![regexp {(?n)^XCF1 in out ([^\n]*)$} $cell -> unit]} {
-        error "sizing: the top cell $top has no XCF1 from in to out"
+    # xschem names the units of an array XCF[1], XCF[0] and so on
+    if {![regexp {(?n)^XCF(?:[0-9]+|\[[0-9]+\]) in out ([^\n]*)$} $cell -> unit]} {
+        error "sizing: the top cell $top has no unit of C_F from in to out"
     }
     set lines [lmap line [split $cell \n] {
-        expr {[regexp {^(XCIN|XCF)[0-9]+\s} $line] ? [continue] : $line}
+        expr {[regexp {^(XCIN|XCF)([0-9]+|\[[0-9]+\])\s} $line] ? [continue] : $line}
     }]
     set ends [lsearch -exact $lines .ends]
     if {[lindex $units 0] eq "ideal"} {

@@ -258,6 +258,11 @@ proc drawn {path} {
                 set connector [expr {[dict get $shape type] in {label ipin opin iopin} && [llength $pins] == 1}]
                 dict set items $name [list [placed [dict get $shape box] $rotation $flip $x $y] $pins $connector]
             }
+            N {
+                if {[llength $record] != 6 || ![numbers [lrange $record 1 4]]} {
+                    error "placement: [file tail $path] has a garbled wire '$record'"
+                }
+            }
             T {
                 lassign $record - string x y rotation flip xscale yscale
                 if {[llength $record] != 9 || ![numbers [list $x $y $xscale $yscale]] || $rotation ni {0 1 2 3} || $flip ni {0 1}} {
@@ -366,6 +371,171 @@ test top-stamp-apart {the stamp of the written top schematic overlaps no instanc
 test core-instances-apart {no two objects of the written core schematic overlap, other than a label or pin on a pin} -body {
     overlaps [file join [written_views] pfga_core.sch]
 } -result {}
+
+test top-lfp-instances-apart {the top schematic of the LFP amplifier, with more units, has no two instances over each other} -body {
+    set sizes [sizing::read [file join $here .. designs pfga_lfp sizing.tcl]]
+    set folder [file join $::root lfp_views]
+    schematic::write $sizes $folder amp "fesgate views specs/lfp.tcl"
+    overlaps [file join $folder amp.sch]
+} -result {}
+
+# TEXTS OF THE DRAWING
+# The texts as xschem draws them, read from its SVG export, where each text stands at its baseline's
+# left end and may be turned by rotate(). A text's box is its advance width in DejaVu Sans, which the
+# SVG is rendered with, by 0.75 of the font size above the baseline and 0.2 below. The kit's pin
+# letters (D, G, S, B, c0, c1), drawn in the pin layer's red, are left out: they sit on the symbol's
+# own lines, and in a mirrored or turned kit symbol they touch its model name or its instance name,
+# which the kit draws so.
+proc em_width {string} {
+    set width 0.0
+    foreach char [split $string ""] {
+        if {[string first $char " .,:;'|!()\[\]/ilj"] >= 0} {
+            set width [expr {$width + 0.32}]
+        } elseif {[string first $char "frt"] >= 0} {
+            set width [expr {$width + 0.39}]
+        } elseif {[string first $char "mwMW="] >= 0} {
+            set width [expr {$width + 0.92}]
+        } elseif {[string is upper $char]} {
+            set width [expr {$width + 0.72}]
+        } else {
+            set width [expr {$width + 0.62}]
+        }
+    }
+    return $width
+}
+
+proc svg_texts {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach element [regexp -all -inline {<text[^>]*>[^<]*<} $text] {
+        if {![regexp {fill="([^"]*)"} $element -> fill] ||
+                ![regexp {font-size="([0-9.]+)"} $element -> size] ||
+                ![regexp {transform="translate\(([-0-9.]+), ([-0-9.]+)\)( rotate\(([-0-9.]+)\))?"} $element -> x y - rotation] ||
+                ![regexp {>([^<]*)<$} $element -> string]} {
+            error "texts: [file tail $path] has a text that cannot be read: [string range $element 0 80]"
+        }
+        if {$fill eq "#ff0000"} continue
+        set width [expr {$size * [em_width $string]}]
+        set up [expr {0.75 * $size}]
+        set down [expr {0.2 * $size}]
+        switch -- $rotation {
+            "" - 0 {set box [list $x [expr {$y - $up}] [expr {$x + $width}] [expr {$y + $down}]]}
+            270 {set box [list [expr {$x - $up}] [expr {$y - $width}] [expr {$x + $down}] $y]}
+            90 {set box [list [expr {$x - $down}] $y [expr {$x + $up}] [expr {$y + $width}]]}
+            default {error "texts: [file tail $path] turns '$string' by $rotation degrees, which the check does not read"}
+        }
+        lappend result [list $string $box]
+    }
+    if {[llength $result] == 0} {
+        error "texts: [file tail $path] holds no text"
+    }
+    return $result
+}
+
+# Pairs of texts whose boxes share an area
+proc text_overlaps {path} {
+    set texts [svg_texts $path]
+    set pairs {}
+    for {set i 0} {$i < [llength $texts]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $texts]} {incr j} {
+            lassign [lindex $texts $i] first first_box
+            lassign [lindex $texts $j] second second_box
+            lassign $first_box ax1 ay1 ax2 ay2
+            lassign $second_box bx1 by1 bx2 by2
+            if {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2} {
+                lappend pairs [lsort [list $first $second]]
+            }
+        }
+    }
+    return [lsort $pairs]
+}
+
+test texts-cases {texts at one point overlap, texts apart do not, a turned text reaches up, and a pin letter is left out} -body {
+    lmap name {texts_stacked texts_apart texts_turned texts_pin} {
+        text_overlaps [file join $::cases $name.svg]
+    }
+} -result {{{MN1 MN2}} {} {{{CIN[19:0]} vdd}} {}}
+
+test texts-refused {an SVG text without a place, one turned by 45 degrees, or an SVG without texts is refused} -body {
+    lmap name {texts_unplaced texts_oblique texts_none} {
+        catch {text_overlaps [file join $::cases $name.svg]} message
+        set message
+    }
+} -result {{texts: texts_unplaced.svg has a text that cannot be read: <text fill="#222222" font-size="8">MN1<} {texts: texts_oblique.svg turns 'MN1' by 45 degrees, which the check does not read} {texts: texts_none.svg holds no text}}
+
+test texts-before {the core drawing that the wired one replaced has labels over device texts} -body {
+    set folder [file join $::root before]
+    file mkdir $folder
+    file copy -force [file join $::cases before pfga_core.sch] $folder
+    expr {[llength [text_overlaps [schematic::svg $folder pfga_core [file join $folder pfga_core.svg]]]] >= 10}
+} -result 1
+
+test texts-apart {no two texts of the written core, spike and LFP drawings overlap, as xschem exports them} -body {
+    set results {}
+    foreach {design folder} [list pfga_spike [written_views] pfga_lfp [file join $::root lfp_views]] {
+        foreach cell {pfga_core amp} {
+            lappend results $design $cell [text_overlaps [schematic::svg $folder $cell [file join $folder $cell.svg]]]
+        }
+    }
+    set results
+} -result {pfga_spike pfga_core {} pfga_spike amp {} pfga_lfp pfga_core {} pfga_lfp amp {}}
+
+test svg-missing {the export of a cell that has no schematic fails and names it} -body {
+    schematic::svg [written_views] nothing [file join $::root nothing.svg]
+} -returnCodes error -match glob -result {schematic: *nothing.sch does not exist}
+
+# THE NETLISTS AGAINST THE DRAWING BEFORE
+# tests/cases/schematic/before holds the netlists of both designs as the drawing without wires and
+# arrays gave them at commit 40449f1. netgen with the kit's setup compares each with the netlist of
+# the schematic written now from the committed sizing. netgen merges parallel units, so a unit
+# missing or moved shows as a property error.
+proc netgen_compare {before after cell folder} {
+    global env
+    set setup [file join $env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
+    set report [file join $folder $cell.lvs]
+    file delete -force $report
+    exec netgen -batch lvs [list $before $cell] [list $after $cell] $setup $report </dev/null >/dev/null 2>@1
+    set channel [open $report r]
+    set text [read $channel]
+    close $channel
+    return [expr {[regexp {Final result: Circuits match uniquely\.} $text] && ![regexp {Property errors were found} $text]
+        && ![regexp -nocase {do not match} $text]}]
+}
+
+proc views_of {design folder} {
+    set sizes [sizing::read [file join $::here .. designs $design sizing.tcl]]
+    schematic::write $sizes $folder $design
+    schematic::netlist $folder $design
+    return [file join $folder $design.spice]
+}
+
+test netgen-same {the netlists of both designs' schematics match those before, devices, sizes and nets} -body {
+    lmap design {pfga_spike pfga_lfp} {
+        set folder [file join $::root netgen $design]
+        netgen_compare [file join $::cases before $design.spice] [views_of $design $folder] $design $folder
+    }
+} -result {1 1}
+
+test netgen-differs {a unit of C_IN moved to out, or one left out, does not match} -body {
+    set folder [file join $::root netgen moved]
+    set after [views_of pfga_spike $folder]
+    set channel [open $after r]
+    set text [read $channel]
+    close $channel
+    set results {}
+    foreach {label changed} [list moved [regsub {(?n)^(XCIN\[0\]) in inp } $text {\1 in out }] \
+            dropped [regsub {(?n)^XCIN\[0\] [^\n]*\n} $text ""]] {
+        set path [file join $folder $label.spice]
+        set channel [open $path w]
+        puts -nonewline $channel $changed
+        close $channel
+        lappend results [expr {$changed ne $text}] \
+            [netgen_compare [file join $::cases before pfga_spike.spice] $path pfga_spike $folder]
+    }
+    set results
+} -result {1 0 1 0}
 
 file delete -force $root
 cleanupTests

@@ -53,9 +53,18 @@ test step4-2.3 {units rewrite C_IN and C_F as counts of the unit, or as ideal ca
         [regexp {(?n)^cin in inp 1e-13$} $ideal] [regexp {(?n)^cf in out 1e-14$} $ideal]
 } -result {30 3 1 0 1 1}
 
-test step4-2.4 {a top cell without XCF1 takes no units} -body {
-    sizing::top_with [string map {XCF1 XCX1} $top] top_a core_a {10 1}
-} -returnCodes error -result "sizing: the top cell pfga_spike has no XCF1 from in to out"
+test step4-2.4 {a top cell without a unit of C_F takes no units, nor one whose array index is not a number} -body {
+    list [catch {sizing::top_with [string map {XCF1 XCX1} $top] top_a core_a {10 1}} message] $message \
+        [catch {sizing::top_with [string map {XCF1 XCF[a]} $top] top_a core_a {10 1}} message] $message
+} -result {1 {sizing: the top cell pfga_spike has no unit of C_F from in to out} 1 {sizing: the top cell pfga_spike has no unit of C_F from in to out}}
+
+# xschem names the units of an instance array XCIN[1], XCIN[0], and the decks that take units are
+# the same whichever way the netlist names them
+test step4-2.5 {the units of arrays are replaced as those numbered one by one} -body {
+    set arrays [string map {XCIN1 XCIN[1] XCIN2 XCIN[0] XCF1 XCF[0]} $top]
+    list [string equal [sizing::top_with $arrays top_a core_a {30 3}] [sizing::top_with $top top_a core_a {30 3}]] \
+        [regexp {XC(IN|F)\[} [sizing::top_with $arrays top_a core_a {30 3}]]
+} -result {1 0}
 
 # FIGURES OF A COPY
 proc figures {h1 h2 h3 source} {

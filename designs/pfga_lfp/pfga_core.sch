@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
-C {opin.sym} -300 -160 0 0 {name=p2 lab=out}
-C {ipin.sym} -300 -120 0 0 {name=p3 lab=vb}
-C {iopin.sym} -300 -80 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -300 -40 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1
+C {ipin.sym} -360 0 0 0 {name=p1 lab=in}
+C {opin.sym} 480 0 0 0 {name=p2 lab=out}
+C {ipin.sym} -360 500 0 0 {name=p3 lab=vb}
+C {iopin.sym} -360 -240 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -360 620 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MN1
 W=12.0
 L=16.0
 nf=1
@@ -17,11 +17,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=out}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1
 W=33.6
 L=16.0
 nf=1
@@ -29,11 +25,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 30 0 1 {name=l5 sig_type=std_logic lab=out}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=in}
-C {lab_pin.sym} 220 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 300 0 1 {name=MN2
 W=0.42
 L=8.0
 nf=1
@@ -41,11 +33,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=out}
-C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=in}
-C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=in}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 380 0 1 {name=MP2
 W=0.42
 L=20.0
 nf=1
@@ -53,11 +41,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 620 30 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=out}
-C {lab_pin.sym} 620 -30 0 1 {name=l15 sig_type=std_logic lab=in}
-C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MN3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 500 0 0 {name=MN3
 W=0.42
 L=8.0
 nf=1
@@ -65,8 +49,44 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -30 0 1 {name=l17 sig_type=std_logic lab=in}
-C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 820 30 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {Written by fesgate views specs/lfp.tcl} -300 -320 0 0 0.3 0.3 {}
+C {lab_pin.sym} 20 -180 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 180 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 230 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 380 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 460 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -200 580 0 0 {name=l6 sig_type=std_logic lab=vss}
+N -360 0 -200 0 {}
+N -200 0 -60 0 {}
+N -200 0 -200 340 {}
+N -200 340 -200 470 {}
+N -200 340 220 340 {}
+N -60 -100 -20 -100 {}
+N -60 -100 -60 0 {}
+N -60 0 -60 100 {}
+N -60 100 -20 100 {}
+N 220 330 220 340 {}
+N 220 340 220 350 {}
+N 20 -70 20 0 {}
+N 20 0 20 70 {}
+N 20 0 360 0 {}
+N 360 0 480 0 {}
+N 360 0 360 340 {}
+N 300 340 360 340 {}
+N 260 300 300 300 {}
+N 300 300 300 340 {}
+N 300 340 300 380 {}
+N 300 380 260 380 {}
+N 20 -180 20 -130 {}
+N 20 -130 20 -100 {}
+N 20 100 20 130 {}
+N 20 130 20 180 {}
+N 220 230 220 270 {}
+N 220 300 220 330 {}
+N 100 380 220 380 {}
+N 220 410 220 460 {}
+N -360 500 -240 500 {}
+N -200 500 -200 530 {}
+N -200 530 -200 580 {}
+T {MN2 sits in its own p-well inside deep n-well,
+with its body tied to its source} 250 490 0 0 0.2 0.2 {}
+T {Written by fesgate views specs/lfp.tcl} 140 -220 0 0 0.25 0.25 {}

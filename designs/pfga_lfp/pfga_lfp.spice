@@ -2,39 +2,39 @@
 .subckt pfga_lfp inp out vb vdd vss
 *.PININFO inp:I out:O vb:I vdd:B vss:B
 XCORE in out vb vdd vss pfga_core
-XCIN1 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN2 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN3 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN4 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN5 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN6 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN7 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN8 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN9 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN10 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN11 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN12 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN13 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN14 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN15 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN16 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN17 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN18 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN19 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN20 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN21 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN22 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN23 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN24 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN25 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN26 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN27 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN28 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN29 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCIN30 in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCF1 in out sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCF2 in out sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-XCF3 in out sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[29] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[28] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[27] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[26] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[25] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[24] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[23] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[22] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[21] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[20] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[19] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[18] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[17] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[16] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[15] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[14] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[13] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[12] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[11] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[10] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[9] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[8] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[7] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[6] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[5] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[4] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[3] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[2] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[1] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCIN[0] in inp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCF[2] in out sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCF[1] in out sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+XCF[0] in out sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
 .ends
 
 * expanding   symbol:  pfga_core.sym # of pins=5

@@ -27,4 +27,4 @@ L 4 0 60 0 80 {}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 T {vss} 5 40 0 0 0.2 0.2 {}
 T {@name} -60 -80 0 0 0.2 0.2 {}
-T {@symname} 10 65 0 0 0.2 0.2 {}
+T {@symname} 0 -7 0 0 0.2 0.2 {hcenter=true}
