@@ -697,7 +697,8 @@ title \"$corner, [llength [dict get $samples $corner]] samples\""
 
 # DATASHEET
 # Writes datasheet.md and plots/*.svg. paths may set run (the signoff run's spec folder), sizing
-# (sizing.md), symbol, config (the signoff configuration the run was made from) and out.
+# (sizing.md), symbol, schematics (the folder of both cells' schematics), config (the signoff
+# configuration the run was made from) and out.
 proc datasheet::write {spec root {paths {}}} {
     variable typical
     variable gain_corners
@@ -709,6 +710,7 @@ proc datasheet::write {spec root {paths {}}} {
         run [file join $root build signoff $name spec] \
         sizing [file join $root designs $name sizing.md] \
         symbol [file join $root designs $name $name.sym] \
+        schematics [file join $root designs $name] \
         config signoff/$name.toml \
         out [file join $root build $name datasheet]]
     foreach key [dict keys $paths] {
@@ -781,12 +783,21 @@ proc datasheet::write {spec root {paths {}}} {
     }
     set sizing_source "sizing step 4 of [dict get $step4 command], at [lindex $found 0] ([shown $sizing $root])"
 
-    # Plots
-    # Everything has been read, so a failure from here on is gnuplot's. The last datasheet goes
-    # first, so that none is left beside a part of a new one.
+    # Drawings and plots
+    # Everything has been read, so a failure from here on is xschem's or gnuplot's. The last
+    # datasheet goes first, so that none is left beside a part of a new one.
     set out [file normalize $out]
     file delete -force [file join $out datasheet.md] [file join $out plots] [file join $out gnuplot]
-    file mkdir $out
+    file mkdir [file join $out plots]
+
+    set drawings {}
+    foreach cell [list pfga_core $name] {
+        set file [file join plots $cell.svg]
+        schematic::svg $schematics $cell [file join $out $file]
+        lappend drawings [dict create title $cell file $file \
+            source [shown [file join $schematics $cell.sch] $root]]
+    }
+
     set band [dict get $spec band]
     set middle [expr {1000.0 * [dict get $spec supply] / 2}]
     set thd_limit [dict get [row $rows $thd_row $values_path] limit]
@@ -804,12 +815,12 @@ same study."]
     lappend plots [mismatch_plot $out $samples [dict get $mismatch unit] [dict get $mismatch limit] $mismatch_row $run_name]
 
     set channel [open [file join $out datasheet.md] w]
-    puts -nonewline $channel [document $spec $rows $symbol_pins $vb $plots $run_name]
+    puts -nonewline $channel [document $spec $rows $symbol_pins $vb $drawings $plots $run_name]
     close $channel
     return [file join $out datasheet.md]
 }
 
-proc datasheet::document {spec rows symbol_pins vb plots run_name} {
+proc datasheet::document {spec rows symbol_pins vb drawings plots run_name} {
     variable typical
     variable pins
     set name [dict get $spec name]
@@ -824,7 +835,7 @@ proc datasheet::document {spec rows symbol_pins vb plots run_name} {
 to $high Hz with a midband gain of $least to $greatest dB, set by a ratio C_IN/C_F of [dict get $spec ratio],\
 and drives a load of [load [dict get $spec load]]. Its figures below come from the $run_name\
 ([join $netlists { and }] netlist). This datasheet and its plots are written by `fesgate datasheet`\
-from that run and from sizing.md.\n\n"
+from that run and from sizing.md, and its drawings by xschem from the committed schematics.\n\n"
 
     # Pins
     append text "## Pins\n\n| pin | direction | function |\n|---|---|---|\n"
@@ -862,6 +873,14 @@ largest limit or value of the worst margin, since two runs differ by that much.\
             [figure [dict get $row least]] [figure [dict get $row typical]] [figure [dict get $row greatest]] \
             [dict get $row unit] [dict get $row worst_at] [figure [dict get $row margin]] [dict get $row status]]
         append text "| [join $cells { | }] |\n"
+    }
+
+    # Schematics
+    append text "\n## Schematics\n"
+    foreach drawing $drawings {
+        append text "\n### [dict get $drawing title]\n\n"
+        append text "!\[[dict get $drawing title]\]([dict get $drawing file])\n\n"
+        append text "The schematic [dict get $drawing source], exported by xschem with --svg.\n"
     }
 
     # Plots

@@ -2,13 +2,17 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach package {benches datasheet} {
+foreach package {spec sizing schematic benches datasheet} {
     source [file join $root lib $package.tcl]
 }
 set cases [file join $root tests cases datasheet]
 set folder [file join $root build test datasheet]
 file delete -force $folder
 file mkdir $folder
+
+# Both cells of the case drawn from the spike amplifier's sizes
+set schematics [file join $folder schematics]
+schematic::write [sizing::read [file join $root designs pfga_spike sizing.tcl]] $schematics demo "fesgate views specs/demo.tcl"
 
 
 set spec [dict create name demo kit sky130A supply 1.2 band {300 7000} gain {16 20.5} ratio 10 tone 1000 \
@@ -53,7 +57,7 @@ proc fresh {name} {
 proc paths {copy} {
     global cases
     return [dict create run [file join $copy run] sizing [file join $cases sizing.md] \
-        symbol [file join $cases demo.sym] out [file join $copy out]]
+        symbol [file join $cases demo.sym] schematics $::schematics out [file join $copy out]]
 }
 
 proc write_case {copy} {
@@ -295,6 +299,23 @@ test datasheet-4.1 {without gnuplot the datasheet fails and names the tool} -bod
     set datasheet::gnuplot gnuplot
 } -result {1 1}
 
+test datasheet-4.4 {without xschem, or without a cell's schematic, the datasheet fails, names the cause and leaves none} -body {
+    set copy [fresh no_xschem]
+    write_case $copy
+    set schematic::program nokit_xschem
+    set results [list [catch {write_case $copy} message] [string match "schematic: nokit_xschem is not installed" $message] \
+        [file exists [file join $copy out datasheet.md]]]
+    set schematic::program xschem
+    write_case $copy
+    set lacking [file join $copy lacking]
+    file mkdir $lacking
+    file copy [file join $::schematics pfga_core.sch] [file join $::schematics pfga_core.sym] $lacking
+    lappend results [catch {datasheet::write $::spec $::cases [dict replace [paths $copy] schematics $lacking]} message] \
+        [string match "schematic: *demo.sch does not exist" $message] [file exists [file join $copy out datasheet.md]]
+} -cleanup {
+    set schematic::program xschem
+} -result {1 1 0 1 1 0}
+
 test datasheet-4.2 {a plot whose data gnuplot cannot draw fails rather than leave an empty plot} -body {
     set copy [fresh empty_plot]
     set script "[datasheet::datablock empty {}]plot \$empty using 1:2 with lines\n"
@@ -330,7 +351,7 @@ test datasheet-5.2 {rows without tt_27 or without a limit leave those cells empt
         {*}[regexp -line -inline {^\| bias \|.*$} $text]
 } -result {{| bias_mismatch | the bias row over 4 mismatch samples at each of two corners | at most 150 | 35.30 |  | 44.00 | mV | ss_m20 sample 3 | 106.0 | met |} {| nef | noise efficiency factor | none | 1.900 | 2.154 | 3.100 | x |  |  | measured (stretch) |} {| bias | \|Vout - VDD/2\| at the settled bias point | at most 150 | 2.607 | 2.607 | 41.50 | mV | ss_m20 | 108.5 | met |}}
 
-test datasheet-5.3 {the block, its pins, six plots, and the run that made each} -body {
+test datasheet-5.3 {the block, its pins, both drawings, six plots, and the run that made each} -body {
     set copy [fresh whole]
     write_case $copy
     set text [contents [file join $copy out datasheet.md]]
@@ -340,7 +361,24 @@ test datasheet-5.3 {the block, its pins, six plots, and the run that made each} 
         [regexp -all {Source: signoff run of signoff/demo.toml, spec check, bench} $text] \
         [regexp -all {Source: sizing step 4 of fesgate size specs/demo.tcl, at sf_85 \(sizing.md\)} $text] \
         [regexp {bench ac at ss_m20, tt_27, ff_85} [contents [file join $copy out plots gain.svg]]]
-} -result {1 1 1 {bias_mc.svg gain.svg noise.svg thd_cin.svg thd_tone.svg vout.svg} 4 2 1}
+} -result {1 1 1 {bias_mc.svg demo.svg gain.svg noise.svg pfga_core.svg thd_cin.svg thd_tone.svg vout.svg} 4 2 1}
+
+# Each drawing is the one xschem exports from the schematic that its paragraph names, and the
+# drawings stand between the specification and the plots
+test datasheet-5.5 {both schematics stand under their own headings before the plots, each naming its file} -body {
+    set copy [fresh drawings]
+    write_case $copy
+    set text [contents [file join $copy out datasheet.md]]
+    set first [string first "\n## Schematics\n" $text]
+    set results [list [expr {$first > [string first "\n## Specification\n" $text] && $first < [string first "\n## Plots\n" $text]}]]
+    foreach cell {pfga_core demo} {
+        lappend results [regexp "\n### $cell\n\n!\\\[$cell\\\]\\(plots/$cell.svg\\)\n\nThe schematic $cell.sch, exported by xschem with --svg.\n" $text]
+        set direct [schematic::svg $::schematics $cell [file join $copy direct_$cell.svg]]
+        lappend results [string equal [contents $direct] [contents [file join $copy out plots $cell.svg]]] \
+            [regexp {Written by fesgate views specs/demo.tcl} [contents $direct]]
+    }
+    set results
+} -result {1 1 1 1 1 1 1}
 
 test datasheet-5.4 {two writes from the same run are byte-equal, and hold no date or path of the machine} -body {
     set copy [fresh whole]
@@ -363,7 +401,7 @@ test datasheet-5.4 {two writes from the same run are byte-equal, and hold no dat
         }
     }
     list [llength $files] $differ $stamped
-} -result {7 {} {}}
+} -result {9 {} {}}
 
 # THE NOISE TESTBENCH'S DENSITY
 # The testbench's own lines after .noise, run on an RC low-pass whose input-referred density is

@@ -1,6 +1,6 @@
 # pfga_spike
 
-pfga_spike is a pseudo-floating-gate amplifier (PFGA) for one recording channel, on the sky130A process kit at a supply of 1.2 V. It passes the band from 300 Hz to 7000 Hz with a midband gain of 16 to 20.5 dB, set by a ratio C_IN/C_F of 10, and drives a load of 1 pF. Its figures below come from the signoff run of signoff/pfga_spike.toml, spec check (layout netlist). This datasheet and its plots are written by `fesgate datasheet` from that run and from sizing.md.
+pfga_spike is a pseudo-floating-gate amplifier (PFGA) for one recording channel, on the sky130A process kit at a supply of 1.2 V. It passes the band from 300 Hz to 7000 Hz with a midband gain of 16 to 20.5 dB, set by a ratio C_IN/C_F of 10, and drives a load of 1 pF. Its figures below come from the signoff run of signoff/pfga_spike.toml, spec check (layout netlist). This datasheet and its plots are written by `fesgate datasheet` from that run and from sizing.md, and its drawings by xschem from the committed schematics.
 
 ## Pins
 
@@ -23,10 +23,10 @@ Least and greatest run over every corner and sample of a row, and typical is its
 | f_high | upper -3 dB frequency from .ac | at least 7000 | 1.269e+05 | 3.427e+05 | 5.087e+05 | Hz | sf_m20_cap_high | 1.199e+05 | met |
 | thd | THD up to the third harmonic at 1 kHz, coherent FFT, the PFGA paper, Section 6, Equation 1 | at most 1 | 0.01013 | 0.09280 | 0.6048 | % | sf_85_cap_low | 0.3952 | met |
 | thd_level | test condition of the thd row, the output fundamental at least 100 mVpp | at least 100 | 102.3 | 102.4 | 102.5 | mV | fs_85_leak3 | 2.291 | met |
-| thd_agreement | THD by Equation 1 against an independent numpy coherent FFT of the same waveform, difference in percentage points | at most 0.05 | 7.489e-11 | 7.489e-11 | 1.212e-09 | % | tt_27 | 0.05000 | met |
-| bias | \|Vout - VDD/2\| at the settled bias point | at most 150 | 0.04902 | 2.607 | 96.61 | mV | fs_85 | 53.39 | met |
+| thd_agreement | THD by Equation 1 against an independent numpy coherent FFT of the same waveform, difference in percentage points | at most 0.05 | 4.902e-11 | 1.790e-10 | 1.268e-09 | % | tt_27 | 0.05000 | met |
+| bias | \|Vout - VDD/2\| at the settled bias point | at most 150 | 0.04838 | 2.607 | 96.61 | mV | fs_85 | 53.39 | met |
 | supply_current | current drawn from VDD at the bias point | at most 5 | 0.3470 | 1.624 | 3.796 | uA | ff_85 | 1.204 | met |
-| startup_match | worst distance, over the starts Vin=0 Vout=VDD and Vin=VDD Vout=0, between the settled transient and the bias point solved from the two VTCs | at most 20 | 0.01197 | 0.7876 | 1.347 | mV | fs_m20 | 18.65 | met |
+| startup_match | worst distance, over the starts Vin=0 Vout=VDD and Vin=VDD Vout=0, between the settled transient and the bias point solved from the two VTCs | at most 20 | 0.01174 | 0.7874 | 1.347 | mV | fs_m20 | 18.65 | met |
 | f_low_prediction | max(predicted/simulated, simulated/predicted) for f_L, predicted from DC runs, simulated by .ac | at most 1.5 | 1.028 | 1.067 | 1.204 | x | fs_m20_cap_high | 0.2964 | met |
 | noise | input-referred noise integrated from 300 Hz to 7 kHz | at most 10 | 3.222 | 3.589 | 5.032 | uVrms | ff_85_leak3 | 4.968 | met (stretch) |
 | area | 0.04 mm2 | at most 40000 | 8165 |  | 8165 | um2 | the bounding box of pfga_spike | 3.184e+04 | met (stretch) |
@@ -41,6 +41,20 @@ Least and greatest run over every corner and sample of a row, and typical is its
 | model_fl | f_L of the model over the extracted netlist's, less one | at most 10 | 0.007012 | 0.4229 | 0.7985 | % | ss_m20 | 9.201 | met |
 | model_fh | f_H of the model over the extracted netlist's, less one | at most 10 | 0.9300 | 1.602 | 1.978 | % | ff_85 | 8.022 | met |
 | model_thd | THD at 1 kHz and about 102.5 mVpp out, the larger of model over netlist and netlist over model | at most 1.3 | 1.001 | 1.012 | 1.136 | x | tt_m20 | 0.1635 | met |
+
+## Schematics
+
+### pfga_core
+
+![pfga_core](plots/pfga_core.svg)
+
+The schematic designs/pfga_spike/pfga_core.sch, exported by xschem with --svg.
+
+### pfga_spike
+
+![pfga_spike](plots/pfga_spike.svg)
+
+The schematic designs/pfga_spike/pfga_spike.sch, exported by xschem with --svg.
 
 ## Plots
 
