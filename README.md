@@ -22,7 +22,7 @@ prints.
 | command | what it does |
 |---|---|
 | `bin/fesgate size specs/spike.tcl` | sizing steps 1 to 4: gm/ID tables per corner, the width of MN1 from the bias solved at every corner, the study of MN2's p-well junction that takes the deep n-well's tie, MN2 and the C_F units, the lengths of MN2, MN3 and MP2 and V_B from the f_L ceiling, then C_IN and a new ceiling from THD, with steps 3 and 4 repeated until they settle and step 2 again at the V_B taken, then the sweep of the inverter's length and W/L for noise, with steps 2 to 4 once more where it takes another inverter, written to build/NAME/size/sizing.tcl and sizing.md. Where designs/NAME holds no sizing.tcl, the starting sizes come from the spec and the step 1 tables by the rules of lib/start.tcl, which sizing.md gives with their figures under "Starting sizes", the netlists that steps 2 to 4 need are made in build/NAME/size/views, and a spec that no rule can serve is refused with one line naming its key. The noise sweep needs tt_27 and fs_85 and is left out, as sizing.md then says, for a spec without them |
-| `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/. For a design at schematic level (`layout 0` in its spec, as specs/lfp.tcl), also build/NAME/NAME_pw2dn.spice, MN2's p-well junction estimated from sizing.tcl as the island that layout/core.tcl would draw, since there is no GDS to measure |
+| `bin/fesgate views specs/spike.tcl` | schematics, symbols, xschem netlists and testbenches from the committed sizing.tcl, in build/NAME/views/. pfga_core is drawn with wires, the inverter MP1 over MN1 in the middle and the buffer MN2 over MP2 with MN3 below it, so that the loop from out back to in can be followed. The top cell holds C_IN and C_F as one instance array each (CIN[19:0] and CF[1:0] for pfga_spike), which xschem netlists as one unit a line. The places are the tables at the head of lib/schematic.tcl. For a design at schematic level (`layout 0` in its spec, as specs/lfp.tcl), also build/NAME/NAME_pw2dn.spice, MN2's p-well junction estimated from sizing.tcl as the island that layout/core.tcl would draw, since there is no GDS to measure |
 | `bin/fesgate layout specs/spike.tcl` | both cells in Magic from the committed sizing.tcl, GDS in build/NAME/, the top cell's LEF (Magic's `lef write`), which signoff's lef check judges, and build/NAME/NAME_pw2dn.spice, MN2's p-well junction measured on the GDS by layout/pwell.py (KLayout Python under $PYTHON_EXE) |
 | `make check-ring` | the layout, then checks/guard_ring.py on build/NAME/NAME.gds (KLayout Python under $PYTHON_EXE): one closed loop of p+ tap with li1 and met1 on it, tied to vss, with every shape of net in inside its hole |
 | `make check-junction` | the layout, then `bin/fesgate junction specs/spike.tcl`, which holds the p-well net, the tie and the island of build/NAME/NAME_pw2dn.spice to sizing.tcl (the island within 1 % of the one predicted from MN2's size) |
@@ -30,7 +30,7 @@ prints.
 | `bin/ac specs/spike.tcl [SIZING]` | the ac testbench, which signoff runs at each corner on the RC-extracted netlist: f_L, f_H and the midband gain from .ac of the top cell, and f_L predicted from the conductances at the solved bias point |
 | designs/NAME/benches/noise.sp | the noise testbench: .noise of the top cell referred to the input source and integrated over the band, with MN2's p-well junction and its shot noise from the layout's include, and NEF from the supply current at the same bias point |
 | `checks/thd_fft.py --tone 1000` | the thd testbench's post script: a numpy FFT of the waveform the testbench wrote, with the difference from its own THD |
-| `bin/fesgate datasheet specs/spike.tcl` | build/NAME/datasheet/datasheet.md and plots/*.svg (gnuplot) from the last signoff run's spec/table.md, values.csv and bench outputs and from sizing.md: the pins, every row's least, typical and greatest value with its worst corner and margin, and six plots, each naming the run that made it |
+| `bin/fesgate datasheet specs/spike.tcl` | build/NAME/datasheet/datasheet.md and plots/*.svg (gnuplot) from the last signoff run's spec/table.md, values.csv and bench outputs and from sizing.md: the pins, every row's least, typical and greatest value with its worst corner and margin, the schematics of pfga_core and NAME from designs/NAME as xschem exports them with `--svg`, and six plots, each naming the run that made it |
 | `make check-datasheet` | the datasheet built from the last signoff run against designs/NAME/datasheet.md and plots/ (checks/datasheet.tcl). Words must match, and figures within a thousandth of the largest number on their line, because the extraction numbers the pieces of a net anew in each run and moves a simulation's last digits. `make update-datasheet` copies a new one in |
 | `bin/fesgate model specs/spike.tcl` | the Verilog-A model of the top cell after the large-signal model of the PFGA paper (Section 6), build/NAME/model/NAME.va, with one .model card a signoff corner in NAME_model.inc and the fit and its residuals in fit.md. It extracts the layout with `signoff extract` and fits every card from DC runs of that netlist: the inverter's curve and output conductance, the exponential currents of MN2, MN3 and MP2 and the p-well junction into in, and the capacitances at the closed-loop point. `make update-model` copies the model and its cards into designs/NAME |
 | `bin/model specs/spike.tcl` | the model testbench, which signoff runs at each corner: the model, compiled with openvaf, against the extracted netlist at the same corner in Vout, midband gain, f_L, f_H and THD at 1 kHz, and the ratio of their transient times |
