@@ -783,6 +783,14 @@ proc datasheet::write {spec root {paths {}}} {
     }
     set sizing_source "sizing step 4 of [dict get $step4 command], at [lindex $found 0] ([shown $sizing $root])"
 
+    # Schematics
+    set cells [list pfga_core $name]
+    foreach cell $cells {
+        if {![file readable [file join $schematics $cell.sch]]} {
+            error "datasheet: cannot read [file join $schematics $cell.sch]"
+        }
+    }
+
     # Drawings and plots
     # Everything has been read, so a failure from here on is xschem's or gnuplot's. The last
     # datasheet goes first, so that none is left beside a part of a new one.
@@ -791,7 +799,7 @@ proc datasheet::write {spec root {paths {}}} {
     file mkdir [file join $out plots]
 
     set drawings {}
-    foreach cell [list pfga_core $name] {
+    foreach cell $cells {
         set file [file join plots $cell.svg]
         schematic::svg $schematics $cell [file join $out $file]
         lappend drawings [dict create title $cell file $file \

@@ -299,22 +299,28 @@ test datasheet-4.1 {without gnuplot the datasheet fails and names the tool} -bod
     set datasheet::gnuplot gnuplot
 } -result {1 1}
 
-test datasheet-4.4 {without xschem, or without a cell's schematic, the datasheet fails, names the cause and leaves none} -body {
+test datasheet-4.4 {without xschem the datasheet fails, names the tool and leaves none} -body {
     set copy [fresh no_xschem]
     write_case $copy
     set schematic::program nokit_xschem
-    set results [list [catch {write_case $copy} message] [string match "schematic: nokit_xschem is not installed" $message] \
-        [file exists [file join $copy out datasheet.md]]]
+    list [catch {write_case $copy} message] [string match "schematic: nokit_xschem is not installed" $message] \
+        [file exists [file join $copy out datasheet.md]]
+} -cleanup {
     set schematic::program xschem
+} -result {1 1 0}
+
+# A missing schematic is found while the inputs are read, so the last datasheet stays as it was
+test datasheet-4.5 {without a cell's schematic the datasheet fails, names the file and leaves the last one} -body {
+    set copy [fresh no_schematic]
     write_case $copy
+    set before [contents [file join $copy out datasheet.md]]
     set lacking [file join $copy lacking]
     file mkdir $lacking
     file copy [file join $::schematics pfga_core.sch] [file join $::schematics pfga_core.sym] $lacking
-    lappend results [catch {datasheet::write $::spec $::cases [dict replace [paths $copy] schematics $lacking]} message] \
-        [string match "schematic: *demo.sch does not exist" $message] [file exists [file join $copy out datasheet.md]]
-} -cleanup {
-    set schematic::program xschem
-} -result {1 1 0 1 1 0}
+    list [catch {datasheet::write $::spec $::cases [dict replace [paths $copy] schematics $lacking]} message] \
+        [string match "datasheet: cannot read *lacking/demo.sch" $message] \
+        [string equal $before [contents [file join $copy out datasheet.md]]]
+} -result {1 1 1}
 
 test datasheet-4.2 {a plot whose data gnuplot cannot draw fails rather than leave an empty plot} -body {
     set copy [fresh empty_plot]

@@ -482,6 +482,49 @@ test texts-apart {no two texts of the written core, spike and LFP drawings overl
     set results
 } -result {pfga_spike pfga_core {} pfga_spike amp {} pfga_lfp pfga_core {} pfga_lfp amp {}}
 
+# xschem fits its picture to the instances and leaves out a text that falls outside it, which the
+# check above would then never see. Every instance name and every line of the schematic's own texts
+# must stand in the exported drawing.
+proc missing_texts {folder cell} {
+    set shown [lmap item [svg_texts [schematic::svg $folder $cell [file join $folder $cell.svg]]] {lindex $item 0}]
+    set channel [open [file join $folder $cell.sch] r]
+    set text [read $channel]
+    close $channel
+    set wanted {}
+    foreach record [records $text] {
+        switch -- [lindex $record 0] {
+            C {
+                if {![string match *lab_pin.sym [lindex $record 1]] && [regexp {(?:^|\s)name=(\S+)} [lindex $record 6] -> name]
+                        && ![string match {p[0-9]*} $name]} {
+                    lappend wanted $name
+                }
+            }
+            T {lappend wanted {*}[split [lindex $record 1] \n]}
+        }
+    }
+    return [lmap name $wanted {expr {$name in $shown ? [continue] : $name}}]
+}
+
+test texts-shown {every instance name and text line of the written drawings stands in xschem's export} -body {
+    set results {}
+    foreach folder [list [written_views] [file join $::root lfp_views]] {
+        foreach cell {pfga_core amp} {
+            lappend results [missing_texts $folder $cell]
+        }
+    }
+    set results
+} -result {{} {} {} {}}
+
+test texts-cut {a text far outside the instances is cut off the export and named} -body {
+    set folder [file join $::root cut]
+    file delete -force $folder
+    file copy [written_views] $folder
+    set channel [open [file join $folder pfga_core.sch] a]
+    puts $channel "T {far away} 3000 3000 0 0 0.2 0.2 {}"
+    close $channel
+    missing_texts $folder pfga_core
+} -result {{far away}}
+
 test svg-missing {the export of a cell that has no schematic fails and names it} -body {
     schematic::svg [written_views] nothing [file join $::root nothing.svg]
 } -returnCodes error -match glob -result {schematic: *nothing.sch does not exist}
